@@ -1,0 +1,238 @@
+# Multiple-input OTA benches
+
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import measure
+from sizing import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "build" / "mi_ota" / "mi_ota.json"
+PASS_OPTIONS = ".option itl1=3000"
+# Solve a first operating point with a large junction gmin, because Newton creeps for
+# thousands of steps through the teraohm pseudo-resistor nodes from a cold start.
+SEED_OPTIONS = ".option gmin=1e-9 itl1=3000"
+SWING_AMPLITUDE = 0.1
+SWING_FREQUENCY = 5e3
+SWING_PERIODS = 3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    setting = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(setting[name]).is_file():
+            raise BenchError(f"{name} names {setting[name]}, which is missing")
+    return setting
+
+
+def design():
+    try:
+        data = json.loads(DESIGN.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{DESIGN} is missing; run make first")
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{DESIGN} cannot be read: {error}")
+    for key in ("vcm", "ibias", "stacks"):
+        if key not in data:
+            raise BenchError(f"{DESIGN} has no {key}")
+    return data
+
+
+def subckt(text, name):
+    """Lines of one subcircuit, with continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b.*?$", joined, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    return match.group(0).splitlines()
+
+
+def amplifying_devices(lines):
+    """MOS devices of the OTA with their bulk on a rail; pseudo-resistors sit in wells of their own."""
+    found = []
+    for line in lines:
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        model = next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
+        if model not in ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"):
+            continue
+        bulk = fields[4].lower()
+        if bulk in ("vdd", "vss"):
+            found.append((fields[0].lower(), model))
+    if not found:
+        raise BenchError("the netlist has no MOS device with its bulk on vdd or vss")
+    return found
+
+
+def probe_netlist(source, target):
+    """Copy of the netlist whose mi_ota also brings out its two gate nets."""
+    text = Path(source).read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    pattern = re.compile(r"^(\.subckt\s+)mi_ota(\s[^\n]*)$", re.M | re.I)
+    if len(pattern.findall(joined)) != 1:
+        raise BenchError("the netlist must hold exactly one mi_ota subcircuit")
+    body = subckt(joined, "mi_ota")
+    nets = set(" ".join(body).split())
+    for net in ("gp", "gn"):
+        if net not in nets:
+            raise BenchError(f"the mi_ota netlist has no net {net}")
+    probed = pattern.sub(lambda match: f"{match.group(1)}mi_ota_probe{match.group(2)} gp gn", joined)
+    probed = re.sub(r"^(\.ends\s+)mi_ota\b", r"\1mi_ota_probe", probed, flags=re.M | re.I)
+    Path(target).write_text(probed)
+    return target
+
+
+def fill(template, **values):
+    text = (ROOT / "benches" / template).read_text()
+    for key, value in values.items():
+        text = text.replace("{" + key + "}", str(value))
+    leftover = re.findall(r"\{(\w+)\}", text)
+    if leftover:
+        raise BenchError(f"{template}: no value for {', '.join(sorted(set(leftover)))}")
+    return text
+
+
+def seeded(template, folder, values):
+    """Solve the operating point twice and return the second deck's nodeset lines."""
+    deck = fill(template, options=SEED_OPTIONS, nodeset="", analysis="op\nprint all", **values)
+    found = kit.run(deck, folder, "seed")
+    nodes = []
+    for name, value in found.items():
+        if "#" in name:
+            continue
+        net = name[2:-1] if name.startswith("v(") else name
+        if net in ("0", "vdd", "cm", "bias"):
+            continue
+        nodes.append(f"v({net})={value:.9g}")
+    if not nodes:
+        raise BenchError("the seed operating point printed no node voltage")
+    lines = [".nodeset " + " ".join(nodes[start:start + 16]) for start in range(0, len(nodes), 16)]
+    return "\n".join(lines)
+
+
+def run_deck(template, name, analysis, **values):
+    setting = environment()
+    data = design()
+    folder = Path(setting["SIGNOFF_DIR"]) / name
+    common = {"header": setting["SIGNOFF_HEADER"], "netlist": values.pop("netlist", setting["SIGNOFF_NETLIST"]),
+              "vdd": setting["SIGNOFF_VDD"], "vcm": data["vcm"], "ibias": data["ibias"],
+              "amplitude": SWING_AMPLITUDE, "frequency": SWING_FREQUENCY}
+    common.update(values)
+    nodeset = seeded(template, folder, common)
+    deck = fill(template, options=PASS_OPTIONS, nodeset=nodeset, analysis=analysis, **common)
+    return kit.run(deck, folder, name), folder
+
+
+def figure(name, value, unit=""):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def bench_loop():
+    analysis = "op\nprint i(vdd)\nac dec 40 0.01 100meg\nwrdata loop.txt v(out) v(fb) v(xdut.gp) v(xdut.gn)"
+    _, folder = run_deck("mi_ota_loop.sp", "loop", analysis)
+    freq, data = measure.read_wrdata(folder / "loop.txt", ["out", "fb", "gp", "gn"], complex_data=True)
+    loop = -data["out"] / data["fb"]
+    crossing = measure.loop_crossing(freq, loop)
+    if crossing["crossings"] != 1:
+        raise BenchError(f"the loop gain crosses unity {crossing['crossings']} times")
+    figure("dc_gain_db", measure.dc_gain_db(freq, data["out"], data["gp"] - data["gn"], freq[0]))
+    figure("unity_hz", crossing["unity_hz"])
+    figure("phase_margin_deg", crossing["phase_margin_deg"])
+
+
+def bench_follower():
+    analysis = "op\nac dec 40 10 100meg\nwrdata follower.txt v(out) v(in)"
+    _, folder = run_deck("mi_ota_follower.sp", "follower", analysis)
+    freq, data = measure.read_wrdata(folder / "follower.txt", ["out", "in"], complex_data=True)
+    figure("bandwidth_hz", measure.bandwidth_3db(freq, data["out"] / data["in"], 1e3))
+
+
+def bench_supply():
+    values, _ = run_deck("mi_ota_follower.sp", "supply", "op\nlet supply = -i(vdd)-{ibias}\nprint supply"
+                         .replace("{ibias}", str(design()["ibias"])))
+    current = kit.require(values, "supply")[0]
+    figure("current_ua", current * 1e6)
+
+
+def bench_swing():
+    setting = environment()
+    devices = amplifying_devices(subckt(Path(setting["SIGNOFF_NETLIST"]).read_text(), "mi_ota"))
+    period = 1 / SWING_FREQUENCY
+    vectors = []
+    for name, model in devices:
+        inner = f"@m.xdut.{name}.m{model}"
+        vectors += [f"{inner}[vds]", f"{inner}[vdsat]"]
+    saves = "save " + " ".join(vectors)
+    analysis = (f"{saves}\ntran {period / 200:.6g} {SWING_PERIODS * period:.6g} {period:.6g} {period / 200:.6g}\n"
+                f"wrdata swing.txt {' '.join(vectors)}")
+    _, folder = run_deck("mi_ota_follower.sp", "swing", analysis)
+    names = [f"{name}.{part}" for name, _ in devices for part in ("vds", "vdsat")]
+    time, data = measure.read_wrdata(folder / "swing.txt", names, complex_data=False)
+    vds = {name: data[f"{name}.vds"] for name, _ in devices}
+    vdsat = {name: data[f"{name}.vdsat"] for name, _ in devices}
+    margin, device, when = measure.min_saturation_margin(time, vds, vdsat)
+    print(f"note: least margin in {device} at {when * 1e6:.1f} us", flush=True)
+    figure("sat_margin_mv", margin * 1e3)
+
+
+def bench_gate():
+    setting = environment()
+    folder = Path(setting["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    probed = probe_netlist(setting["SIGNOFF_NETLIST"], folder / "probe.spice")
+    corners = {}
+    for gate, branches in (("gp", {"inp1": "i(vinp1)", "inp2": "i(vinp2)"}),
+                           ("gn", {"inn1": "i(vinn1)", "inn2": "i(vinn2)"})):
+        vectors = " ".join(f"v({gate}) v(inn2) {current}" for current in branches.values())
+        analysis = f"op\nac dec 20 0.001 1meg\nwrdata gate.txt {vectors}"
+        _, run_folder = run_deck("mi_ota_gate.sp", f"gate_{gate}", analysis, netlist=probed, gate=gate)
+        names = [f"{input_name}.{part}" for input_name in branches for part in ("gate", "inn2", "current")]
+        freq, data = measure.read_wrdata(run_folder / "gate.txt", names, complex_data=True)
+        for input_name in branches:
+            across = data[f"{input_name}.gate"]
+            if input_name == "inn2":
+                across = across - data[f"{input_name}.inn2"]
+            result = measure.branch_corner(freq, data[f"{input_name}.current"], across, 0.01, 1e3)
+            print(f"note: {input_name} to {gate}: {result['r_ohm'] / 1e9:.3g} GOhm, "
+                  f"{result['c_farad'] * 1e15:.1f} fF, {result['corner_hz']:.3g} Hz", flush=True)
+            corners[input_name] = result["corner_hz"]
+    name, value = measure.worst(corners, "max")
+    print(f"note: highest corner at input {name}", flush=True)
+    figure("pr_corner_hz", value)
+
+
+BENCHES = {"loop": bench_loop, "follower": bench_follower, "supply": bench_supply,
+           "swing": bench_swing, "gate": bench_gate}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: mi_ota.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except (BenchError, kit.SpiceError, kit.KitError, measure.MeasureError) as error:
+        print(f"mi_ota {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

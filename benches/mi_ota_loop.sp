@@ -1,0 +1,17 @@
+* mi_ota loop gain, broken at the feedback input
+.include {header}
+.include {netlist}
+{options}
+vdd vdd 0 {vdd}
+vcm cm 0 {vcm}
+ibias vdd bias {ibias}
+xdut cm cm cm fb out bias vdd 0 mi_ota
+vinject fb out dc 0 ac 1
+rload out cm 750k
+cload out 0 1p
+{nodeset}
+.control
+set num_threads=1
+{analysis}
+.endc
+.end

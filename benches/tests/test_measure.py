@@ -1,0 +1,712 @@
+"""Measurement library tests"""
+
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "measure"
+sys.path.insert(0, str(ROOT))
+
+from benches import measure  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+
+# The fixture deck gen.sp places the RC pole here
+FIXTURE_POLE_HZ = 1.0 / (2 * math.pi * 1e3 * 159.155e-9)
+
+
+# Analytic models
+
+def two_pole(freq, a0, f1, f2):
+    return a0 / ((1 + 1j * freq / f1) * (1 + 1j * freq / f2))
+
+
+def two_pole_unity(a0, f1, f2):
+    # solve (1 + u/f1^2)(1 + u/f2^2) = a0^2 for u = f^2
+    a = 1 / (f1 * f2) ** 2
+    b = 1 / f1 ** 2 + 1 / f2 ** 2
+    c = 1 - a0 ** 2
+    u = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    return math.sqrt(u)
+
+
+def two_pole_margin(unity, f1, f2):
+    return 180 - math.degrees(math.atan(unity / f1)) - math.degrees(math.atan(unity / f2))
+
+
+def lowpass(freq, gain, pole):
+    return gain / (1 + 1j * freq / pole)
+
+
+def lowpass_edge(pole, ref_hz):
+    # solve 10 log10(1 + (f/pole)^2) = 10 log10(1 + (ref/pole)^2) + 3.0103
+    ratio = (1 + (ref_hz / pole) ** 2) * 10 ** (3.0103 / 10)
+    return pole * math.sqrt(ratio - 1)
+
+
+def notch(freq, center, zeta_zero, zeta_pole):
+    x = 1j * freq / center
+    return (1 + 2 * zeta_zero * x + x * x) / (1 + 2 * zeta_pole * x + x * x)
+
+
+def bisect(function, low, high, steps=200):
+    # find the root of function(f) on a log axis, sign change assumed
+    f_low = function(low)
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if (function(middle) > 0) == (f_low > 0):
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+# read_wrdata on ngspice output
+
+def test_read_wrdata_ngspice_ac_file_gives_complex_rc_response():
+    freq, vectors = measure.read_wrdata(CASES / "ac.txt", ["v(out)", "v(in)"], complex_data=True)
+    assert freq.size == 61
+    assert freq[0] == 1.0 and freq[-1] == pytest.approx(1e6, rel=1e-9)
+    assert np.iscomplexobj(vectors["v(out)"])
+    np.testing.assert_allclose(vectors["v(in)"], np.ones(61), atol=1e-12)
+    expected = lowpass(freq, 1.0, FIXTURE_POLE_HZ)
+    np.testing.assert_allclose(vectors["v(out)"], expected, rtol=1e-6, atol=1e-9)
+
+
+def test_read_wrdata_ngspice_tran_file_gives_real_pulse():
+    time, vectors = measure.read_wrdata(CASES / "tran.txt", ["v(out)", "v(in)"],
+                                        complex_data=False)
+    assert time.size == 80
+    assert np.all(np.diff(time) > 0)
+    assert not np.iscomplexobj(vectors["v(in)"])
+
+    # check v(in) against the pulse source of gen.sp
+    phase = np.mod(time, 10e-6)
+    pulse = np.interp(phase, [0, 1e-6, 6e-6, 7e-6, 10e-6], [0, 1, 1, 0, 0])
+    np.testing.assert_allclose(vectors["v(in)"], pulse, atol=1e-6)
+    assert not np.allclose(vectors["v(out)"], vectors["v(in)"])
+
+
+def test_bandwidth_of_ngspice_ac_file_is_the_rc_pole():
+    freq, vectors = measure.read_wrdata(CASES / "ac.txt", ["v(out)", "v(in)"], complex_data=True)
+    gain = vectors["v(out)"] / vectors["v(in)"]
+    edge = measure.bandwidth_3db(freq, gain, ref_hz=1.0)
+    assert edge == pytest.approx(lowpass_edge(FIXTURE_POLE_HZ, 1.0), rel=1e-4)
+
+
+def test_dc_gain_of_ngspice_ac_file_is_unity():
+    freq, vectors = measure.read_wrdata(CASES / "ac.txt", ["v(out)", "v(in)"], complex_data=True)
+    gain = measure.dc_gain_db(freq, vectors["v(out)"], vectors["v(in)"], at_hz=1.0)
+    assert gain == pytest.approx(-10 * math.log10(1 + (1 / FIXTURE_POLE_HZ) ** 2), abs=1e-6)
+
+
+# read_wrdata on bad files
+
+def ac_lines():
+    return (CASES / "ac.txt").read_text().splitlines()
+
+
+def write_lines(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_read_wrdata_missing_file_raises(tmp_path):
+    with pytest.raises(MeasureError, match="cannot be read"):
+        measure.read_wrdata(tmp_path / "absent.txt", ["v(out)"], complex_data=False)
+
+
+def test_read_wrdata_empty_file_raises(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.raises(MeasureError, match="empty"):
+        measure.read_wrdata(path, ["v(out)"], complex_data=False)
+
+
+def test_read_wrdata_blank_only_file_raises(tmp_path):
+    path = tmp_path / "blank.txt"
+    path.write_text("\n  \n\n")
+    with pytest.raises(MeasureError, match="empty"):
+        measure.read_wrdata(path, ["v(out)"], complex_data=False)
+
+
+def test_read_wrdata_row_one_column_short_raises(tmp_path):
+    lines = ac_lines()
+    lines[4] = " ".join(lines[4].split()[:-1])
+    path = write_lines(tmp_path / "short.txt", lines)
+    with pytest.raises(MeasureError, match=r":5: has 5 fields, expected 6"):
+        measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
+
+
+def test_read_wrdata_last_row_truncated_raises(tmp_path):
+    lines = ac_lines()
+    lines[-1] = " ".join(lines[-1].split()[:3])
+    path = write_lines(tmp_path / "truncated.txt", lines)
+    with pytest.raises(MeasureError, match=r":61: has 3 fields"):
+        measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
+
+
+def test_read_wrdata_non_numeric_field_raises(tmp_path):
+    lines = ac_lines()
+    fields = lines[7].split()
+    fields[2] = "-1.2589x-03"
+    lines[7] = " ".join(fields)
+    path = write_lines(tmp_path / "garbled.txt", lines)
+    with pytest.raises(MeasureError, match=r":8: field '-1.2589x-03' is not a number"):
+        measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
+
+
+def test_read_wrdata_nan_field_raises(tmp_path):
+    lines = ac_lines()
+    fields = lines[3].split()
+    fields[1] = "nan"
+    lines[3] = " ".join(fields)
+    path = write_lines(tmp_path / "nan.txt", lines)
+    with pytest.raises(MeasureError, match="not a finite number"):
+        measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
+
+
+def test_read_wrdata_vector_name_header_raises(tmp_path):
+    lines = [" frequency v(out) v(out) frequency v(in) v(in)"] + ac_lines()
+    path = write_lines(tmp_path / "header.txt", lines)
+    with pytest.raises(MeasureError, match="wr_vecnames"):
+        measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
+
+
+def test_read_wrdata_blank_line_inside_data_raises(tmp_path):
+    lines = ac_lines()
+    lines.insert(10, "")
+    path = write_lines(tmp_path / "gap.txt", lines)
+    with pytest.raises(MeasureError, match="blank line"):
+        measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
+
+
+def test_read_wrdata_mismatched_scale_columns_raise(tmp_path):
+    lines = ac_lines()
+    fields = lines[20].split()
+    fields[3] = "1.00000001e+02"
+    lines[20] = " ".join(fields)
+    path = write_lines(tmp_path / "scale.txt", lines)
+    with pytest.raises(MeasureError, match=r":21: scale column of v\(in\)"):
+        measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
+
+
+def test_read_wrdata_complex_file_read_as_real_raises_on_column_count():
+    with pytest.raises(MeasureError, match="has 6 fields, expected 4 for 2 real vectors"):
+        measure.read_wrdata(CASES / "ac.txt", ["v(out)", "v(in)"], complex_data=False)
+
+
+def test_read_wrdata_complex_file_read_as_three_real_vectors_raises_on_scale():
+    with pytest.raises(MeasureError, match="scale column of v2"):
+        measure.read_wrdata(CASES / "ac.txt", ["v1", "v2", "v3"], complex_data=False)
+
+
+def test_read_wrdata_real_file_read_as_complex_raises_on_column_count():
+    with pytest.raises(MeasureError, match="has 4 fields, expected 6 for 2 complex vectors"):
+        measure.read_wrdata(CASES / "tran.txt", ["v(out)", "v(in)"], complex_data=True)
+
+
+def test_read_wrdata_too_few_names_raises():
+    with pytest.raises(MeasureError, match="expected 2 for 1 real"):
+        measure.read_wrdata(CASES / "tran.txt", ["v(out)"], complex_data=False)
+
+
+@pytest.mark.parametrize("names", [[], "v(out)", ["v(out)", "v(out)"]],
+                         ids=["no_names", "names_as_string", "repeated_name"])
+def test_read_wrdata_bad_name_list_raises(names):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / "tran.txt", names, complex_data=False)
+
+
+def test_read_wrdata_copy_of_ngspice_file_reads_the_same(tmp_path):
+    path = shutil.copy(CASES / "tran.txt", tmp_path / "copy.txt")
+    time, vectors = measure.read_wrdata(path, ["a", "b"], complex_data=False)
+    assert time.size == 80 and set(vectors) == {"a", "b"}
+
+
+# loop_crossing
+
+def test_loop_crossing_two_pole_matches_closed_form():
+    a0, f1, f2 = 1000.0, 100.0, 1e5
+    freq = np.geomspace(1, 1e7, 7001)
+    result = measure.loop_crossing(freq, two_pole(freq, a0, f1, f2))
+    unity = two_pole_unity(a0, f1, f2)
+    assert abs(two_pole(unity, a0, f1, f2)) == pytest.approx(1.0, abs=1e-12)
+    assert result["unity_hz"] == pytest.approx(unity, rel=1e-5)
+    assert result["phase_margin_deg"] == pytest.approx(two_pole_margin(unity, f1, f2), abs=1e-3)
+    assert 45 < result["phase_margin_deg"] < 60
+    assert result["crossings"] == 1
+
+
+def test_loop_crossing_interpolates_on_log_axes():
+    # |L| falls 20 dB/dec from 10 to 0.1, so unity is at the log midpoint 10 kHz
+    freq = np.array([1e3, 1e5])
+    loop = np.array([10 * np.exp(-1j * math.radians(10)), 0.1 * np.exp(-1j * math.radians(110))])
+    result = measure.loop_crossing(freq, loop)
+    assert result["unity_hz"] == pytest.approx(1e4, rel=1e-12)
+    assert result["phase_margin_deg"] == pytest.approx(120.0, abs=1e-9)
+
+
+def test_loop_crossing_unwraps_phase_past_minus_180():
+    # three poles take the phase below -180 deg before unity, so the margin is negative
+    freq = np.geomspace(1, 1e6, 5001)
+    pole = 1e3
+    loop = 100 / (1 + 1j * freq / pole) ** 3
+    result = measure.loop_crossing(freq, loop)
+    unity = pole * math.sqrt(100 ** (2 / 3) - 1)
+    margin = 180 - 3 * math.degrees(math.atan(unity / pole))
+    assert margin < 0
+    assert result["unity_hz"] == pytest.approx(unity, rel=1e-5)
+    assert result["phase_margin_deg"] == pytest.approx(margin, abs=1e-3)
+
+
+def test_loop_crossing_just_inside_last_point_passes():
+    a0, f1, f2 = 1000.0, 100.0, 1e5
+    unity = two_pole_unity(a0, f1, f2)
+    freq = np.geomspace(1, unity * (1 + 1e-6), 4001)
+    result = measure.loop_crossing(freq, two_pole(freq, a0, f1, f2))
+    assert result["unity_hz"] == pytest.approx(unity, rel=1e-6)
+
+
+def test_loop_crossing_just_past_last_point_raises():
+    a0, f1, f2 = 1000.0, 100.0, 1e5
+    unity = two_pole_unity(a0, f1, f2)
+    freq = np.geomspace(1, unity * (1 - 1e-6), 4001)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.loop_crossing(freq, two_pole(freq, a0, f1, f2))
+
+
+def test_loop_crossing_first_point_just_above_unity_passes():
+    freq = np.array([1.0, 10.0, 100.0])
+    result = measure.loop_crossing(freq, np.array([1 + 1e-9, 0.5, 0.1]))
+    assert 1.0 < result["unity_hz"] < 1.0 + 1e-6
+    assert result["crossings"] == 1
+
+
+def test_loop_crossing_first_point_at_unity_raises():
+    freq = np.array([1.0, 10.0, 100.0])
+    with pytest.raises(MeasureError, match="expected above 1"):
+        measure.loop_crossing(freq, np.array([1.0, 0.5, 0.1]))
+
+
+def test_loop_crossing_inverted_loop_sign_raises():
+    freq = np.geomspace(1, 1e7, 701)
+    with pytest.raises(MeasureError, match="loop sign"):
+        measure.loop_crossing(freq, -two_pole(freq, 1000.0, 100.0, 1e5))
+
+
+def test_loop_crossing_multiple_crossings_are_counted():
+    # a narrow notch pulls |L| below 1 near 30 kHz, it recovers and then falls near 100 kHz
+    freq = np.geomspace(1, 1e7, 7001)
+    center = 3e4
+
+    def model(f):
+        return two_pole(f, 1000.0, 100.0, 1e6) * notch(f, center, 0.001, 0.1)
+
+    result = measure.loop_crossing(freq, model(freq))
+    assert result["crossings"] == 3
+
+    # check the first crossing against a bisection of the model
+    unity = bisect(lambda f: abs(model(f)) - 1, 1e3, center)
+    phase = (-math.atan(unity / 100.0) - math.atan(unity / 1e6)
+             + np.angle(1 + 2 * 0.001 * 1j * unity / center + (1j * unity / center) ** 2)
+             - np.angle(1 + 2 * 0.1 * 1j * unity / center + (1j * unity / center) ** 2))
+    assert result["unity_hz"] == pytest.approx(unity, rel=1e-5)
+    assert result["unity_hz"] < center
+    assert result["phase_margin_deg"] == pytest.approx(180 + math.degrees(phase), abs=1e-2)
+
+
+def test_loop_crossing_returns_the_three_figures():
+    freq = np.geomspace(1, 1e7, 701)
+    result = measure.loop_crossing(freq, two_pole(freq, 1000.0, 100.0, 1e6))
+    assert set(result) == {"unity_hz", "phase_margin_deg", "crossings"}
+    assert isinstance(result["crossings"], int)
+
+
+def test_loop_crossing_single_crossing_reports_one():
+    freq = np.geomspace(1, 1e7, 701)
+    assert measure.loop_crossing(freq, two_pole(freq, 1000.0, 100.0, 1e6))["crossings"] == 1
+
+
+# dc_gain_db
+
+@pytest.mark.parametrize("at_hz", [10.0, 15.0, 1e6], ids=["on_point", "between_points", "last_point"])
+def test_dc_gain_flat_inverting_gain_is_250(at_hz):
+    freq = np.geomspace(1, 1e6, 61)
+    diff_in = np.full(61, 2e-3 * np.exp(0.3j))
+    out = -250 * diff_in
+    assert measure.dc_gain_db(freq, out, diff_in, at_hz) == pytest.approx(20 * math.log10(250),
+                                                                          abs=1e-9)
+
+
+def test_dc_gain_single_pole_at_first_point():
+    freq = np.geomspace(1, 1e6, 61)
+    diff_in = np.full(61, 1e-3 + 0j)
+    out = lowpass(freq, 250.0, 1e3) * diff_in
+    expected = 20 * math.log10(250) - 10 * math.log10(1 + (1 / 1e3) ** 2)
+    assert measure.dc_gain_db(freq, out, diff_in, 1.0) == pytest.approx(expected, abs=1e-9)
+
+
+def test_dc_gain_interpolates_log_magnitude_against_log_freq():
+    # gain 1e4/f is a straight line on log axes, so the interpolation is exact
+    freq = np.array([1.0, 10.0, 100.0, 1000.0])
+    diff_in = np.full(4, 1e-3)
+    out = diff_in * 1e4 / freq
+    at_hz = 31.6
+    expected = 20 * math.log10(1e4 / at_hz)
+    assert measure.dc_gain_db(freq, out, diff_in, at_hz) == pytest.approx(expected, abs=1e-9)
+
+
+def test_dc_gain_at_first_point_passes():
+    freq = np.array([1.0, 10.0])
+    assert measure.dc_gain_db(freq, [3.0, 3.0], [1.0, 1.0], 1.0) == pytest.approx(
+        20 * math.log10(3), abs=1e-12)
+
+
+@pytest.mark.parametrize("at_hz", [1.0 * (1 - 1e-9), 10.0 * (1 + 1e-9)],
+                         ids=["just_below_sweep", "just_above_sweep"])
+def test_dc_gain_at_hz_just_outside_sweep_raises(at_hz):
+    freq = np.array([1.0, 10.0])
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.dc_gain_db(freq, [3.0, 3.0], [1.0, 1.0], at_hz)
+
+
+def test_dc_gain_zero_diff_in_at_point_raises():
+    freq = np.array([1.0, 10.0, 100.0])
+    with pytest.raises(MeasureError, match="diff_in is zero at 10 Hz"):
+        measure.dc_gain_db(freq, [3.0, 3.0, 3.0], [1.0, 0.0, 1.0], 10.0)
+
+
+def test_dc_gain_zero_diff_in_at_bracketing_point_raises():
+    freq = np.array([1.0, 10.0, 100.0])
+    with pytest.raises(MeasureError, match="diff_in is zero at 100 Hz"):
+        measure.dc_gain_db(freq, [3.0, 3.0, 3.0], [1.0, 1.0, 0.0], 50.0)
+
+
+def test_dc_gain_zero_diff_in_away_from_at_hz_passes():
+    freq = np.array([1.0, 10.0, 100.0])
+    gain = measure.dc_gain_db(freq, [3.0, 3.0, 3.0], [1.0, 1.0, 0.0], 5.0)
+    assert gain == pytest.approx(20 * math.log10(3), abs=1e-12)
+
+
+def test_dc_gain_zero_output_raises():
+    freq = np.array([1.0, 10.0])
+    with pytest.raises(MeasureError, match="out: is zero"):
+        measure.dc_gain_db(freq, [0.0, 3.0], [1.0, 1.0], 1.0)
+
+
+# bandwidth_3db
+
+def test_bandwidth_first_order_lowpass_is_the_pole():
+    freq = np.geomspace(1, 1e6, 6001)
+    edge = measure.bandwidth_3db(freq, lowpass(freq, 10.0, 1e3), ref_hz=1.0)
+    assert edge == pytest.approx(lowpass_edge(1e3, 1.0), rel=1e-5)
+    assert edge == pytest.approx(1e3, rel=1e-5)
+
+
+def test_bandwidth_reference_between_points_is_interpolated():
+    # reference is -1 dB at sqrt(10) Hz, so the edge is where the 100 Hz segment reaches -4.0103 dB
+    freq = np.array([1.0, 10.0, 100.0])
+    gain = 10 ** (np.array([0.0, -2.0, -20.0]) / 20)
+    edge = measure.bandwidth_3db(freq, gain, ref_hz=math.sqrt(10))
+    assert edge == pytest.approx(10 ** (1 + (4.0103 - 2) / 18), rel=1e-12)
+
+
+def test_bandwidth_reports_first_fall_above_reference():
+    freq = np.array([1.0, 10.0, 100.0, 1e3, 1e4, 1e5])
+    gain = 10 ** (np.array([0.0, -1.0, -4.0, -1.0, 0.0, -10.0]) / 20)
+    early = measure.bandwidth_3db(freq, gain, ref_hz=1.0)
+    late = measure.bandwidth_3db(freq, gain, ref_hz=1e3)
+    assert early == pytest.approx(10 ** (1 + (3.0103 - 1) / 3), rel=1e-12)
+    assert late == pytest.approx(10 ** (4 + 4.0103 / 10), rel=1e-12)
+
+
+def test_bandwidth_with_peaking_uses_reference_not_peak():
+    # a Q = 2 second-order lowpass peaks near the pole and falls 3 dB above it
+    pole, q = 1e3, 2.0
+    freq = np.geomspace(1, 1e6, 6001)
+
+    def model(f):
+        x = 1j * f / pole
+        return 1 / (1 + x / q + x * x)
+
+    edge = measure.bandwidth_3db(freq, model(freq), ref_hz=1.0)
+    ref_db = 20 * math.log10(abs(model(1.0)))
+    expected = bisect(lambda f: 20 * math.log10(abs(model(f))) - (ref_db - 3.0103), 1.1e3, 1e5)
+    assert edge > pole
+    assert edge == pytest.approx(expected, rel=1e-5)
+
+
+def test_bandwidth_ref_at_first_point_passes():
+    freq = np.geomspace(10, 1e5, 401)
+    edge = measure.bandwidth_3db(freq, lowpass(freq, 1.0, 1e3), ref_hz=10.0)
+    assert edge == pytest.approx(lowpass_edge(1e3, 10.0), rel=1e-4)
+
+
+def test_bandwidth_ref_just_below_first_point_raises():
+    freq = np.geomspace(10, 1e5, 401)
+    with pytest.raises(MeasureError, match="ref_hz .* outside the sweep"):
+        measure.bandwidth_3db(freq, lowpass(freq, 1.0, 1e3), ref_hz=10.0 * (1 - 1e-9))
+
+
+def test_bandwidth_ref_above_sweep_raises():
+    freq = np.geomspace(10, 1e5, 401)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.bandwidth_3db(freq, lowpass(freq, 1.0, 1e3), ref_hz=2e5)
+
+
+def test_bandwidth_fall_just_inside_last_point_passes():
+    edge = lowpass_edge(1e3, 1.0)
+    freq = np.geomspace(1, edge * (1 + 1e-6), 4001)
+    assert measure.bandwidth_3db(freq, lowpass(freq, 1.0, 1e3), 1.0) == pytest.approx(edge,
+                                                                                      rel=1e-6)
+
+
+def test_bandwidth_fall_just_past_last_point_raises():
+    edge = lowpass_edge(1e3, 1.0)
+    freq = np.geomspace(1, edge * (1 - 1e-6), 4001)
+    with pytest.raises(MeasureError, match="stays above"):
+        measure.bandwidth_3db(freq, lowpass(freq, 1.0, 1e3), 1.0)
+
+
+def test_bandwidth_zero_gain_at_reference_raises():
+    freq = np.array([1.0, 10.0, 100.0])
+    with pytest.raises(MeasureError, match="zero"):
+        measure.bandwidth_3db(freq, [0.0, 1.0, 0.1], 1.0)
+
+
+# min_saturation_margin
+
+TIME = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6])
+
+
+def test_saturation_margin_device_a_worse():
+    vds = {"ma": [0.50, 0.40, 0.30, 0.45, 0.50], "mb": [0.60] * 5}
+    vdsat = {"ma": [0.20] * 5, "mb": [0.20, 0.25, 0.30, 0.20, 0.20]}
+    margin, device, when = measure.min_saturation_margin(TIME, vds, vdsat)
+    assert (device, when) == ("ma", 2e-6)
+    assert margin == pytest.approx(0.10, abs=1e-12)
+
+
+def test_saturation_margin_device_b_worse():
+    vds = {"ma": [0.50, 0.40, 0.30, 0.45, 0.50], "mb": [0.60, 0.60, 0.60, 0.30, 0.60]}
+    vdsat = {"ma": [0.20] * 5, "mb": [0.20, 0.25, 0.30, 0.25, 0.20]}
+    margin, device, when = measure.min_saturation_margin(TIME, vds, vdsat)
+    assert (device, when) == ("mb", 3e-6)
+    assert margin == pytest.approx(0.05, abs=1e-12)
+
+
+def test_saturation_margin_does_not_depend_on_dict_order():
+    vds = {"mb": [0.6] * 5, "ma": [0.3] * 5}
+    vdsat = {"ma": [0.2] * 5, "mb": [0.2] * 5}
+    margin, device, _ = measure.min_saturation_margin(TIME, vds, vdsat)
+    assert device == "ma" and margin == pytest.approx(0.1, abs=1e-12)
+
+
+@pytest.mark.parametrize("index", [0, 4], ids=["worst_time_first", "worst_time_last"])
+def test_saturation_margin_worst_time_early_and_late(index):
+    drain = np.full(5, 0.5)
+    drain[index] = 0.25
+    margin, device, when = measure.min_saturation_margin(TIME, {"m1": drain}, {"m1": np.full(5, 0.2)})
+    assert (device, when) == ("m1", TIME[index])
+    assert margin == pytest.approx(0.05, abs=1e-12)
+
+
+def test_saturation_margin_triode_device_is_negative():
+    margin, device, _ = measure.min_saturation_margin(
+        TIME, {"m1": [0.15] * 5, "m2": [0.5] * 5}, {"m1": [0.2] * 5, "m2": [0.2] * 5})
+    assert device == "m1"
+    assert margin == pytest.approx(-0.05, abs=1e-12)
+
+
+@pytest.mark.parametrize("vds, vdsat, message", [
+    ({}, {}, "at least one device"),
+    ({"m1": [0.5] * 5}, {"m2": [0.2] * 5}, "different devices"),
+    ({"m1": [0.5] * 5, "m2": [0.5] * 5}, {"m1": [0.2] * 5}, "different devices"),
+    ({"m1": [0.5] * 4}, {"m1": [0.2] * 5}, "has 4 points, expected 5"),
+    ({"m1": [0.5] * 5}, {"m1": [0.2] * 6}, "has 6 points, expected 5"),
+    ({"m1": [0.5, np.nan, 0.5, 0.5, 0.5]}, {"m1": [0.2] * 5}, "not finite"),
+    ({"m1": [0.5] * 5}, {"m1": []}, "empty"),
+], ids=["empty_dicts", "other_keys", "extra_key", "vds_short", "vdsat_long", "nan_vds",
+        "empty_vdsat"])
+def test_saturation_margin_bad_device_data_raises(vds, vdsat, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.min_saturation_margin(TIME, vds, vdsat)
+
+
+def test_saturation_margin_time_not_increasing_raises():
+    time = np.array([0.0, 1e-6, 1e-6, 3e-6, 4e-6])
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        measure.min_saturation_margin(time, {"m1": [0.5] * 5}, {"m1": [0.2] * 5})
+
+
+# branch_corner
+
+def rc_branch(freq, resistance, capacitance, voltage):
+    return voltage * (1 / resistance + 2j * np.pi * freq * capacitance)
+
+
+def test_branch_corner_pseudo_resistor_with_capacitor():
+    resistance, capacitance = 10e9, 1e-12
+    freq = np.geomspace(1e-2, 1e6, 81)
+    voltage = 0.5 * np.exp(0.7j) * np.ones(81)
+    current = rc_branch(freq, resistance, capacitance, voltage)
+    result = measure.branch_corner(freq, current, voltage, low_hz=0.03, high_hz=1e5)
+    assert result["r_ohm"] == pytest.approx(resistance, rel=1e-9)
+    assert result["c_farad"] == pytest.approx(capacitance, rel=1e-9)
+    assert result["corner_hz"] == pytest.approx(1 / (2 * math.pi * resistance * capacitance),
+                                                rel=1e-9)
+    assert result["corner_hz"] == pytest.approx(15.9155, rel=1e-5)
+
+
+def test_branch_corner_interpolates_against_log_freq():
+    # Re(Y) and Im(Y)/2 pi f both run 1 to 3 units from 1 Hz to 100 Hz
+    freq = np.array([1.0, 100.0])
+    conductance = np.array([1e-9, 3e-9])
+    capacitance = np.array([1e-12, 3e-12])
+    current = conductance + 2j * np.pi * freq * capacitance
+    result = measure.branch_corner(freq, current, np.ones(2), low_hz=10 ** 0.5, high_hz=10 ** 1.5)
+    assert result["r_ohm"] == pytest.approx(1 / 1.5e-9, rel=1e-12)
+    assert result["c_farad"] == pytest.approx(2.5e-12, rel=1e-12)
+    assert result["corner_hz"] == pytest.approx(1.5e-9 / (2 * math.pi * 2.5e-12), rel=1e-12)
+
+
+def test_branch_corner_at_sweep_ends_passes():
+    freq = np.geomspace(1e-2, 1e6, 81)
+    voltage = np.ones(81)
+    current = rc_branch(freq, 1e9, 2e-12, voltage)
+    result = measure.branch_corner(freq, current, voltage, low_hz=freq[0], high_hz=freq[-1])
+    assert result["corner_hz"] == pytest.approx(1 / (2 * math.pi * 1e9 * 2e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("low_hz, high_hz, message", [
+    (1e-2 * (1 - 1e-9), 1e5, "low_hz .* outside the sweep"),
+    (1.0, 1e6 * (1 + 1e-9), "high_hz .* outside the sweep"),
+    (1e3, 1e3, "must lie below"),
+    (1e4, 1.0, "must lie below"),
+], ids=["low_just_below_sweep", "high_just_above_sweep", "equal_frequencies", "swapped_frequencies"])
+def test_branch_corner_frequency_limits_raise(low_hz, high_hz, message):
+    freq = np.geomspace(1e-2, 1e6, 81)
+    voltage = np.ones(81)
+    with pytest.raises(MeasureError, match=message):
+        measure.branch_corner(freq, rc_branch(freq, 1e9, 2e-12, voltage), voltage, low_hz, high_hz)
+
+
+@pytest.mark.parametrize("current, message", [
+    (lambda f: -1e-9 + 2j * np.pi * f * 1e-12, "Re"),
+    (lambda f: 0 + 2j * np.pi * f * 1e-12, "Re"),
+    (lambda f: 1e-9 - 2j * np.pi * f * 1e-12, "Im"),
+    (lambda f: 1e-9 + 0j * f, "Im"),
+], ids=["negative_conductance", "pure_capacitor", "inductive", "pure_resistor"])
+def test_branch_corner_non_positive_parts_raise(current, message):
+    freq = np.geomspace(1e-2, 1e6, 81)
+    with pytest.raises(MeasureError, match=message):
+        measure.branch_corner(freq, current(freq), np.ones(81), 0.1, 1e5)
+
+
+def test_branch_corner_zero_voltage_at_used_point_raises():
+    freq = np.geomspace(1e-2, 1e6, 81)
+    voltage = np.ones(81)
+    current = rc_branch(freq, 1e9, 2e-12, voltage)
+    voltage[10] = 0.0
+    with pytest.raises(MeasureError, match="voltage is zero"):
+        measure.branch_corner(freq, current, voltage, freq[10], 1e5)
+
+
+# worst
+
+@pytest.mark.parametrize("values, sense, expected", [
+    ({"a": 1.0, "b": 2.0}, "max", ("b", 2.0)),
+    ({"a": 2.0, "b": 1.0}, "max", ("a", 2.0)),
+    ({"a": 1.0, "b": 2.0}, "min", ("a", 1.0)),
+    ({"a": 2.0, "b": 1.0}, "min", ("b", 1.0)),
+    ({"a": -1.0, "b": -3.0}, "min", ("b", -3.0)),
+    ({"a": -1.0, "b": -3.0}, "max", ("a", -1.0)),
+    ({"only": 0.25}, "min", ("only", 0.25)),
+    ({"a": 5.0, "b": 5.0}, "max", ("a", 5.0)),
+], ids=["max_second", "max_first", "min_first", "min_second", "min_negative", "max_negative",
+        "single", "tie_takes_first"])
+def test_worst_picks_extreme(values, sense, expected):
+    assert measure.worst(values, sense) == expected
+
+
+@pytest.mark.parametrize("values, sense, message", [
+    ({}, "max", "no values"),
+    ({"a": 1.0, "b": float("nan")}, "max", "not finite"),
+    ({"a": float("inf")}, "min", "not finite"),
+    ({"a": -float("inf")}, "min", "not finite"),
+    ({"a": None}, "max", "not a number"),
+    ({"a": 1.0}, "maximum", "sense"),
+    ({"a": 1.0}, None, "sense"),
+    ([1.0, 2.0], "max", "dict"),
+], ids=["empty", "nan", "inf", "minus_inf", "none", "bad_sense", "no_sense", "list"])
+def test_worst_bad_input_raises(values, sense, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.worst(values, sense)
+
+
+# shared sweep checks
+
+SWEEP_CALLS = {
+    "loop_crossing": (
+        lambda f, y: measure.loop_crossing(f, y),
+        [10.0, 5.0, 0.5, 0.1]),
+    "dc_gain_db": (
+        lambda f, y: measure.dc_gain_db(f, y, np.ones(len(y)), 1.0),
+        [10.0, 5.0, 0.5, 0.1]),
+    "bandwidth_3db": (
+        lambda f, y: measure.bandwidth_3db(f, y, 1.0),
+        [10.0, 5.0, 0.5, 0.1]),
+    "branch_corner": (
+        lambda f, y: measure.branch_corner(f, y, np.ones(len(y)), 1.0, 1000.0),
+        [1 + 1j, 1 + 10j, 1 + 100j, 1 + 1000j]),
+    "min_saturation_margin": (
+        lambda f, y: measure.min_saturation_margin(f, {"m1": y}, {"m1": np.zeros(len(y))}),
+        [0.3, 0.2, 0.1, 0.2]),
+}
+SWEEP = [1.0, 10.0, 100.0, 1000.0]
+
+BAD_SWEEPS = {
+    "empty": lambda f, y: ([], []),
+    "one_point": lambda f, y: (f[:1], y[:1]),
+    "values_one_short": lambda f, y: (f, y[:-1]),
+    "values_one_long": lambda f, y: (f, y + y[-1:]),
+    "nan_in_freq": lambda f, y: ([f[0], math.nan] + f[2:], y),
+    "inf_in_values": lambda f, y: (f, y[:2] + [math.inf] + y[3:]),
+    "nan_in_values": lambda f, y: (f, [math.nan] + y[1:]),
+    "repeated_freq": lambda f, y: (f[:2] + [f[1]] + f[3:], y),
+    "decreasing_freq": lambda f, y: ([f[0], f[2], f[1], f[3]], y),
+    "two_dimensional": lambda f, y: (f, [y, y]),
+    "text_values": lambda f, y: (f, ["a"] * len(y)),
+}
+
+
+@pytest.mark.parametrize("function", SWEEP_CALLS)
+def test_valid_sweep_baseline_passes(function):
+    call, values = SWEEP_CALLS[function]
+    call(np.array(SWEEP), np.array(values))
+
+
+@pytest.mark.parametrize("bad", BAD_SWEEPS)
+@pytest.mark.parametrize("function", SWEEP_CALLS)
+def test_bad_sweep_raises(function, bad):
+    call, values = SWEEP_CALLS[function]
+    freq, data = BAD_SWEEPS[bad](list(SWEEP), list(values))
+    with pytest.raises(MeasureError):
+        call(np.array(freq), np.array(data))
+
+
+@pytest.mark.parametrize("function", [name for name in SWEEP_CALLS if name != "min_saturation_margin"])
+@pytest.mark.parametrize("start", [0.0, -1.0], ids=["zero_start", "negative_start"])
+def test_log_sweep_non_positive_freq_raises(function, start):
+    call, values = SWEEP_CALLS[function]
+    with pytest.raises(MeasureError, match="positive"):
+        call(np.array([start] + SWEEP[1:]), np.array(values))
+
+
+def test_measure_error_is_a_value_error():
+    assert issubclass(MeasureError, ValueError)

@@ -1,0 +1,133 @@
+# Kit models and corners for sizing runs
+
+import os
+import re
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "ladder.limits.toml"
+KIT = "sky130A"
+
+RES_CAP_FILES = {"nom": "typical", "high": "high", "low": "low"}
+
+
+class KitError(RuntimeError):
+    pass
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(root)
+
+
+def combined(kit=KIT):
+    path = pdk_root() / kit / "libs.tech" / "combined"
+    if not (path / "continuous" / "models_fet.spice").is_file():
+        raise KitError(f"kit {kit}: no combined ngspice models under {path}")
+    return path
+
+
+def corners(limits=LIMITS):
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except FileNotFoundError:
+        raise KitError(f"limits file {limits} is missing")
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"limits file {limits} cannot be read: {error}")
+    table = {}
+    for entry in data.get("corner", []):
+        table[entry["name"]] = {
+            "process": entry["process"],
+            "temp": float(entry["temp"]),
+            "vdd": float(entry["vdd"]),
+            "res": entry.get("res", "nom"),
+            "cap": entry.get("cap", "nom"),
+        }
+    if "tt" not in table:
+        raise KitError(f"limits file {limits} has no tt corner")
+    return table
+
+
+def header(corner, kit=KIT, limits=LIMITS):
+    table = corners(limits)
+    if corner not in table:
+        raise KitError(f"corner {corner} is not in {limits}")
+    entry = table[corner]
+    lib = combined(kit)
+    process, res, cap = entry["process"], entry["res"], entry["cap"]
+    rescap = f"res_{RES_CAP_FILES[res]}__cap_{RES_CAP_FILES[cap]}"
+    files = [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{res}.spice",
+        f"continuous/parameters_cap_{cap}.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+        "continuous/models_resistors.spice",
+        "continuous/models_capacitors.spice",
+        f"corners/{process}.spice",
+        f"corners/{process}/specialized_cells.spice",
+        f"rescap/{rescap}.spice",
+        f"rescap/{rescap}__lin.spice",
+    ]
+    lines = [f"* {corner}"]
+    for name in ("MC_MM_SWITCH", "MC_PR_SWITCH"):
+        lines.append(f".param {name}=0")
+    for name in ("corner_factor", "process_mc_factor", "mismatch_factor"):
+        lines.append(f".param {name}=1")
+    for name in files:
+        path = lib / name
+        if not path.is_file():
+            raise KitError(f"kit {kit}: model file {path} is missing")
+        lines.append(f".include {path}")
+    lines.append(f".temp {entry['temp']:g}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder=None, name="deck"):
+    """Run one ngspice deck in batch mode on one thread; return its printed values.
+
+    With a folder the deck and its log stay there, else a temporary folder is used.
+    """
+    if folder is None:
+        with tempfile.TemporaryDirectory() as scratch:
+            return run(deck, Path(scratch), name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], capture_output=True,
+                                text=True, cwd=folder, env=environment, timeout=1800)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran over 1800 s on {path}")
+    text = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(text)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode} on {path}: {text[-400:]}")
+    for line in text.splitlines():
+        if re.search(r"\berror\b", line, re.I) or "Transient op" in line:
+            raise SpiceError(f"ngspice on {path}: {line.strip()}")
+    values = {}
+    for key, value in re.findall(r"^(\S+)\s+=\s+(\S+)\s*$", result.stdout, re.M):
+        try:
+            values[key.lower()] = float(value)
+        except ValueError:
+            raise SpiceError(f"ngspice printed {key} = {value} on {path}, which is not a number")
+    return values
+
+
+def require(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
+    return [values[name] for name in names]
