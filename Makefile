@@ -1,21 +1,28 @@
 # Elliptic ladder build
 
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = mi_ota
 
 export PDK_ROOT
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export OMP_NUM_THREADS = 1
 
 .PHONY: all sizing layout test test-python test-layout signoff clean
 
 all: sizing layout
 
-sizing: $(foreach cell,$(CELLS),build/$(cell)/$(cell).spice)
+sizing: build/mi_ota/mi_ota.spice
 
-layout: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
+layout: build/mi_ota/mi_ota.gds
 
-build/mi_ota/mi_ota.spice build/mi_ota/mi_ota.json &: sizing/mi_ota.py sizing/devices.py sizing/kit.py sizing/budget.py
+$(VENV)/ready: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build/mi_ota/mi_ota.spice build/mi_ota/mi_ota.json &: sizing/mi_ota.py sizing/devices.py sizing/kit.py sizing/budget.py | $(VENV)/ready
 	$(PYTHON) -m sizing.mi_ota build/mi_ota
 
 build/mi_ota/mi_ota.gds: build/mi_ota/mi_ota.json layout/cells/mi_ota.tcl layout/primitives/primitives.tcl
@@ -23,7 +30,7 @@ build/mi_ota/mi_ota.gds: build/mi_ota/mi_ota.json layout/cells/mi_ota.tcl layout
 
 test: test-python test-layout
 
-test-python:
+test-python: | $(VENV)/ready
 	$(PYTHON) -m pytest -v sizing/tests benches/tests
 
 test-layout:

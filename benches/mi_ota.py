@@ -62,7 +62,11 @@ def subckt(text, name):
 
 
 def amplifying_devices(lines):
-    """MOS devices of the OTA with their bulk on a rail; pseudo-resistors sit in wells of their own."""
+    """MOS devices that can leave saturation.
+
+    Pseudo-resistors are left out because they sit in wells of their own and work in
+    cut-off, and diode-connected devices because their drain follows their gate.
+    """
     found = []
     for line in lines:
         fields = line.split()
@@ -71,11 +75,11 @@ def amplifying_devices(lines):
         model = next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
         if model not in ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"):
             continue
-        bulk = fields[4].lower()
-        if bulk in ("vdd", "vss"):
+        drain, gate, bulk = fields[1].lower(), fields[2].lower(), fields[4].lower()
+        if bulk in ("vdd", "vss") and drain != gate:
             found.append((fields[0].lower(), model))
     if not found:
-        raise BenchError("the netlist has no MOS device with its bulk on vdd or vss")
+        raise BenchError("the netlist has no MOS device with its bulk on a rail and its drain off its gate")
     return found
 
 

@@ -19,9 +19,8 @@ PAIR_L = 2.0
 PAIR_FINGERS = 4
 BIAS_FINGERS = 2
 MIRROR_FINGERS = 4
-PMOS_RATIO = 0.5
-PMOS_LENGTHS = [2.0, 2.5, 3.0, 4.0]
-PMOS_FAST_MARGIN = 0.070
+PMOS_UNIT = {"w": 1.0, "l": 2.0}
+COPY_MARGIN = 0.130
 PSEUDO = {"w": 0.42, "l": 20.0}
 LOOP_UNITY_TARGET = 0.9e6
 ZERO_RESISTANCE_GM = 1.8
@@ -63,19 +62,24 @@ def size_pair(current):
     raise SizingError("no pair finger up to 5 um reaches 90 percent of the weak-inversion gm/Id")
 
 
-def size_pmos(unit_current):
-    """Shortest PMOS unit whose diode keeps the saturation margin of its copy at fs_hot."""
-    for length in PMOS_LENGTHS:
-        width = length * PMOS_RATIO
-        fast = devices.diode("pfet", width, length, unit_current, "fs_hot")
-        margin = fast["vgs"] - fast["vdsat"]
-        log(f"pmos unit {width}/{length}: fs_hot margin {margin * 1e3:.0f} mV")
-        if margin >= PMOS_FAST_MARGIN:
-            return {"w": width, "l": length, "fs_hot_margin": margin}
-    raise SizingError(f"no PMOS unit keeps {PMOS_FAST_MARGIN * 1e3:.0f} mV of margin at fs_hot")
+def size_output_pmos(output_current, unit_current):
+    """Output PMOS fingers: the most that keep the mirror copy m3 in saturation at fs_hot.
+
+    The copy m3 sees the Vsg of m5 across it, and the fast low-Vt PMOS at 85 C has the
+    least Vsg, so m5 runs denser than the mirror to lift the first-stage output.
+    """
+    copy = devices.diode("pfet", PMOS_UNIT["w"], PMOS_UNIT["l"], unit_current, "fs_hot")
+    most = units(output_current, unit_current, "output current")
+    for fingers in range(most - most % 2, 1, -2):
+        output = devices.diode("pfet", PMOS_UNIT["w"], PMOS_UNIT["l"], output_current / fingers, "fs_hot")
+        margin = output["vgs"] - copy["vdsat"]
+        if margin >= COPY_MARGIN:
+            log(f"output pmos {fingers} fingers: copy margin {margin * 1e3:.0f} mV at fs_hot")
+            return {"fingers": fingers, "copy_margin_fs_hot": margin}
+    raise SizingError(f"no output PMOS finger count keeps {COPY_MARGIN * 1e3:.0f} mV across the copy at fs_hot")
 
 
-def choose_vcm(pair, current, pmos, unit_current, vdd=budget.VDD_LOW):
+def choose_vcm(pair, current, output_current, output_fingers, vdd=budget.VDD_LOW):
     """Lowest VCM that gives the tail its headroom at ss_cold and sf_cold at the low supply."""
     vcm = 0.5
     while vcm <= 0.9 + 1e-9:
@@ -87,7 +91,7 @@ def choose_vcm(pair, current, pmos, unit_current, vdd=budget.VDD_LOW):
         vcm = round(vcm + VCM_GRID, 3)
     else:
         raise SizingError("no VCM up to 0.9 V gives the tail its headroom")
-    load = devices.diode("pfet", pmos["w"], pmos["l"], unit_current, "sf_cold", vdd=vdd)
+    load = devices.diode("pfet", PMOS_UNIT["w"], PMOS_UNIT["l"], output_current / output_fingers, "sf_cold", vdd=vdd)
     pair_headroom = vdd - load["vgs"] - tails["sf_cold"]["tail"] - tails["sf_cold"]["vdsat"]
     log(f"VCM {vcm:.2f} V: tail {tails['ss_cold']['tail'] * 1e3:.0f} mV at ss_cold, "
         f"pair margin {pair_headroom * 1e3:.0f} mV at sf_cold and {vdd} V")
@@ -123,9 +127,9 @@ def size_miller(pair, current, cg):
     return {"c": cc, "side": side, "gm_ff_hot": gm}
 
 
-def size_zero_resistor(pmos, pmos_unit_current, output_units, output_unit_current, pmos_fingers):
+def size_zero_resistor(output_current, pmos_fingers, output_units, output_unit_current):
     """Series resistor of the Miller capacitor that moves its zero into the left half-plane."""
-    gm5 = devices.diode("pfet", pmos["w"], pmos["l"], pmos_unit_current, "tt")["gm"] * pmos_fingers
+    gm5 = devices.diode("pfet", PMOS_UNIT["w"], PMOS_UNIT["l"], output_current / pmos_fingers, "tt")["gm"] * pmos_fingers
     gm6 = devices.diode("nfet", NMOS_UNIT["w"], NMOS_UNIT["l"], output_unit_current, "tt")["gm"] * output_units
     target = ZERO_RESISTANCE_GM / (gm5 + gm6)
     length = devices.resistor_length(target)
@@ -138,15 +142,14 @@ def size(args=None):
     bias = currents["bias"]
     pair = size_pair(currents["tail"] / 2)
     pmos_unit_current = currents["tail"] / 2 / MIRROR_FINGERS
-    pmos = size_pmos(pmos_unit_current)
-    pmos_units = {"m3": MIRROR_FINGERS, "m4": MIRROR_FINGERS,
-                  "m5": units(currents["output"], pmos_unit_current, "output current")}
-    vcm, headroom = choose_vcm(pair, currents["tail"] / 2, pmos, pmos_unit_current)
+    output_pmos = size_output_pmos(currents["output"], pmos_unit_current)
+    pmos = dict(PMOS_UNIT)
+    pmos_units = {"m3": MIRROR_FINGERS, "m4": MIRROR_FINGERS, "m5": output_pmos["fingers"]}
+    vcm, headroom = choose_vcm(pair, currents["tail"] / 2, currents["output"], output_pmos["fingers"])
     cg_side = devices.mim_side_for(budget.CG / budget.CG_UNITS)
     pseudo = size_pseudo(budget.CG)
     miller = size_miller(pair, currents["tail"] / 2, budget.CG)
-    zero = size_zero_resistor(pmos, pmos_unit_current, currents["output_units"], currents["unit"],
-                              pmos_units["m5"])
+    zero = size_zero_resistor(currents["output"], pmos_units["m5"], currents["output_units"], currents["unit"])
     output = devices.diode("nfet", NMOS_UNIT["w"], NMOS_UNIT["l"], currents["unit"], "tt")
     cac_side = devices.mim_side_for(CAC_OVER_CGG * output["cgg"] * currents["output_units"])
     return {
@@ -157,7 +160,8 @@ def size(args=None):
         "currents": currents,
         "headroom": headroom,
         "nmos_unit": dict(NMOS_UNIT),
-        "pmos_unit": {"w": pmos["w"], "l": pmos["l"]},
+        "pmos_unit": dict(PMOS_UNIT),
+        "output_pmos": output_pmos,
         "devices": {
             "mb": {"kind": "nfet", **NMOS_UNIT, "m": BIAS_FINGERS, "d": "ibias", "g": "ibias", "s": "vss", "b": "vss"},
             "mt": {"kind": "nfet", **NMOS_UNIT, "m": currents["tail_units"], "d": "tail", "g": "ibias", "s": "vss", "b": "vss"},
