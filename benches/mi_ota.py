@@ -36,6 +36,7 @@ def environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(setting[name]).is_file():
             raise BenchError(f"{name} names {setting[name]}, which is missing")
+        setting[name] = str(Path(setting[name]).resolve())
     return setting
 
 

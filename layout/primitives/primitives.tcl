@@ -279,85 +279,70 @@ proc ladder::Spread {names counts} {
 }
 
 # Order mirror fingers around the row centre
-# Fingers come in pairs that share a drain, so the row is a palindrome of
-# pair tokens. When two devices have an odd number of pairs per half, the
-# larger one is split into single fingers at both ends. Its drains then sit
-# at the row ends, next to the dummies.
+# Fingers come in pairs that share a drain, so every run of one device is
+# even and both row ends are sources. The pair tokens form a palindrome with
+# at most one device in the centre. Further devices with an odd number of
+# pairs are placed in reflected pairs of different names next to the centre,
+# so their centroids are off centre.
 proc ladder::MirrorSequence {devices} {
     set names [dict keys $devices]
-    if {[llength $names] == 1} {
-        return [lrepeat [dict get $devices [lindex $names 0]] [lindex $names 0]]
-    }
 
-    # Count pair tokens
-    set tokens [dict create]
+    # Count pair tokens per half
+    set halfCounts {}
     set odd {}
     foreach name $names {
         set pairs [expr {[dict get $devices $name] / 2}]
-        dict set tokens $name $pairs
-        if {$pairs % 2} {lappend odd $name}
-    }
-
-    # Split the largest odd device over both ends
-    set endName ""
-    if {[llength $odd] >= 2} {
-        set endName [lindex $odd 0]
-        foreach name $odd {
-            if {[dict get $devices $name] > [dict get $devices $endName]} {
-                set endName $name
-            }
+        lappend halfCounts [expr {$pairs / 2}]
+        if {$pairs % 2} {
+            lappend odd [list $name [dict get $devices $name]]
         }
-        dict incr tokens $endName -1
     }
 
-    # Mirror half the tokens around the leftover centre tokens
-    set halfCounts {}
+    # Give the centre to the largest odd device
+    set odd [lmap entry [lsort -integer -decreasing -index 1 $odd] {lindex $entry 0}]
     set centre {}
-    foreach name $names {
-        set count [dict get $tokens $name]
-        lappend halfCounts [expr {$count / 2}]
-        if {$count % 2} {lappend centre $name}
+    if {[llength $odd] % 2} {
+        set centre [lindex $odd 0]
+        set odd [lrange $odd 1 end]
     }
+
     set half [Spread $names $halfCounts]
-    set pairs [concat $half $centre [lreverse $half]]
+    set left $half
+    set right [lreverse $half]
+    foreach {first second} $odd {
+        lappend left $first
+        set right [linsert $right 0 $second]
+    }
 
     set sequence {}
-    if {$endName ne ""} {lappend sequence $endName}
-    foreach name $pairs {
+    foreach name [concat $left $centre $right] {
         lappend sequence $name $name
     }
-    if {$endName ne ""} {lappend sequence $endName}
     return $sequence
 }
 
 # Assign a net to every diffusion of a row
 # Diffusions alternate source and drain, and one between two different
-# devices must be a source.
-proc ladder::RowNets {sequence dummies} {
+# devices must be a source. Both row ends must be sources, so that every
+# dummy has its gate and both diffusions on the source net.
+proc ladder::RowNets {caller sequence dummies} {
     set count [llength $sequence]
-    set parity ""
-    foreach candidate {0 1} {
-        set fits 1
-        for {set j 1} {$j < $count} {incr j} {
-            if {[lindex $sequence $j-1] ne [lindex $sequence $j] && $j % 2 != $candidate} {
-                set fits 0
-                break
-            }
+    set runs {}
+    set run 1
+    for {set j 1} {$j <= $count} {incr j} {
+        if {$j < $count && [lindex $sequence $j-1] eq [lindex $sequence $j]} {
+            incr run
+            continue
         }
-        if {$fits} {
-            set parity $candidate
-            break
+        if {$run % 2} {
+            error "$caller: finger order $sequence has a run of $run [lindex $sequence $j-1] fingers, so a drain would sit at a device boundary or a row end (every run must be even)"
         }
-    }
-    if {$parity eq ""} {
-        error "ladder: internal error, no source/drain order fits $sequence"
+        set run 1
     }
     set nets [lrepeat $dummies source]
     for {set j 0} {$j <= $count} {incr j} {
-        if {$j % 2 == $parity} {
+        if {$j % 2 == 0} {
             lappend nets source
-        } elseif {$j == 0} {
-            lappend nets drain.[lindex $sequence 0]
         } else {
             lappend nets drain.[lindex $sequence $j-1]
         }
@@ -509,11 +494,9 @@ proc ladder::mirror {args} {
     set devices [NameCounts $caller devices [dict get $options devices]]
     set dummies [Count $caller dummies [dict get $options dummies]]
     set origin [Point $caller origin [dict get $options origin]]
-    if {[dict size $devices] > 1} {
-        dict for {name count} $devices {
-            if {$count % 2} {
-                error "$caller: -devices finger count of $name must be even when the mirror has more than one device (got $count)"
-            }
+    dict for {name count} $devices {
+        if {$count % 2} {
+            error "$caller: -devices finger count of $name must be even, so that both row ends are sources (got $count)"
         }
     }
     CheckTech $caller
@@ -526,7 +509,7 @@ proc ladder::mirror {args} {
     foreach finger $fingers {
         lappend gateNets [expr {$finger eq "dummy" ? "" : "gate"}]
     }
-    set diffNets [RowNets $sequence $dummies]
+    set diffNets [RowNets $caller $sequence $dummies]
     set sdTracks [list source]
     foreach name [dict keys $devices] {
         lappend sdTracks drain.$name
@@ -562,6 +545,9 @@ proc ladder::cc_pair {args} {
     if {$fingers % 2} {
         error "$caller: -fingers must be even (got $fingers)"
     }
+    if {$fingers % 4} {
+        error "$caller: -fingers must be a multiple of 4, so that every run of a row is even and both row ends are sources (got $fingers)"
+    }
     CheckTech $caller
 
     # Lay out the rows of the pattern
@@ -586,7 +572,7 @@ proc ladder::cc_pair {args} {
         foreach finger $fingerList {
             lappend gateNets [expr {$finger eq "dummy" ? "" : "gate.$finger"}]
         }
-        set row [MosRow $type $w $l $fingerList $gateNets [RowNets $sequence $dummies] \
+        set row [MosRow $type $w $l $fingerList $gateNets [RowNets $caller $sequence $dummies] \
             $sdTracks $gateTracks]
 
         # Stack rows upwards

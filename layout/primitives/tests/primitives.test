@@ -243,7 +243,19 @@ test params-odd-fingers {a pair with an odd finger count fails} -body {
 
 test params-odd-mirror {a multi-device mirror with an odd finger count fails} -body {
     failure {ladder::mirror -type nfet -w 1 -l 0.5 -devices {ref 3 out 4}}
-} -result {ladder::mirror: -devices finger count of ref must be even when the mirror has more than one device (got 3)}
+} -result {ladder::mirror: -devices finger count of ref must be even, so that both row ends are sources (got 3)}
+
+test params-odd-single {a one-device mirror with an odd finger count fails} -body {
+    failure {ladder::mirror -type nfet -w 1 -l 0.5 -devices {m 3}}
+} -result {ladder::mirror: -devices finger count of m must be even, so that both row ends are sources (got 3)}
+
+test params-pair-runs {a pair whose rows would end on a drain fails} -body {
+    set messages {}
+    foreach {pattern fingers} {abba 2 quad 2 abba 6 quad 6} {
+        lappend messages [failure {ladder::cc_pair -type nfet -w 1 -l 0.5 -fingers $fingers -pattern $pattern}]
+    }
+    lsort -unique $messages
+} -result {{ladder::cc_pair: -fingers must be a multiple of 4, so that every run of a row is even and both row ends are sources (got 2)} {ladder::cc_pair: -fingers must be a multiple of 4, so that every run of a row is even and both row ends are sources (got 6)}}
 
 test params-device-type {a wrong device type fails} -body {
     failure {ladder::mirror -type pmos -w 1 -l 0.5 -devices {a 2}}
@@ -338,7 +350,7 @@ test mirror-origin {the bbox starts at the origin} -body {
 
 test mirror-centroid {each device centroid is at the array centre where the counts allow} -body {
     set offsets {}
-    foreach devices {{ref 2 tail 6} {ref 2 out 4} {ref 4 out 8} {a 6 b 6} {a 2 b 4 c 6} {a 4 b 8 c 2}} {
+    foreach devices {{mb 2 mt 12} {m4 4 m3 4} {ref 2 out 4} {ref 4 out 8} {a 4 b 8 c 2} {a 2 b 8 c 4}} {
         newCell [cellName mirror]
         set result [ladder::mirror -type pfet -w 0.84 -l 0.5 -devices $devices]
         lassign [dict get $result bbox] x1 y1 x2 y2
@@ -368,19 +380,29 @@ test mirror-spread {three equal devices keep two off centre, symmetric about it}
     list [lindex $offsets 0] [expr {[lindex $offsets 1] + [lindex $offsets 2]}]
 } -result {0.000 0.0}
 
+test mirror-order {fingers come in drain-sharing pairs mirrored about the centre} -body {
+    set orders {}
+    foreach devices {{b 2 t 12} {x 4 y 4} {m 2} {r 2 t 6} {a 6 b 6} {a 2 b 2 c 2}} {
+        set order [join [ladder::MirrorSequence [dict create {*}$devices]] ""]
+        progress "$devices: $order"
+        lappend orders $order
+    }
+    set orders
+} -result {ttttttbbtttttt xxyyyyxx mm ttttrrtt aabbaabbbbaa bbaacc}
+
 test mirror-single {a one-device mirror is a plain transistor with dummies} -body {
     newCell [cellName mirror]
-    set result [ladder::mirror -type nfet -w 2 -l 1 -devices {m 3}]
+    set result [ladder::mirror -type nfet -w 2 -l 1 -devices {m 4}]
     list [dict keys [dict get $result terminals]] [dict get [device $result m] fingers] \
         [dict get [device $result dummy] fingers]
-} -result {{source drain.m gate} 3 2}
+} -result {{source drain.m gate} 4 2}
 
 set mirrorCells {}
 test mirror-drc {mirrors over a range of parameters are clean in Magic} -body {
     set errors 0
     foreach {type w l devices dummies} {
-        nfet 0.42 0.35 {a 1} 1
-        pfet 0.42 0.35 {a 1} 0
+        nfet 0.42 0.35 {a 2} 1
+        pfet 0.42 0.35 {a 2} 0
         nfet 1 0.5 {ref 2 tail 6} 1
         pfet 1 0.5 {ref 2 tail 6} 2
         nfet 5 2 {a 4 b 8 c 2} 1
@@ -503,13 +525,47 @@ test mirror-extract-positions {extracted finger positions match the reported cen
     list [llength $xs] [llength [lsort -unique $offsets]]
 } -result {8 1}
 
+# Sort extracted devices into dummies with every terminal on source and
+# the rest, and name any device that has a drain on source
+proc dummyTerminals {devices} {
+    set kinds {}
+    foreach device $devices {
+        lassign [dict get $device nets] drain gate source
+        if {$gate eq "source" && $drain eq "source" && $source eq "source"} {
+            lappend kinds shorted
+        } elseif {$gate eq "source"} {
+            lappend kinds "dummy $drain/$source"
+        } elseif {$drain eq "source" && $source eq "source"} {
+            lappend kinds "shorted $gate"
+        } else {
+            lappend kinds device
+        }
+    }
+    return [count $kinds]
+}
+
+test mirror-dummies {end dummies extract with gate and both diffusions on source} -body {
+    set summary {}
+    foreach {devices dummies} {{ref 2 tail 6} 1 {mb 2 mt 12} 1 {a 2 b 2 c 2} 2 {m 2} 1} {
+        set cell [cellName mirror_lvs]
+        newCell $cell
+        set result [ladder::mirror -type nfet -w 1 -l 0.5 -devices $devices -dummies $dummies]
+        labelTerminals $result
+        labelTerminals [ringAround nfet $result]
+        set kinds [dummyTerminals [extractDevices $cell]]
+        progress "$devices dummies $dummies: $kinds"
+        lappend summary $kinds
+    }
+    set summary
+} -result {{device 8 shorted 2} {device 14 shorted 2} {device 6 shorted 4} {device 2 shorted 2}}
+
 # ---------------------------------------------------------------
 # Common-centroid pair
 # ---------------------------------------------------------------
 
 test cc-centroid {both halves share one centroid} -body {
     set misses {}
-    foreach {pattern fingers} {abba 2 abba 4 abba 6 quad 2 quad 4 quad 6} {
+    foreach {pattern fingers} {abba 4 abba 8 abba 12 quad 4 quad 8 quad 12} {
         newCell [cellName cc]
         set result [ladder::cc_pair -type nfet -w 1 -l 0.5 -fingers $fingers -pattern $pattern]
         set a [centroid [dict get [device $result a] centres]]
@@ -544,12 +600,12 @@ set ccCells {}
 test cc-drc {pairs over a range of parameters are clean in Magic} -body {
     set errors 0
     foreach {type w l fingers pattern dummies} {
-        nfet 0.42 0.35 2 abba 1
-        pfet 0.42 0.35 2 quad 1
+        nfet 0.42 0.35 4 abba 1
+        pfet 0.42 0.35 4 quad 1
         nfet 2 1 4 abba 0
         pfet 2 1 4 quad 2
-        nfet 1 0.5 6 quad 1
-        pfet 5 3 6 abba 1
+        nfet 1 0.5 8 quad 1
+        pfet 5 3 8 abba 1
     } {
         set cell [cellName cc_drc]
         newCell $cell
@@ -585,6 +641,21 @@ test cc-extract {the extracted pair has separate gates and drains and a shared s
     }
     count $pairs
 } -result {dummy 4 gate_a:drain_a:sky130_fd_pr__pfet_01v8_lvt:2/1:ring 4 gate_b:drain_b:sky130_fd_pr__pfet_01v8_lvt:2/1:ring 4}
+
+test cc-dummies {end dummies of both patterns extract fully on source} -body {
+    set summary {}
+    foreach {pattern fingers} {abba 4 quad 4 abba 8} {
+        set cell [cellName cc_lvs]
+        newCell $cell
+        set result [ladder::cc_pair -type nfet -w 1 -l 0.5 -fingers $fingers -pattern $pattern]
+        labelTerminals $result
+        labelTerminals [ringAround nfet $result]
+        set kinds [dummyTerminals [extractDevices $cell]]
+        progress "$pattern $fingers: $kinds"
+        lappend summary $kinds
+    }
+    set summary
+} -result {{device 8 shorted 2} {device 8 shorted 4} {device 16 shorted 2}}
 
 # ---------------------------------------------------------------
 # Guard ring
@@ -643,7 +714,7 @@ test ring-shared {MOS primitives 0.3 um apart share one ring cleanly} -body {
         newCell $cell
         set first [ladder::mirror -type $type -w 1 -l 0.5 -devices {ref 2 tail 6}]
         set x [expr {[lindex [dict get $first bbox] 2] + 0.3}]
-        set second [ladder::cc_pair -type $type -w 1 -l 0.5 -fingers 2 -origin [list $x 0]]
+        set second [ladder::cc_pair -type $type -w 1 -l 0.5 -fingers 4 -origin [list $x 0]]
         set y [expr {[lindex [dict get $first bbox] 3] + 0.3}]
         set third [ladder::mirror -type $type -w 2 -l 1 -devices {a 4} -origin [list 0 $y]]
         set box [ladder::Union [list [dict get $first bbox] [dict get $second bbox] [dict get $third bbox]]]
