@@ -327,7 +327,6 @@ proc ladder::MirrorSequence {devices} {
 # dummy has its gate and both diffusions on the source net.
 proc ladder::RowNets {caller sequence dummies} {
     set count [llength $sequence]
-    set runs {}
     set run 1
     for {set j 1} {$j <= $count} {incr j} {
         if {$j < $count && [lindex $sequence $j-1] eq [lindex $sequence $j]} {
@@ -837,15 +836,13 @@ proc ladder::pseudo_res {args} {
         }
         lappend shapes $strap
     } else {
-        # Climb on met2 from a middle inside a row to the top side
+        # Climb on met1 from a middle inside a row to the top side
+        # The inside of the stack carries met1 only at the row ends, so the
+        # strap leaves met2 free for wires that cross the stack.
         set y0 [expr {[dict get $nodeRow $midNode] * $rowPitch}]
-        set yc [expr {$y0 + $w + 300}]
         set ytop [expr {$iy2 + [Half $ringWidth]}]
         lappend shapes [list mcon [expr {$x - $half}] [expr {$y0 + 60}] [expr {$x + $half}] [expr {$y0 + $w - 60}]]
-        lappend shapes [list metal1 [expr {$x - 130}] $y0 [expr {$x + 130}] [expr {$yc + 160}]]
-        lappend shapes [list via1 [expr {$x - 130}] [expr {$yc - 130}] [expr {$x + 130}] [expr {$yc + 130}]]
-        lappend shapes [list via1 [expr {$x - 130}] [expr {$ytop - 130}] [expr {$x + 130}] [expr {$ytop + 130}]]
-        set strap [list metal2 [expr {$x - 150}] [expr {$yc - 160}] [expr {$x + 150}] [expr {$ytop + 160}]]
+        set strap [list metal1 [expr {$x - 130}] $y0 [expr {$x + 130}] $ytop]
         lappend shapes $strap
     }
 
@@ -1077,14 +1074,17 @@ proc ladder::cap_array {args} {
     foreach name $names {
         set xb [expr {$left - 500 - 500 * $k}]
         set ys [dict get $trackYs $name]
+        set tracks {}
         foreach y $ys {
-            lappend shapes [list metal2 [expr {$xb - 160}] [expr {$y - 150}] $trackRight [expr {$y + 150}]]
+            set track [list metal2 [expr {$xb - 160}] [expr {$y - 150}] $trackRight [expr {$y + 150}]]
+            lappend shapes $track
+            lappend tracks $track
             lappend shapes [list via1 [expr {$xb - 130}] [expr {$y - 130}] [expr {$xb + 130}] [expr {$y + 130}]]
         }
         set bus [list metal1 [expr {$xb - 130}] [expr {[::tcl::mathfunc::min {*}$ys] - 160}] \
             [expr {$xb + 130}] [expr {[::tcl::mathfunc::max {*}$ys] + 160}]]
         lappend shapes $bus
-        dict set terminals bottom.$name [list $bus]
+        dict set terminals bottom.$name [concat [list $bus] $tracks]
         incr k
     }
     if {$ring} {

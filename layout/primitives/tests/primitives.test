@@ -865,6 +865,34 @@ test res-extract {2N pfets in series from a to b, gates on the pair middles, wel
     set summary
 } -result {{{sky130_fd_pr__pfet_01v8_lvt:0.42/5 4} {mid 4} 4 4 2} {{sky130_fd_pr__pfet_01v8_lvt:0.42/5 6} {mid 6} 6 6 3} {{sky130_fd_pr__pfet_01v8_lvt:0.42/5 8} {mid 8} 8 8 4}}
 
+test res-crossing {a met2 wire across a stack between its pads is clean and joins no net} -body {
+    set summary {}
+    foreach {pairs rows} {3 3 2 2 5 5} {
+        set cell [cellName res_lvs]
+        newCell $cell
+        set result [ladder::pseudo_res -pairs $pairs -rows $rows -l 5]
+        labelTerminals $result
+        lassign [dict get $result bbox] x1 y1 x2 y2
+        lassign [lindex [dict get $result terminals a] 0] layer ax1 ay1 ax2 ay2
+
+        # Cross in the gap below the last row, where an odd middle climbs
+        set y [expr {$ay2 + 0.6 + ($rows - 1) * 1.32 - 0.6}]
+        box ${x1}um ${y}um ${x2}um [expr {$y + 0.3}]um
+        paint metal2
+        label cross c metal2
+        set errors [magicDrc $cell]
+
+        # Look for the crossing label merged into another net
+        extractDevices $cell
+        set file [open $cell.ext]
+        set merged [regexp -all -line {^equiv .*"cross"} [read $file]]
+        close $file
+        progress "pairs $pairs rows $rows: DRC $errors, nets merged with the crossing $merged"
+        lappend summary [list $errors $merged]
+    }
+    set summary
+} -result {{0 0} {0 0} {0 0}}
+
 test res-folding {rows fold the stack and keep every device} -body {
     newCell [cellName res]
     set flat [ladder::pseudo_res -pairs 4 -rows 1 -l 5]
@@ -925,6 +953,27 @@ test cap-centroid {names with even counts share the array centroid} -body {
     }
     set misses
 } -result {}
+
+test cap-terminals {each bottom terminal lists its bus and one met2 track per row} -body {
+    newCell [cellName cap]
+    set result [ladder::cap_array -units {a 3 b 3} -w 3]
+    set rows [llength [dict get $result grid]]
+    set summary [list $rows]
+    foreach name {a b} {
+        set rects [dict get $result terminals bottom.$name]
+        set layers [lmap rect $rects {lindex $rect 0}]
+        lassign [lindex $rects 0] layer bx1 by1 bx2 by2
+
+        # Check that every track starts under the bus
+        set under 0
+        foreach rect [lrange $rects 1 end] {
+            lassign $rect layer x1 y1 x2 y2
+            incr under [expr {$x1 <= $bx1 && $x2 > $bx2 && $y1 >= $by1 && $y2 <= $by2}]
+        }
+        lappend summary [count $layers] $under
+    }
+    set summary
+} -result {2 {met1 1 met2 2} 2 {met1 1 met2 2} 2}
 
 test cap-pitch {the drawn unit pitch, measured on extracted device positions} -body {
     set measured {}

@@ -9,7 +9,7 @@ Start Magic with the kit's startup file, load or create your cell and source the
 ```tcl
 source layout/primitives/primitives.tcl
 load mi_ota
-set tail [ladder::mirror -type nfet -w 2 -l 1 -devices {ref 2 tail 6} -origin {0 0}]
+set tail [ladder::mirror -type nfet -w 2 -l 1 -devices {ref 2 tail 12} -origin {0 0}]
 set ring [ladder::guard_ring -type ptap -box [dict get $tail bbox]]
 ```
 
@@ -31,14 +31,14 @@ Every proc returns a dict with these keys.
 
 ## Current mirror
 
-`ladder::mirror` draws all devices on one diffusion row with a shared gate and a shared source. Fingers come in pairs that share a drain, and the pairs are laid out as a palindrome, so each device's finger centroid falls on the row centre wherever the counts allow this. For `{ref 2 tail 6}` the row is `tail tail-tail ref-ref tail-tail tail`, with the single tail fingers at the two ends. The diode connection is left to your cell script.
+`ladder::mirror` draws all devices on one diffusion row with a shared gate and a shared source. Fingers come in pairs that share a drain, so both row ends are sources and every end dummy has its gate and both diffusions on `source`. The pairs are laid out as a palindrome with at most one device in the centre, so each device's finger centroid falls on the row centre when no more than one device has an odd number of pairs. For `{ref 2 tail 12}` the row is `tt tt tt rr tt tt tt`. Further devices with an odd number of pairs are placed next to the centre in reflected pairs of different names, which puts their centroids slightly off centre. For `{ref 2 tail 6}` the row is `tt tt rr tt`. The diode connection is left to your cell script.
 
 | Parameter | Default | Meaning |
 | --- | --- | --- |
 | `-type` | required | `nfet` or `pfet` (the LVT devices) |
 | `-w` | required | Finger width, at least 0.42 um |
 | `-l` | required | Gate length, at least 0.35 um |
-| `-devices` | required | Ordered name/finger-count pairs, for example `{ref 2 tail 6}`. Counts must be even when there is more than one device. |
+| `-devices` | required | Ordered name/finger-count pairs, for example `{ref 2 tail 12}`. Every count must be even. |
 | `-dummies` | 1 | Dummy gates at each end |
 | `-origin` | `{0 0}` | Lower-left corner of the bbox |
 
@@ -48,7 +48,7 @@ Every proc returns a dict with these keys.
 | `source` | met2 | Lowest track above the row |
 | `drain.NAME` | met2 | One track per device above `source`, in `-devices` order |
 
-Dummy gates are tied to `source` through li at the row ends. A mirror of one device is a plain transistor with dummies, and its finger count may be odd. The finger pitch is L + 0.29 um, the row is (fingers + 2 × dummies) × (L + 0.29) + 0.32 um wide, and it is W + 1.52 um + 0.46 um per device high.
+Dummy gates are tied to `source` through li at the row ends. A mirror of one device is a plain transistor with dummies. The finger pitch is L + 0.29 um, the row is (fingers + 2 × dummies) × (L + 0.29) + 0.32 um wide, and it is W + 1.52 um + 0.46 um per device high.
 
 ## Common-centroid pair
 
@@ -57,7 +57,7 @@ Dummy gates are tied to `source` through li at the row ends. A mirror of one dev
 | Parameter | Default | Meaning |
 | --- | --- | --- |
 | `-type`, `-w`, `-l` | required | As for the mirror |
-| `-fingers` | required | Fingers per device, even and at least 2 |
+| `-fingers` | required | Fingers per device, a multiple of 4, so that each device's runs in a row are even and both row ends are sources |
 | `-pattern` | `abba` | `abba` or `quad` |
 | `-dummies` | 1 | Dummy gates at each end of each row |
 | `-origin` | `{0 0}` | Lower-left corner of the bbox |
@@ -100,7 +100,9 @@ The only terminal is `ring`, the four met1 sides. Because the ring is on met1 al
 | --- | --- | --- |
 | `a` | met2 | 0.6 um pad below the left end of the first row |
 | `b` | met2 | 0.6 um pad above the last end of the last row |
-| `mid` | met1, met2 | The ring sides and the strap from the middle node |
+| `mid` | met1 | The ring sides and the strap from the middle node |
+
+Inside the ring, met1 is used only at the row ends and by the strap from the middle node, and met2 only by the `a` and `b` pads. A wire on met2 can therefore cross a stack anywhere away from the pads.
 
 Note that the n-well of a pseudo-resistor is on its middle node, not on VDD, so it must never merge with another n-well.
 
@@ -120,7 +122,7 @@ Each unit has its own met3 bottom plate with a tab that reaches down over met2 t
 | Terminal | Layer | Where |
 | --- | --- | --- |
 | `top` | met4, met2 | 1 um pad stack below the array, at the foot of the spine |
-| `bottom.NAME` | met1 | Vertical bus left of the array, the first name nearest to it |
+| `bottom.NAME` | met1, met2 | Vertical bus left of the array, the first name nearest to it, then the met2 track of every row |
 | `dummy` | met2 | Pad below the bottom-left dummy, only with the dummy ring |
 
 The unit pitch was measured on the extracted device positions by the `cap-pitch` test.
@@ -150,7 +152,7 @@ To wire between the tracks of a MOS primitive inside its ring, either cross the 
 
 ## Extracted netlists
 
-Dummies extract as real transistors and capacitors, so your LVS schematic must contain them. A MOS dummy has its gate on `source`. Where the finger order puts drains at the row ends (for example the `tail` drain of `{ref 2 tail 6}`), the dummy next to that drain connects it to `source` as an off transistor, which adds its leakage and capacitance to that drain. When both sides of a dummy are on `source`, Magic reports "device missing 1 terminal" and extracts the dummy with all three terminals on `source`. Capacitor dummies extract with both plates on `dummy`.
+Every MOS dummy has its gate and both diffusions on `source`, and Magic extracts it with all three terminals on `source`. The project's sign-off LVS drops such fully shorted dummies, so your schematic does not list them. Capacitor dummies extract with both plates on `dummy`.
 
 ## Tests
 
@@ -160,4 +162,4 @@ Run the tests from the repository root:
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/primitives/tests/run.tcl
 ```
 
-The run takes about half a minute and writes its scratch files to `build/primitives-tests`. It exits with 1 if a test fails and with 2 if the run stops outside a test. The tests cover the parameter checks, finger counts and centroids, ring enclosure, the capacitor grid and pitch, Magic DRC over a range of parameters for every primitive, the KLayout deck on the same cells, and the device count, sizes and nets of an extracted netlist for every primitive. The KLayout deck runs with `feol`, `beol` and `offgrid` on, and those tests are skipped when `klayout` is not on the path.
+The run takes about half a minute and writes its scratch files to `build/primitives-tests`. It exits with 1 if a test fails and with 2 if the run stops outside a test. The tests cover the parameter checks, finger counts, finger order and centroids, the nets of the end dummies, ring enclosure, the capacitor grid and pitch, Magic DRC over a range of parameters for every primitive, the KLayout deck on the same cells, and the device count, sizes and nets of an extracted netlist for every primitive. The KLayout deck runs with `feol`, `beol` and `offgrid` on, and those tests are skipped when `klayout` is not on the path.
