@@ -66,7 +66,8 @@ def amplifying_devices(lines):
     """MOS devices that can leave saturation.
 
     Pseudo-resistors are left out because they sit in wells of their own and work in
-    cut-off, and diode-connected devices because their drain follows their gate.
+    cut-off, and diode-connected devices and dummies because their gate sits on one of
+    their diffusions, which extraction may name either drain or source.
     """
     found = []
     for line in lines:
@@ -76,11 +77,11 @@ def amplifying_devices(lines):
         model = next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
         if model not in ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"):
             continue
-        drain, gate, bulk = fields[1].lower(), fields[2].lower(), fields[4].lower()
-        if bulk in ("vdd", "vss") and drain != gate:
+        drain, gate, source, bulk = (field.lower() for field in fields[1:5])
+        if bulk in ("vdd", "vss") and gate not in (drain, source):
             found.append((fields[0].lower(), model))
     if not found:
-        raise BenchError("the netlist has no MOS device with its bulk on a rail and its drain off its gate")
+        raise BenchError("the netlist has no MOS device with its bulk on a rail and its gate off its diffusions")
     return found
 
 
@@ -190,7 +191,8 @@ def bench_swing():
     _, folder = run_deck("mi_ota_follower.sp", "swing", analysis)
     names = [f"{name}.{part}" for name, _ in devices for part in ("vds", "vdsat")]
     time, data = measure.read_wrdata(folder / "swing.txt", names, complex_data=False)
-    vds = {name: data[f"{name}.vds"] for name, _ in devices}
+    # take the magnitude, because extraction may name either diffusion the drain
+    vds = {name: abs(data[f"{name}.vds"]) for name, _ in devices}
     vdsat = {name: data[f"{name}.vdsat"] for name, _ in devices}
     margin, device, when = measure.min_saturation_margin(time, vds, vdsat)
     print(f"note: least margin in {device} at {when * 1e6:.1f} us", flush=True)
@@ -203,21 +205,17 @@ def bench_gate():
     folder.mkdir(parents=True, exist_ok=True)
     probed = probe_netlist(setting["SIGNOFF_NETLIST"], folder / "probe.spice")
     corners = {}
-    for gate, branches in (("gp", {"inp1": "i(vinp1)", "inp2": "i(vinp2)"}),
-                           ("gn", {"inn1": "i(vinn1)", "inn2": "i(vinn2)"})):
-        vectors = " ".join(f"v({gate}) v(inn2) {current}" for current in branches.values())
+    for gate, branches in (("gp", ("inp1", "inp2")), ("gn", ("inn1", "inn2"))):
+        vectors = " ".join(f"v({gate}) i(v{branch})" for branch in branches)
         analysis = f"op\nac dec 20 0.001 1meg\nwrdata gate.txt {vectors}"
         _, run_folder = run_deck("mi_ota_gate.sp", f"gate_{gate}", analysis, netlist=probed, gate=gate)
-        names = [f"{input_name}.{part}" for input_name in branches for part in ("gate", "inn2", "current")]
+        names = [f"{branch}.{part}" for branch in branches for part in ("gate", "current")]
         freq, data = measure.read_wrdata(run_folder / "gate.txt", names, complex_data=True)
-        for input_name in branches:
-            across = data[f"{input_name}.gate"]
-            if input_name == "inn2":
-                across = across - data[f"{input_name}.inn2"]
-            result = measure.branch_corner(freq, data[f"{input_name}.current"], across, 0.01, 1e3)
-            print(f"note: {input_name} to {gate}: {result['r_ohm'] / 1e9:.3g} GOhm, "
+        for branch in branches:
+            result = measure.branch_corner(freq, data[f"{branch}.current"], data[f"{branch}.gate"], 0.01, 1e3)
+            print(f"note: {branch} to {gate}: {result['r_ohm'] / 1e9:.3g} GOhm, "
                   f"{result['c_farad'] * 1e15:.1f} fF, {result['corner_hz']:.3g} Hz", flush=True)
-            corners[input_name] = result["corner_hz"]
+            corners[branch] = result["corner_hz"]
     name, value = measure.worst(corners, "max")
     print(f"note: highest corner at input {name}", flush=True)
     figure("pr_corner_hz", value)

@@ -11,6 +11,9 @@ X0 n1 gp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
 X1 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
 X2 a_1# a_1# inp1 a_2# sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 X4 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+X5 vdd nd nd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+X6 tail tail tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+X7 tail gp n1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
 X3 gn gp sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
 .ends mi_ota
 """
@@ -19,11 +22,12 @@ X3 gn gp sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
 def test_devices_with_rail_bulk_are_kept_and_diodes_dropped():
     lines = mi_ota.subckt(NETLIST, "mi_ota")
     assert mi_ota.amplifying_devices(lines) == [("x0", "sky130_fd_pr__nfet_01v8_lvt"),
-                                                ("x1", "sky130_fd_pr__pfet_01v8_lvt")]
+                                                ("x1", "sky130_fd_pr__pfet_01v8_lvt"),
+                                                ("x7", "sky130_fd_pr__nfet_01v8_lvt")]
 
 
 def test_netlist_without_rail_devices_fails():
-    lines = mi_ota.subckt(NETLIST.replace(" vss sky130", " a_3# sky130").replace("out n1 vdd vdd", "out n1 vdd a_3#"), "mi_ota")
+    lines = mi_ota.subckt(NETLIST.replace(" vss sky130", " a_3# sky130").replace("out n1 vdd vdd", "out n1 vdd a_3#").replace("gp n1 vss", "gp n1 a_3#"), "mi_ota")
     with pytest.raises(mi_ota.BenchError, match="no MOS device"):
         mi_ota.amplifying_devices(lines)
 
