@@ -143,3 +143,61 @@ ground, and with the 48 nA bias input from a bench current source.
 
 The saturation margin leaves out the pseudo-resistors, which work in cut-off,
 and the diode-connected devices mb and m4, whose drain follows their gate.
+
+Results
+-------
+
+The figures below are from ``signoff run signoff/ladder.toml``, run by .ci/run in a
+clean clone of commit 993a9ef, on the netlist that Magic extracted from the
+layout. The worst corner is the one with the least margin to the row's limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - Worst corner
+   * - mi_ota_dc_gain
+     - at least 38 dB
+     - 47.2 dB
+     - 43.8 dB at fs_hot
+   * - mi_ota_bandwidth
+     - at least 1 MHz
+     - 1.16 MHz
+     - 1.07 MHz at ss_cold
+   * - mi_ota_phase_margin
+     - at least 60 degrees
+     - 66.4 degrees
+     - 61.5 degrees at ff_hot
+   * - mi_ota_current
+     - at most 0.8 uA
+     - 0.753 uA
+     - 0.780 uA at ff_hot
+   * - mi_ota_sat_margin
+     - at least 100 mV
+     - 174 mV
+     - 117 mV at ss_cold (tail mt)
+   * - mi_ota_pr_corner
+     - at most 50 Hz
+     - 0.38 Hz
+     - 45.6 Hz at fs_hot
+   * - mi_ota_sat_margin_supply_ends
+     - at least 100 mV
+     - 174 mV at 1.14 V
+     - 62 mV at sf_cold and 1.14 V (pair m1), not met
+   * - mi_ota.area_um2
+     - none of its own
+     - 4,571 um2
+     -
+
+The supply-end row is not met. At sf_cold the slow PMOS needs a large Vsg, which
+lowers the first-stage output, and at 1.14 V the input pair keeps only 62 mV on
+the peaks of the 200 mVpp signal. Fewer output PMOS fingers lift that node less,
+but the copy m3 then falls under 100 mV at fs_hot, where the fast low-Vt PMOS has
+the least Vsg. The row stays in signoff/pending.
+
+At fs_hot the bench reads 7.24 GOhm and 482 fF for each input branch. The sizing's
+hand estimate is 10 pairs of 0.756 GOhm (one pair simulated alone at fs_hot) and
+the 0.5 pF CG scaled by the kit's low capacitance corner to about 0.48 pF, which
+gives 43.6 Hz against the bench's 45.6 Hz.
