@@ -197,7 +197,7 @@ the peaks of the 200 mVpp signal. Fewer output PMOS fingers lift that node less,
 but the copy m3 then falls under 100 mV at fs_hot, where the fast low-Vt PMOS has
 the least Vsg. The row stays in signoff/pending.
 
-At fs_hot the bench reads 7.24 GOhm and 482 fF for each input branch. The sizing's
-hand estimate is 10 pairs of 0.756 GOhm (one pair simulated alone at fs_hot) and
-the 0.5 pF CG scaled by the kit's low capacitance corner to about 0.48 pF, which
-gives 43.6 Hz against the bench's 45.6 Hz.
+At fs_hot the bench reads 7.24 GOhm and 482 fF for each input branch, 45.6 Hz.
+As a second calculation, ten pairs of 0.756 GOhm (one pair simulated alone at
+fs_hot) and two 11.1 um MIM units of the kit's model at fs_hot (443 fF in all,
+without the wiring) give 1/(2 pi Rpr CG) = 47.5 Hz.
