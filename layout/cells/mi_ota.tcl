@@ -95,6 +95,15 @@ proc ota::riser {net x ys} {
     return [list met1 [expr {$x - 0.13}] [expr {$low - 0.16}] [expr {$x + 0.13}] [expr {$high + 0.16}]]
 }
 
+# Reach every rectangle from a riser at x and draw the riser through them all
+proc ota::trunk {net x rects} {
+    set ys {}
+    foreach rect $rects {
+        lappend ys [reach $net $rect $x]
+    }
+    return [riser $net $x $ys]
+}
+
 proc ota::terminal {result name} {
     return [dict get $result terminals $name]
 }
@@ -518,43 +527,24 @@ proc ota::build {} {
     set xGp [expr {min([centreX [firstOf $cp bottom.cp2]] - $pitch,
         [lindex [dict get $nmosRing bbox] 0] - 0.14 - 0.13)}]
     set xTail [expr {$xGp - $pitch}]
-    set gpYs {}
-    foreach rect [list [firstOf [dict get $placed rp1] b] [firstOf [dict get $placed rp2] b] \
-        [lindex [terminal $cp top] 1] [firstOf $n2Row gate.a]] {
-        lappend gpYs [reach gp $rect $xGp]
-    }
-    riser gp $xGp $gpYs
+    trunk gp $xGp [list [firstOf [dict get $placed rp1] b] [firstOf [dict get $placed rp2] b] \
+        [lindex [terminal $cp top] 1] [firstOf $n2Row gate.a]]
 
     # Route tail on the left side
-    set tailYs {}
-    foreach rect [list [firstOf $n1Row drain.mt] [firstOf $n2Row source]] {
-        lappend tailYs [reach tail $rect $xTail]
-    }
-    riser tail $xTail $tailYs
+    trunk tail $xTail [list [firstOf $n1Row drain.mt] [firstOf $n2Row source]]
 
     # Route gn down the column gap
-    set gnYs {}
-    foreach rect [list [firstOf [dict get $placed rn1] b] [firstOf [dict get $placed rn2] b] \
-        [lindex [terminal $cn top] 1] [firstOf $n2Row gate.b]] {
-        lappend gnYs [reach gn $rect $xGn]
-    }
-    riser gn $xGn $gnYs
+    trunk gn $xGn [list [firstOf [dict get $placed rn1] b] [firstOf [dict get $placed rn2] b] \
+        [lindex [terminal $cn top] 1] [firstOf $n2Row gate.b]]
 
     # Route ng from cac and rab to the m6 gate
-    set ngYs {}
-    foreach rect [list [lindex [terminal $cac bottom.cac] 1] [firstOf [dict get $placed rab] b] \
-        [firstOf $n3Row gate]] {
-        lappend ngYs [reach ng $rect $xNg]
-    }
-    riser ng $xNg $ngYs
+    trunk ng $xNg [list [lindex [terminal $cac bottom.cac] 1] [firstOf [dict get $placed rab] b] \
+        [firstOf $n3Row gate]]
 
     # Route ibias from rab to the bias diode
-    set ibiasYs {}
     set xIbias [dict get $xRisers ibias]
-    foreach rect [list [firstOf [dict get $placed rab] a] [firstOf $n1Row gate] [firstOf $n1Row drain.mb]] {
-        lappend ibiasYs [reach ibias $rect $xIbias]
-    }
-    set ibiasRiser [riser ibias $xIbias $ibiasYs]
+    set ibiasRiser [trunk ibias $xIbias [list [firstOf [dict get $placed rab] a] [firstOf $n1Row gate] \
+        [firstOf $n1Row drain.mb]]]
 
     # Bring out, nz and n1 to the right of the stacks
     set outRightYs [list [reach out [lindex [terminal $cc bottom.cc] 1] $xOut] \
