@@ -236,3 +236,15 @@ def test_stack_wells_sit_on_the_middle_node():
     nets = mi_ota.stack_nodes("rp1", stack)
     assert nets == ["inp1", "rp1_1", "rp1_2", "rp1_3", "rp1_4", "rp1_5", "gp"]
     assert mi_ota.stack_well("rp1", stack) == "rp1_3"
+
+
+def test_transient_operating_point_is_refused():
+    deck = "* fallback text\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho Note: Transient op started\n.endc\n.end\n"
+    with pytest.raises(kit.SpiceError, match="Transient op"):
+        kit.run(deck)
+
+
+def test_unparsed_printed_value_is_refused():
+    deck = "* text value\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho width = wide\n.endc\n.end\n"
+    with pytest.raises(kit.SpiceError, match="not a number"):
+        kit.run(deck)
