@@ -144,14 +144,14 @@ def run_deck(template, name, analysis, **values):
     return kit.run(deck, folder, name), folder
 
 
-def figure(name, value, unit=""):
+def figure(name, value):
     if not math.isfinite(value):
         raise BenchError(f"{name} is not finite")
     print(f"{name} = {value:.6g}", flush=True)
 
 
 def bench_loop():
-    analysis = "op\nprint i(vdd)\nac dec 40 0.01 100meg\nwrdata loop.txt v(out) v(fb) v(xdut.gp) v(xdut.gn)"
+    analysis = "op\nac dec 40 0.01 100meg\nwrdata loop.txt v(out) v(fb) v(xdut.gp) v(xdut.gn)"
     _, folder = run_deck("mi_ota_loop.sp", "loop", analysis)
     freq, data = measure.read_wrdata(folder / "loop.txt", ["out", "fb", "gp", "gn"], complex_data=True)
     loop = -data["out"] / data["fb"]
@@ -171,8 +171,8 @@ def bench_follower():
 
 
 def bench_supply():
-    values, _ = run_deck("mi_ota_follower.sp", "supply", "op\nlet supply = -i(vdd)-{ibias}\nprint supply"
-                         .replace("{ibias}", str(design()["ibias"])))
+    analysis = f"op\nlet supply = -i(vdd)-{design()['ibias']}\nprint supply"
+    values, _ = run_deck("mi_ota_follower.sp", "supply", analysis)
     current = kit.require(values, "supply")[0]
     figure("current_ua", current * 1e6)
 

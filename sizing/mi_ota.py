@@ -11,7 +11,7 @@ from .devices import SizingError
 
 PORTS = ["inp1", "inp2", "inn1", "inn2", "out", "ibias", "vdd", "vss"]
 STACKS = {"rp1": ("inp1", "gp"), "rp2": ("inp2", "gp"), "rn1": ("inn1", "gn"), "rn2": ("inn2", "gn")}
-NFET, PFET = devices.MODEL["nfet"], devices.MODEL["pfet"]
+PFET = devices.MODEL["pfet"]
 
 # fixed geometry choices
 NMOS_UNIT = {"w": 1.0, "l": 1.0}
@@ -137,19 +137,17 @@ def size_zero_resistor(output_current, pmos_fingers, output_units, output_unit_c
     return {"r": target, "l": length, "gm_tt": gm5 + gm6}
 
 
-def size(args=None):
+def size():
     currents = size_currents()
     bias = currents["bias"]
     pair = size_pair(currents["tail"] / 2)
     pmos_unit_current = currents["tail"] / 2 / MIRROR_FINGERS
     output_pmos = size_output_pmos(currents["output"], pmos_unit_current)
-    pmos = dict(PMOS_UNIT)
-    pmos_units = {"m3": MIRROR_FINGERS, "m4": MIRROR_FINGERS, "m5": output_pmos["fingers"]}
     vcm, headroom = choose_vcm(pair, currents["tail"] / 2, currents["output"], output_pmos["fingers"])
     cg_side = devices.mim_side_for(budget.CG / budget.CG_UNITS)
     pseudo = size_pseudo(budget.CG)
     miller = size_miller(pair, currents["tail"] / 2, budget.CG)
-    zero = size_zero_resistor(currents["output"], pmos_units["m5"], currents["output_units"], currents["unit"])
+    zero = size_zero_resistor(currents["output"], output_pmos["fingers"], currents["output_units"], currents["unit"])
     output = devices.diode("nfet", NMOS_UNIT["w"], NMOS_UNIT["l"], currents["unit"], "tt")
     cac_side = devices.mim_side_for(CAC_OVER_CGG * output["cgg"] * currents["output_units"])
     return {
@@ -168,9 +166,9 @@ def size(args=None):
             "m6": {"kind": "nfet", **NMOS_UNIT, "m": currents["output_units"], "d": "out", "g": "ng", "s": "vss", "b": "vss"},
             "m1": {"kind": "nfet", "w": pair["w"], "l": pair["l"], "m": pair["fingers"], "d": "n1", "g": "gp", "s": "tail", "b": "vss"},
             "m2": {"kind": "nfet", "w": pair["w"], "l": pair["l"], "m": pair["fingers"], "d": "nd", "g": "gn", "s": "tail", "b": "vss"},
-            "m3": {"kind": "pfet", "w": pmos["w"], "l": pmos["l"], "m": pmos_units["m3"], "d": "n1", "g": "nd", "s": "vdd", "b": "vdd"},
-            "m4": {"kind": "pfet", "w": pmos["w"], "l": pmos["l"], "m": pmos_units["m4"], "d": "nd", "g": "nd", "s": "vdd", "b": "vdd"},
-            "m5": {"kind": "pfet", "w": pmos["w"], "l": pmos["l"], "m": pmos_units["m5"], "d": "out", "g": "n1", "s": "vdd", "b": "vdd"},
+            "m3": {"kind": "pfet", **PMOS_UNIT, "m": MIRROR_FINGERS, "d": "n1", "g": "nd", "s": "vdd", "b": "vdd"},
+            "m4": {"kind": "pfet", **PMOS_UNIT, "m": MIRROR_FINGERS, "d": "nd", "g": "nd", "s": "vdd", "b": "vdd"},
+            "m5": {"kind": "pfet", **PMOS_UNIT, "m": output_pmos["fingers"], "d": "out", "g": "n1", "s": "vdd", "b": "vdd"},
         },
         "capacitors": {
             "cp1": {"top": "gp", "bottom": "inp1", "side": cg_side, "m": budget.CG_UNITS},
