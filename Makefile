@@ -22,7 +22,8 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build/mi_ota/mi_ota.spice build/mi_ota/mi_ota.json &: sizing/mi_ota.py sizing/devices.py sizing/kit.py sizing/budget.py | $(VENV)/ready
+build/mi_ota/mi_ota.spice build/mi_ota/mi_ota.json &: sizing/mi_ota.py sizing/devices.py sizing/kit.py sizing/budget.py \
+		benches/measure.py signoff/ladder.limits.toml | $(VENV)/ready
 	$(PYTHON) -m sizing.mi_ota build/mi_ota
 
 build/mi_ota/mi_ota.gds: build/mi_ota/mi_ota.json layout/cells/mi_ota.tcl layout/primitives/primitives.tcl
@@ -30,7 +31,7 @@ build/mi_ota/mi_ota.gds: build/mi_ota/mi_ota.json layout/cells/mi_ota.tcl layout
 
 test: test-python test-layout
 
-test-python: | $(VENV)/ready
+test-python: build/mi_ota/mi_ota.json | $(VENV)/ready
 	$(PYTHON) -m pytest -v sizing/tests benches/tests
 
 test-layout:

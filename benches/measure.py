@@ -216,6 +216,54 @@ def loop_crossing(freq, loop):
             "crossings": crossings}
 
 
+def _quotient(numerator, denominator, freq, name):
+    zero = np.flatnonzero(denominator == 0)
+    if zero.size:
+        _fail(f"{name}: denominator is zero at {freq[zero[0]]:g} Hz")
+    with np.errstate(all="ignore"):
+        quotient = numerator / denominator
+    bad = np.flatnonzero(~np.isfinite(quotient))
+    if bad.size:
+        _fail(f"{name}: quotient overflows at {freq[bad[0]]:g} Hz")
+    return quotient
+
+
+def voltage_injection(freq, out, fb):
+    """Tv = -out / fb with 1 V injected in series from out to fb."""
+    freq = _scale("voltage_injection freq", freq, positive=True)
+    out = _array("voltage_injection out", out, length=freq.size)
+    fb = _array("voltage_injection fb", fb, length=freq.size)
+    return _quotient(-out, fb, freq, "voltage_injection -out / fb")
+
+
+def current_injection(freq, current):
+    """Ti = ix / (1 - ix) with 1 A injected into fb and ix the part that flows on to out."""
+    freq = _scale("current_injection freq", freq, positive=True)
+    current = _array("current_injection current", current, length=freq.size)
+    return _quotient(current, 1 - current, freq, "current_injection ix / (1 - ix)")
+
+
+def double_injection(freq, tv, ti):
+    """Loop gain T = (Tv Ti - 1) / (Tv + Ti + 2) from Middlebrook's two injections.
+
+    For a forward path -A v with output impedance Zo into an input impedance Zin,
+    Tv = A + Zo / Zin and Ti = (1 + A) Zin / Zo, and T is A Zin / (Zin + Zo).
+    """
+    freq = _scale("double_injection freq", freq, positive=True)
+    tv = _array("double_injection tv", tv, length=freq.size)
+    ti = _array("double_injection ti", ti, length=freq.size)
+    return _quotient(tv * ti - 1, tv + ti + 2, freq, "double_injection (Tv Ti - 1) / (Tv + Ti + 2)")
+
+
+def loop_from_closed(freq, out, source):
+    """Loop gain H / (1 - H) of a unity-feedback loop from its closed-loop gain H = out / source."""
+    freq = _scale("loop_from_closed freq", freq, positive=True)
+    out = _array("loop_from_closed out", out, length=freq.size)
+    source = _array("loop_from_closed source", source, length=freq.size)
+    closed = _quotient(out, source, freq, "loop_from_closed H = out / source")
+    return _quotient(closed, 1 - closed, freq, "loop_from_closed H / (1 - H)")
+
+
 def dc_gain_db(freq, out, diff_in, at_hz):
     """Gain 20 log10 |out / diff_in| at at_hz, interpolated on log |gain| against log f."""
     freq = _scale("dc_gain_db freq", freq, positive=True)

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure
@@ -21,6 +23,8 @@ SEED_OPTIONS = ".option gmin=1e-9 itl1=3000"
 SWING_AMPLITUDE = 0.1
 SWING_FREQUENCY = 5e3
 SWING_PERIODS = 3
+LOW_INPUT_OFFSET = -0.1
+LOOP_SWEEP = "ac dec 40 0.01 100meg"
 
 
 class BenchError(RuntimeError):
@@ -137,7 +141,7 @@ def run_deck(template, name, analysis, **values):
     folder = Path(setting["SIGNOFF_DIR"]) / name
     common = {"header": setting["SIGNOFF_HEADER"], "netlist": values.pop("netlist", setting["SIGNOFF_NETLIST"]),
               "vdd": setting["SIGNOFF_VDD"], "vcm": data["vcm"], "ibias": data["ibias"],
-              "amplitude": SWING_AMPLITUDE, "frequency": SWING_FREQUENCY}
+              "amplitude": SWING_AMPLITUDE, "frequency": SWING_FREQUENCY, "offset": 0}
     common.update(values)
     nodeset = seeded(template, folder, common)
     deck = fill(template, options=PASS_OPTIONS, nodeset=nodeset, analysis=analysis, **common)
@@ -150,17 +154,66 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def bench_loop():
-    analysis = "op\nac dec 40 0.01 100meg\nwrdata loop.txt v(out) v(fb) v(xdut.gp) v(xdut.gn)"
-    _, folder = run_deck("mi_ota_loop.sp", "loop", analysis)
-    freq, data = measure.read_wrdata(folder / "loop.txt", ["out", "fb", "gp", "gn"], complex_data=True)
-    loop = -data["out"] / data["fb"]
+def loop_margin(freq, loop, name):
     crossing = measure.loop_crossing(freq, loop)
     if crossing["crossings"] != 1:
-        raise BenchError(f"the loop gain crosses unity {crossing['crossings']} times")
-    figure("dc_gain_db", measure.dc_gain_db(freq, data["out"], data["gp"] - data["gn"], freq[0]))
-    figure("unity_hz", crossing["unity_hz"])
-    figure("phase_margin_deg", crossing["phase_margin_deg"])
+        raise BenchError(f"the {name} crosses unity {crossing['crossings']} times")
+    return crossing
+
+
+def loop_figures(voltage_path, current_path):
+    """dc_gain_db, unity_hz and phase_margin_deg from the two injection runs."""
+    freq, voltage = measure.read_wrdata(voltage_path, ["out", "fb", "gp", "gn"], complex_data=True)
+    current_freq, current = measure.read_wrdata(current_path, ["current", "out", "fb"], complex_data=True)
+    if not np.array_equal(freq, current_freq):
+        raise BenchError(f"{voltage_path} and {current_path} hold different sweeps")
+
+    # check the ammeter run
+    # Refuse any voltage across the break above a part in 1e9 of the node voltage,
+    # because then the alter left vinject driving.
+    residue = np.abs(current["fb"] - current["out"])
+    scale = np.maximum(np.abs(current["fb"]), np.abs(current["out"]))
+    if np.any(residue > 1e-9 * scale):
+        index = int(np.argmax(residue > 1e-9 * scale))
+        raise BenchError(f"{current_path}: the break carries {residue[index]:.3g} V at {freq[index]:g} Hz "
+                         f"in the current injection run")
+
+    # combine the two injections
+    tv = measure.voltage_injection(freq, voltage["out"], voltage["fb"])
+    ti = measure.current_injection(freq, current["current"])
+    crossing = loop_margin(freq, measure.double_injection(freq, tv, ti), "loop gain")
+    return {"dc_gain_db": measure.dc_gain_db(freq, voltage["out"], voltage["gp"] - voltage["gn"], freq[0]),
+            "unity_hz": crossing["unity_hz"],
+            "phase_margin_deg": crossing["phase_margin_deg"]}
+
+
+def follower_margin(path):
+    """Phase margin of the loop gain H / (1 - H) taken from the closed follower."""
+    freq, data = measure.read_wrdata(path, ["out", "in"], complex_data=True)
+    return loop_margin(freq, measure.loop_from_closed(freq, data["out"], data["in"]),
+                       "follower loop gain")["phase_margin_deg"]
+
+
+def bench_loop():
+    # inject at the broken loop
+    # Write 15 digits, because 1 - i(vinject) cancels to a few parts in 1e9 at low frequency.
+    print("note: loop broken at inn2, voltage then current injection", flush=True)
+    analysis = (f"op\nset numdgt=15\n{LOOP_SWEEP}\nwrdata loop.txt v(out) v(fb) v(xdut.gp) v(xdut.gn)\n"
+                f"alter @vinject[acmag]=0\nalter @iinject[acmag]=1\n"
+                f"{LOOP_SWEEP}\nwrdata inject.txt i(vinject) v(out) v(fb)")
+    _, folder = run_deck("mi_ota_loop.sp", "loop", analysis)
+    figures = loop_figures(folder / "loop.txt", folder / "inject.txt")
+
+    # close the follower loop
+    print("note: unity-gain follower, loop gain from the closed-loop gain", flush=True)
+    analysis = f"op\nset numdgt=15\n{LOOP_SWEEP}\nwrdata follower.txt v(out) v(in)"
+    _, folder = run_deck("mi_ota_follower.sp", "follower", analysis)
+    follower = follower_margin(folder / "follower.txt")
+
+    for name, value in figures.items():
+        figure(name, value)
+    figure("follower_margin_deg", follower)
+    figure("margin_difference_deg", abs(follower - figures["phase_margin_deg"]))
 
 
 def bench_follower():
@@ -177,7 +230,7 @@ def bench_supply():
     figure("current_ua", current * 1e6)
 
 
-def bench_swing():
+def bench_swing(offset=0.0):
     setting = environment()
     devices = amplifying_devices(subckt(Path(setting["SIGNOFF_NETLIST"]).read_text(), "mi_ota"))
     period = 1 / SWING_FREQUENCY
@@ -188,7 +241,7 @@ def bench_swing():
     saves = "save " + " ".join(vectors)
     analysis = (f"{saves}\ntran {period / 200:.6g} {SWING_PERIODS * period:.6g} {period:.6g} {period / 200:.6g}\n"
                 f"wrdata swing.txt {' '.join(vectors)}")
-    _, folder = run_deck("mi_ota_follower.sp", "swing", analysis)
+    _, folder = run_deck("mi_ota_follower.sp", "swing", analysis, offset=offset)
     names = [f"{name}.{part}" for name, _ in devices for part in ("vds", "vdsat")]
     time, data = measure.read_wrdata(folder / "swing.txt", names, complex_data=False)
     # take the magnitude, because extraction may name either diffusion the drain
@@ -221,8 +274,16 @@ def bench_gate():
     figure("pr_corner_hz", value)
 
 
+def bench_swing_low():
+    # centre the input under VCM
+    # An input source whose level sits 100 mV under the filter's VCM takes that
+    # much off the tail's room, so this case is kept as a bench of its own.
+    print(f"note: input centred {LOW_INPUT_OFFSET * 1e3:+.0f} mV from VCM", flush=True)
+    bench_swing(LOW_INPUT_OFFSET)
+
+
 BENCHES = {"loop": bench_loop, "follower": bench_follower, "supply": bench_supply,
-           "swing": bench_swing, "gate": bench_gate}
+           "swing": bench_swing, "swing_low": bench_swing_low, "gate": bench_gate}
 
 
 def main(argv):

@@ -5,7 +5,7 @@
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
 ibias vdd bias {ibias}
-vin in cm dc 0 ac 1 sin(0 {amplitude} {frequency})
+vin in cm dc {offset} ac 1 sin({offset} {amplitude} {frequency})
 xdut in cm cm out out bias vdd 0 mi_ota
 rload out cm 750k
 cload out 0 1p

@@ -7,6 +7,7 @@ vcm cm 0 {vcm}
 ibias vdd bias {ibias}
 xdut cm cm cm fb out bias vdd 0 mi_ota
 vinject fb out dc 0 ac 1
+iinject 0 fb dc 0 ac 0
 rload out cm 750k
 cload out 0 1p
 {nodeset}

@@ -4,6 +4,7 @@ R0 = 750e3
 EDGE_HZ = 20e3
 VDD = 1.2
 VDD_LOW = 1.14
+VDD_HIGH = 1.26
 LOAD_C = 1e-12
 
 # multiple-input OTA with one output stage
@@ -13,9 +14,16 @@ TAIL_CURRENT = 288e-9
 OUTPUT_CURRENT = 432e-9
 CG = 0.5e-12
 CG_UNITS = 2
+SIGNAL_PEAK = 0.1
 BANDWIDTH_MIN = 50 * EDGE_HZ
 PHASE_MARGIN_MIN = 60.0
 SATURATION_MARGIN_MIN = 0.100
 TAIL_HEADROOM_MIN = 0.180
 PSEUDO_CORNER_MAX = 50.0
 PSEUDO_MARGIN = 1.15
+
+# Design the loop above the floors, because the loop model reads the unity
+# frequency about 10 percent high and the extracted layout of the first
+# mi_ota read 4 to 5 degrees of phase margin under its schematic.
+BANDWIDTH_ALLOWANCE = 1.10
+PHASE_MARGIN_ALLOWANCE = 7.5

@@ -119,6 +119,42 @@ print r
     return kit.require(values, "r")[0]
 
 
+def pseudo_resistor_stack(w, l, pairs, corner, level=0.7):
+    """Small-signal resistance of a stack of back-to-back pfet pairs as it is drawn.
+
+    Each pair has its gates on its own middle node, and the whole stack shares one
+    well on the middle node of the stack.
+    """
+    check_size("pfet", w, l)
+    if pairs < 1 or int(pairs) != pairs:
+        raise SizingError(f"a stack needs a whole number of pairs, not {pairs}")
+    model = MODEL["pfet"]
+    nets = ["a"] + [f"n{index}" for index in range(1, 2 * pairs)] + ["b"]
+    well = f"n{pairs}"
+    lines = []
+    for pair in range(pairs):
+        left, middle, right = nets[2 * pair], nets[2 * pair + 1], nets[2 * pair + 2]
+        lines.append(f"x{2 * pair + 1} {middle} {middle} {left} {well} {model} w={w} l={l}")
+        lines.append(f"x{2 * pair + 2} {middle} {middle} {right} {well} {model} w={w} l={l}")
+    stack = "\n".join(lines)
+    deck = f"""* pseudo-resistor stack
+{kit.header(corner)}{OPTIONS}
+va a 0 dc {level} ac 1
+vb b 0 dc {level}
+{stack}
+.control
+set num_threads=1
+op
+ac lin 1 1m 1m
+let r = 1/mag(i(vb))
+print r
+.endc
+.end
+"""
+    values = kit.run(deck)
+    return kit.require(values, "r")[0]
+
+
 def mim_capacitance(w, l, corner="tt"):
     if not (2.0 <= w <= 30.0 and 2.0 <= l <= 30.0):
         raise SizingError(f"cap_mim_m3_1 unit {w} x {l} um is outside the 2 to 30 um range")
@@ -167,11 +203,11 @@ print r
     return kit.require(kit.run(deck), "r")[0]
 
 
-def resistor_length(target, grid=0.01):
-    """Body length of a 0.35 um res_xhigh_po for a resistance at tt, from two points of its line."""
+def resistor_length(target, grid=0.01, corner="tt"):
+    """Body length of a 0.35 um res_xhigh_po for a resistance at a corner, from two points of its line."""
     if not target > 0:
         raise SizingError(f"resistance {target} Ohm must be positive")
-    short, long = resistance(5.0), resistance(50.0)
+    short, long = resistance(5.0, corner), resistance(50.0, corner)
     slope = (long - short) / 45.0
     length = 5.0 + (target - short) / slope
     if length < 1.0:

@@ -4,7 +4,13 @@ import argparse
 import json
 import math
 import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
+
+from benches import measure
 
 from . import budget, devices, kit
 from .devices import SizingError
@@ -12,21 +18,27 @@ from .devices import SizingError
 PORTS = ["inp1", "inp2", "inn1", "inn2", "out", "ibias", "vdd", "vss"]
 STACKS = {"rp1": ("inp1", "gp"), "rp2": ("inp2", "gp"), "rn1": ("inn1", "gn"), "rn2": ("inn2", "gn")}
 PFET = devices.MODEL["pfet"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 
 # fixed geometry choices
-NMOS_UNIT = {"w": 1.0, "l": 1.0}
+NMOS_UNIT = {"w": 0.5, "l": 1.0}
 PAIR_L = 2.0
 PAIR_FINGERS = 4
 BIAS_FINGERS = 2
+MIRROR_L = 2.0
 MIRROR_FINGERS = 4
-PMOS_UNIT = {"w": 1.0, "l": 2.0}
-COPY_MARGIN = 0.130
+OUTPUT_UNIT = {"w": 1.0, "l": 2.0}
+OUTPUT_FINGERS = range(4, 13)
 PSEUDO = {"w": 0.42, "l": 20.0}
-LOOP_UNITY_TARGET = 0.9e6
-ZERO_RESISTANCE_GM = 1.8
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
-CAC_OVER_CGG = 5.0
-VCM_GRID = 0.01
+RESISTOR_SEGMENT_MAX = 20.0
+CEILING_WIDTH = 80.0
+FINGER_WIDTHS = (0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0)
+VCM_GRID = (0.55, 0.80, 0.005)
+VCM_LEVELS = (0.64, 0.69)
+SIGNAL_FREQUENCY = 5e3
+MILLER_SIDES = np.round(np.arange(8.0, 14.01, 0.1), 1)
+COUPLING_SIDES = np.round(np.arange(5.0, 10.01, 0.5), 1)
 
 
 def log(message):
@@ -50,144 +62,469 @@ def size_currents(bias=budget.BIAS_INPUT, tail=budget.TAIL_CURRENT, output=budge
             "output_units": units(output, bias / BIAS_FINGERS, "output current")}
 
 
-def size_pair(current):
-    """Pair width: the narrowest that reaches 90 percent of the weak-inversion gm/Id at tt."""
-    ceiling = devices.diode("nfet", 80.0, PAIR_L, current, "tt")["gm_over_id"]
-    for finger in (0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0):
-        point = devices.diode("nfet", finger * PAIR_FINGERS, PAIR_L, current, "tt")
+def narrowest_finger(kind, length, fingers, current, corner, what):
+    """Narrowest finger that reaches 90 percent of the weak-inversion gm/Id of a very wide device."""
+    ceiling = devices.diode(kind, CEILING_WIDTH, length, current, corner)["gm_over_id"]
+    for finger in FINGER_WIDTHS:
+        point = devices.diode(kind, finger * fingers, length, current, corner)
         if point["gm_over_id"] >= 0.9 * ceiling:
-            log(f"pair finger {finger} um: gm/Id {point['gm_over_id']:.1f}/V of {ceiling:.1f}/V")
-            return {"w": finger, "l": PAIR_L, "fingers": PAIR_FINGERS, "gm_over_id": point["gm_over_id"],
+            log(f"{what} finger {finger} um: gm/Id {point['gm_over_id']:.1f}/V of {ceiling:.1f}/V at {corner}")
+            return {"w": finger, "l": length, "fingers": fingers, "gm_over_id": point["gm_over_id"],
                     "gm_over_id_ceiling": ceiling}
-    raise SizingError("no pair finger up to 5 um reaches 90 percent of the weak-inversion gm/Id")
+    raise SizingError(f"no {what} finger up to {FINGER_WIDTHS[-1]} um reaches 90 percent of the "
+                      f"weak-inversion gm/Id")
 
 
-def size_output_pmos(output_current, unit_current):
-    """Output PMOS fingers: the most that keep the mirror copy m3 in saturation at fs_hot.
+def size_pair(current):
+    return narrowest_finger("nfet", PAIR_L, PAIR_FINGERS, current, "tt", "pair")
 
-    The copy m3 sees the Vsg of m5 across it, and the fast low-Vt PMOS at 85 C has the
-    least Vsg, so m5 runs denser than the mirror to lift the first-stage output.
+
+def size_mirror(current):
+    """Mirror finger at fs_hot, where the copy m3 has the least room above its vdsat.
+
+    A mirror near weak inversion has the least vdsat, and the copy's margin is the
+    output PMOS Vsg less that vdsat.
     """
-    copy = devices.diode("pfet", PMOS_UNIT["w"], PMOS_UNIT["l"], unit_current, "fs_hot")
-    most = units(output_current, unit_current, "output current")
-    for fingers in range(most - most % 2, 1, -2):
-        output = devices.diode("pfet", PMOS_UNIT["w"], PMOS_UNIT["l"], output_current / fingers, "fs_hot")
-        margin = output["vgs"] - copy["vdsat"]
-        if margin >= COPY_MARGIN:
-            log(f"output pmos {fingers} fingers: copy margin {margin * 1e3:.0f} mV at fs_hot")
-            return {"fingers": fingers, "copy_margin_fs_hot": margin}
-    raise SizingError(f"no output PMOS finger count keeps {COPY_MARGIN * 1e3:.0f} mV across the copy at fs_hot")
+    return narrowest_finger("pfet", MIRROR_L, MIRROR_FINGERS, current, "fs_hot", "mirror")
 
 
-def choose_vcm(pair, current, output_current, output_fingers, vdd=budget.VDD_LOW):
-    """Lowest VCM that gives the tail its headroom at ss_cold and sf_cold at the low supply."""
-    vcm = 0.5
-    while vcm <= 0.9 + 1e-9:
-        tails = {corner: devices.follower_source(pair["w"], pair["l"], current, vcm, corner,
-                                                 fingers=pair["fingers"])
-                 for corner in ("ss_cold", "sf_cold")}
-        if min(point["tail"] for point in tails.values()) >= budget.TAIL_HEADROOM_MIN:
-            break
-        vcm = round(vcm + VCM_GRID, 3)
-    else:
-        raise SizingError("no VCM up to 0.9 V gives the tail its headroom")
-    load = devices.diode("pfet", PMOS_UNIT["w"], PMOS_UNIT["l"], output_current / output_fingers, "sf_cold", vdd=vdd)
-    pair_headroom = vdd - load["vgs"] - tails["sf_cold"]["tail"] - tails["sf_cold"]["vdsat"]
-    log(f"VCM {vcm:.2f} V: tail {tails['ss_cold']['tail'] * 1e3:.0f} mV at ss_cold, "
-        f"pair margin {pair_headroom * 1e3:.0f} mV at sf_cold and {vdd} V")
-    if pair_headroom < budget.SATURATION_MARGIN_MIN:
-        raise SizingError(f"pair margin {pair_headroom * 1e3:.0f} mV at sf_cold is under "
-                          f"{budget.SATURATION_MARGIN_MIN * 1e3:.0f} mV")
-    return vcm, {"tail_ss_cold": tails["ss_cold"]["tail"], "tail_sf_cold": tails["sf_cold"]["tail"],
-                 "pair_margin_sf_cold": pair_headroom}
+def size_pseudo(cg_side):
+    """Pairs of the input pseudo-resistor stack, sized at fs_hot where it leaks most.
 
-
-def size_pseudo(cg):
-    """Pairs of the input pseudo-resistor stack, sized at fs_hot where it leaks most."""
+    The stack is characterised as drawn, with one well on its middle node, and CG
+    takes its fs_hot value.
+    """
+    cg = budget.CG_UNITS * devices.mim_capacitance(cg_side, cg_side, "fs_hot")
     needed = budget.PSEUDO_MARGIN / (2 * math.pi * budget.PSEUDO_CORNER_MAX * cg)
-    pair = devices.pseudo_resistor_pair(PSEUDO["w"], PSEUDO["l"], "fs_hot")
-    pairs = math.ceil(needed / pair)
-    log(f"pseudo-resistor: {pair / 1e9:.2f} GOhm a pair at fs_hot, {pairs} pairs for {needed / 1e9:.2f} GOhm")
-    return {"w": PSEUDO["w"], "l": PSEUDO["l"], "pairs": pairs, "pair_ohm_fs_hot": pair,
-            "corner_hz_fs_hot": 1 / (2 * math.pi * pairs * pair * cg)}
+    pair = devices.pseudo_resistor_stack(PSEUDO["w"], PSEUDO["l"], 1, "fs_hot")
+    pairs = max(1, math.ceil(needed / pair))
+    stack = devices.pseudo_resistor_stack(PSEUDO["w"], PSEUDO["l"], pairs, "fs_hot")
+    while stack < needed:
+        pairs += 1
+        stack = devices.pseudo_resistor_stack(PSEUDO["w"], PSEUDO["l"], pairs, "fs_hot")
+    corner = 1 / (2 * math.pi * stack * cg)
+    log(f"pseudo-resistor: {pairs} pairs give {stack / 1e9:.2f} GOhm at fs_hot against {needed / 1e9:.2f} GOhm; "
+        f"with CG {cg * 1e15:.0f} fF the corner is {corner:.1f} Hz, "
+        f"{budget.PSEUDO_CORNER_MAX / corner:.2f} times under {budget.PSEUDO_CORNER_MAX:.0f} Hz")
+    return {"w": PSEUDO["w"], "l": PSEUDO["l"], "pairs": pairs, "stack_ohm_fs_hot": stack,
+            "cg_fs_hot": cg, "corner_hz_fs_hot": corner, "margin": budget.PSEUDO_CORNER_MAX / corner}
 
 
-def size_miller(pair, current, cg):
-    """Miller capacitor for the loop unity frequency at ff_hot, where gm/Id is least.
+# ---------------------------------------------------------------
+# Headroom
+# ---------------------------------------------------------------
 
-    The one-pole estimate ignores the output pole, which brings the simulated unity
-    frequency about 20 percent below the target.
+def amplifying(design):
+    """Devices that can leave saturation: every MOS whose gate is off its diffusions."""
+    return [name for name, device in design["devices"].items()
+            if device["g"] not in (device["d"], device["s"])]
+
+
+def swing_deck(corner, vdd, vcm, design, netlist):
+    """Follower with the 200 mVpp, 5 kHz input, printing each device's least vds - vdsat."""
+    period = 1 / SIGNAL_FREQUENCY
+    lines = []
+    for name in amplifying(design):
+        inner = f"@m.xdut.x{name}.m{devices.MODEL[design['devices'][name]['kind']]}"
+        lines.append(f"let least_{name} = vecmin(abs({inner}[vds]) - {inner}[vdsat])")
+    measures = "\n".join(lines)
+    names = " ".join(f"least_{name}" for name in amplifying(design))
+    saves = " ".join(f"@m.xdut.x{name}.m{devices.MODEL[design['devices'][name]['kind']]}[{part}]"
+                     for name in amplifying(design) for part in ("vds", "vdsat"))
+    return f"""* mi_ota follower with the signal at the input
+{kit.header(corner)}.include {netlist}
+.option itl1=3000
+vdd vdd 0 {vdd}
+vcm cm 0 {vcm}
+ibias vdd bias {budget.BIAS_INPUT}
+vin in cm dc 0 sin(0 {budget.SIGNAL_PEAK} {SIGNAL_FREQUENCY})
+xdut in cm cm out out bias vdd 0 mi_ota
+rload out cm {budget.R0}
+cload out 0 {budget.LOAD_C}
+.control
+set num_threads=1
+save {saves}
+tran {period / 100:.6g} {2 * period:.6g} {period:.6g} {period / 100:.6g}
+{measures}
+print {names}
+.endc
+.end
+"""
+
+
+def swing_margins(design, cases):
+    """Least vds - vdsat of each amplifying device over the last of two signal periods.
+
+    A case is (corner, vdd, vcm). Returns a dict of case to {device: margin in V}.
     """
-    point = devices.diode("nfet", pair["w"] * pair["fingers"], pair["l"], current, "ff_hot")
-    gm = point["gm"]
-    feedback = cg / (2 * cg + point["cgg"])
-    cc = feedback * gm / (2 * math.pi * LOOP_UNITY_TARGET)
-    side = devices.mim_side_for(cc)
-    log(f"Miller capacitor {cc * 1e15:.0f} fF, unit {side} um")
-    return {"c": cc, "side": side, "gm_ff_hot": gm}
+    names = amplifying(design)
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = Path(scratch)
+        netlist = folder / "mi_ota.spice"
+        netlist.write_text(schematic(design))
+
+        # run each case in a folder of its own
+        def run(index_case):
+            index, (corner, vdd, vcm) = index_case
+            values = kit.run(swing_deck(corner, vdd, vcm, design, netlist), folder / f"case{index}", "swing")
+            return dict(zip(names, kit.require(values, *(f"least_{name}" for name in names))))
+
+        with ThreadPoolExecutor(max_workers=8) as pool:
+            results = list(pool.map(run, enumerate(cases)))
+    return dict(zip(cases, results))
 
 
-def size_zero_resistor(output_current, pmos_fingers, output_units, output_unit_current):
-    """Series resistor of the Miller capacitor that moves its zero into the left half-plane."""
-    gm5 = devices.diode("pfet", PMOS_UNIT["w"], PMOS_UNIT["l"], output_current / pmos_fingers, "tt")["gm"] * pmos_fingers
-    gm6 = devices.diode("nfet", NMOS_UNIT["w"], NMOS_UNIT["l"], output_unit_current, "tt")["gm"] * output_units
-    target = ZERO_RESISTANCE_GM / (gm5 + gm6)
-    length = devices.resistor_length(target)
-    log(f"zero resistor {target / 1e3:.0f} kOhm for gm {(gm5 + gm6) * 1e6:.1f} uS, length {length} um")
-    return {"r": target, "l": length, "gm_tt": gm5 + gm6}
+def best_vcm(table, grid=VCM_GRID):
+    """VCM that gives the greatest least margin, from two VCM levels of every case.
+
+    Each device's margin is taken as linear in VCM between and beyond the two
+    levels that table holds for each corner and supply. Returns (vcm, margin,
+    (corner, vdd), device).
+    """
+    levels = sorted({vcm for _, _, vcm in table})
+    if len(levels) != 2:
+        raise SizingError(f"the swing table must hold exactly two VCM levels, not {levels}")
+    low, high = levels
+    points = sorted({(corner, vdd) for corner, vdd, _ in table})
+    vcms = np.round(np.arange(grid[0], grid[1] + grid[2] / 2, grid[2]), 4)
+    best = None
+    for vcm in vcms:
+        least = None
+        for corner, vdd in points:
+            first, second = table[(corner, vdd, low)], table[(corner, vdd, high)]
+            for device in first:
+                margin = first[device] + (second[device] - first[device]) * (vcm - low) / (high - low)
+                if least is None or margin < least[0]:
+                    least = (margin, (corner, vdd), device)
+        if best is None or least[0] > best[1] + 1e-12:
+            best = (float(vcm), float(least[0]), least[1], least[2])
+    return best
 
 
-def size():
-    currents = size_currents()
-    bias = currents["bias"]
-    pair = size_pair(currents["tail"] / 2)
-    pmos_unit_current = currents["tail"] / 2 / MIRROR_FINGERS
-    output_pmos = size_output_pmos(currents["output"], pmos_unit_current)
-    vcm, headroom = choose_vcm(pair, currents["tail"] / 2, currents["output"], output_pmos["fingers"])
-    cg_side = devices.mim_side_for(budget.CG / budget.CG_UNITS)
-    pseudo = size_pseudo(budget.CG)
-    miller = size_miller(pair, currents["tail"] / 2, budget.CG)
-    zero = size_zero_resistor(currents["output"], output_pmos["fingers"], currents["output_units"], currents["unit"])
-    output = devices.diode("nfet", NMOS_UNIT["w"], NMOS_UNIT["l"], currents["unit"], "tt")
-    cac_side = devices.mim_side_for(CAC_OVER_CGG * output["cgg"] * currents["output_units"])
+def choose_operating_point(evaluate, fingers=OUTPUT_FINGERS):
+    """Output PMOS fingers and VCM that give the greatest least saturation margin.
+
+    evaluate(count) returns the swing_margins table at two VCM levels for a design
+    whose output PMOS has count fingers. Among equal margins the fewer fingers win,
+    because they load the first-stage output least.
+    """
+    best = None
+    for count in fingers:
+        vcm, margin, point, device = best_vcm(evaluate(count))
+        log(f"output pmos {count} fingers: least margin {margin * 1e3:.0f} mV at VCM {vcm:.3f} V "
+            f"({device} at {point[0]}, {point[1]} V)")
+        if best is None or margin > best["margin"] + 1e-9:
+            best = {"fingers": count, "vcm": vcm, "margin": margin, "point": list(point), "device": device}
+    if best["margin"] < budget.SATURATION_MARGIN_MIN:
+        raise SizingError(f"the best output PMOS leaves {best['margin'] * 1e3:.0f} mV of saturation margin, "
+                          f"under {budget.SATURATION_MARGIN_MIN * 1e3:.0f} mV")
+    return best
+
+
+def check_tail(pair, current, vcm, vdd=budget.VDD_LOW):
+    """DC tail voltage at the cold corners, held to the plan's headroom."""
+    tails = {corner: devices.follower_source(pair["w"], pair["l"], current, vcm, corner,
+                                             fingers=pair["fingers"])["tail"]
+             for corner in ("ss_cold", "sf_cold")}
+    least = min(tails, key=tails.get)
+    log(f"tail at VCM {vcm:.3f} V: {tails['ss_cold'] * 1e3:.0f} mV at ss_cold, "
+        f"{tails['sf_cold'] * 1e3:.0f} mV at sf_cold")
+    if tails[least] < budget.TAIL_HEADROOM_MIN:
+        raise SizingError(f"the tail sits at {tails[least] * 1e3:.0f} mV at {least}, under "
+                          f"{budget.TAIL_HEADROOM_MIN * 1e3:.0f} mV")
+    return tails
+
+
+# ---------------------------------------------------------------
+# Compensation
+# ---------------------------------------------------------------
+
+def linear_fit(function, low, high):
+    """Slope and offset of a kit quantity that is linear in its argument."""
+    first, second = function(low), function(high)
+    slope = (second - first) / (high - low)
+    return slope, first - slope * low
+
+
+def operating_point(design, corner, vdd=budget.VDD):
+    """gm and cgg of every transistor of the follower at its operating point."""
+    names = [name for name in design["devices"]]
+    lines = []
+    for name in names:
+        inner = f"@m.xdut.x{name}.m{devices.MODEL[design['devices'][name]['kind']]}"
+        lines += [f"let {name}_gm = {inner}[gm]", f"let {name}_cgg = {inner}[cgg]"]
+    printed = " ".join(f"{name}_{part}" for name in names for part in ("gm", "cgg"))
+    with tempfile.TemporaryDirectory() as scratch:
+        netlist = Path(scratch) / "mi_ota.spice"
+        netlist.write_text(schematic(design))
+        deck = f"""* mi_ota follower at its operating point
+{kit.header(corner)}.include {netlist}
+.option itl1=3000
+vdd vdd 0 {vdd}
+vcm cm 0 {design['vcm']}
+ibias vdd bias {budget.BIAS_INPUT}
+vin in cm dc 0
+xdut in cm cm out out bias vdd 0 mi_ota
+rload out cm {budget.R0}
+cload out 0 {budget.LOAD_C}
+.control
+set num_threads=1
+op
+""" + "\n".join(lines) + f"""
+print {printed}
+.endc
+.end
+"""
+        values = kit.run(deck, Path(scratch), "op")
+    return {name: {part: abs(kit.require(values, f"{name}_{part}")[0]) for part in ("gm", "cgg")}
+            for name in names}
+
+
+def linear_fit(function, low, high):
+    """Slope and offset of a kit quantity that is linear in its argument."""
+    first, second = function(low), function(high)
+    slope = (second - first) / (high - low)
+    return slope, first - slope * low
+
+
+def corner_parameters(design, corner):
+    """Small-signal values of the loop model at one corner, from the follower's operating point."""
+    point = operating_point(design, corner)
+    cg_side = design["capacitors"]["cp1"]["side"]
+    area, perimeter = linear_fit(lambda side: devices.mim_capacitance(side, side, corner) / side, 4.0, 16.0)
+    ohm_per_um, ohm_ends = linear_fit(lambda length: devices.resistance(length, corner), 10.0, 60.0)
+    return {
+        "corner": corner,
+        "gm1": point["m1"]["gm"], "cgg_pair": point["m2"]["cgg"],
+        "mirror_pole_hz": point["m4"]["gm"] / (2 * math.pi * (point["m3"]["cgg"] + point["m4"]["cgg"])),
+        "gm5": point["m5"]["gm"], "cgg5": point["m5"]["cgg"],
+        "gm6": point["m6"]["gm"], "cgg6": point["m6"]["cgg"],
+        "mim_area": area, "mim_perimeter": perimeter,
+        "ohm_per_um": ohm_per_um, "ohm_ends": ohm_ends,
+        "cg": budget.CG_UNITS * (area * cg_side + perimeter) * cg_side,
+    }
+
+
+def mim(parameters, side):
+    return (parameters["mim_area"] * side + parameters["mim_perimeter"]) * side
+
+
+def loop_elements(parameters, miller_side, coupling_side, zero_ohm):
+    """Elements of the two-stage loop: feedback factor, node capacitances and transconductances.
+
+    The follower feeds out back through CG onto a gate that also holds CG to VCM and
+    the pair's gate capacitance, so the load is LOAD_C plus that series branch.
+    """
+    cg, cgg = parameters["cg"], parameters["cgg_pair"]
+    cac = mim(parameters, coupling_side)
+    share = cac / (cac + parameters["cgg6"])
+    return {
+        "beta": cg / (2 * cg + cgg),
+        "c_load": budget.LOAD_C + cg * (cg + cgg) / (2 * cg + cgg),
+        "c_first": parameters["cgg5"] + share * parameters["cgg6"],
+        "gm_out": parameters["gm5"] + share * parameters["gm6"],
+        "cc": mim(parameters, miller_side),
+        "rz": zero_ohm,
+    }
+
+
+def loop_gain(freq, parameters, elements):
+    """Loop gain of the follower from the small-signal model of the two stages.
+
+    The first stage drives n1 through the mirror, whose pole halves the signal of
+    one side. Rz and Cc run from n1 to out, and the second stage drives the load.
+    """
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    gm1 = parameters["gm1"]
+    drive = gm1 * (0.5 + 0.5 / (1 + s / (2 * np.pi * parameters["mirror_pole_hz"])))
+    g_first = gm1 / 300.0
+    g_out = 1 / budget.R0 + elements["gm_out"] / 100.0
+    rz, cc = elements["rz"], elements["cc"]
+    matrix = np.zeros((s.size, 3, 3), dtype=complex)
+    matrix[:, 0, 0] = g_first + s * elements["c_first"] + 1 / rz
+    matrix[:, 0, 1] = -1 / rz
+    matrix[:, 1, 0] = -1 / rz
+    matrix[:, 1, 1] = 1 / rz + s * cc
+    matrix[:, 1, 2] = -s * cc
+    matrix[:, 2, 0] = elements["gm_out"]
+    matrix[:, 2, 1] = -s * cc
+    matrix[:, 2, 2] = g_out + s * (elements["c_load"] + cc)
+    drives = np.zeros((s.size, 3), dtype=complex)
+    drives[:, 0] = -drive
+    nodes = np.linalg.solve(matrix, drives[:, :, None])[:, :, 0]
+    return elements["beta"] * nodes[:, 2]
+
+
+def model_figures(parameters, elements):
+    freq = np.logspace(2, 8, 600)
+    loop = loop_gain(freq, parameters, elements)
+    crossing = measure.loop_crossing(freq, loop)
+    closed = loop / (1 + loop)
+    return {"phase_margin_deg": crossing["phase_margin_deg"], "unity_hz": crossing["unity_hz"],
+            "bandwidth_hz": measure.bandwidth_3db(freq, closed, 1e3), "crossings": crossing["crossings"]}
+
+
+def zero_resistance(parameters, elements):
+    """Rz that puts the compensation zero on the output pole: (1 + C_load/Cc)/gm_out."""
+    return (1 + elements["c_load"] / elements["cc"]) / elements["gm_out"]
+
+
+def size_compensation(corner_table):
+    """Cc, cac and Rz from the output pole and the load, checked on the loop model.
+
+    Rz cancels the output pole at the corner where that pole is lowest. Among the
+    MIM sides on the grid, the pick keeps the model's phase margin and follower
+    bandwidth above their floors with the allowances at every corner, with the most
+    room left on the scarcer of the two.
+    """
+    margin_floor = budget.PHASE_MARGIN_MIN + budget.PHASE_MARGIN_ALLOWANCE
+    bandwidth_floor = budget.BANDWIDTH_MIN * budget.BANDWIDTH_ALLOWANCE
+    best = None
+    for coupling_side in COUPLING_SIDES:
+        for miller_side in MILLER_SIDES:
+            # cancel the lowest output pole
+            poles = {}
+            for corner, parameters in corner_table.items():
+                elements = loop_elements(parameters, miller_side, coupling_side, 1.0)
+                poles[corner] = elements["gm_out"] / (2 * math.pi * elements["c_load"])
+            pole_corner = min(poles, key=poles.get)
+            parameters = corner_table[pole_corner]
+            target = zero_resistance(parameters, loop_elements(parameters, miller_side, coupling_side, 1.0))
+            length = (target - parameters["ohm_ends"]) / parameters["ohm_per_um"]
+
+            # check every corner on the model
+            figures = {}
+            for corner, parameters in corner_table.items():
+                zero_ohm = parameters["ohm_per_um"] * length + parameters["ohm_ends"]
+                try:
+                    figures[corner] = model_figures(
+                        parameters, loop_elements(parameters, miller_side, coupling_side, zero_ohm))
+                except measure.MeasureError:
+                    figures = None
+                    break
+            if figures is None or any(entry["crossings"] != 1 for entry in figures.values()):
+                continue
+            least_margin = min(entry["phase_margin_deg"] for entry in figures.values())
+            least_bandwidth = min(entry["bandwidth_hz"] for entry in figures.values())
+            room = min((least_margin - margin_floor) / margin_floor,
+                       (least_bandwidth - bandwidth_floor) / bandwidth_floor)
+            if best is None or room > best["room"]:
+                best = {"room": room, "miller_side": float(miller_side), "coupling_side": float(coupling_side),
+                        "zero_length": length, "pole_corner": pole_corner, "pole_hz": poles[pole_corner],
+                        "zero_ohm": target, "model": figures}
+    if best is None or best["room"] < 0:
+        raise SizingError("no Miller and coupling capacitor on the grid keeps the loop model's phase margin "
+                          f"over {margin_floor:.0f} degrees and its bandwidth over {bandwidth_floor / 1e6:.2f} MHz")
+
+    # split Rz into segments that fit beside the Miller capacitor
+    segments = math.ceil(best["zero_length"] / RESISTOR_SEGMENT_MAX)
+    segment = round(math.ceil(best["zero_length"] / segments / 0.01 - 1e-9) * 0.01, 2)
+    worst_margin = min(best["model"], key=lambda corner: best["model"][corner]["phase_margin_deg"])
+    worst_bandwidth = min(best["model"], key=lambda corner: best["model"][corner]["bandwidth_hz"])
+    log(f"output pole {best['pole_hz'] / 1e6:.2f} MHz at {best['pole_corner']}; Miller capacitor "
+        f"{best['miller_side']} um, coupling capacitor {best['coupling_side']} um")
+    log(f"zero resistor {best['zero_ohm'] / 1e3:.0f} kOhm at {best['pole_corner']}, {segments} segments of "
+        f"{segment} um")
+    log(f"loop model: least phase margin {best['model'][worst_margin]['phase_margin_deg']:.1f} degrees at "
+        f"{worst_margin}, least follower bandwidth {best['model'][worst_bandwidth]['bandwidth_hz'] / 1e6:.2f} MHz "
+        f"at {worst_bandwidth}")
+    return {"miller_side": best["miller_side"], "coupling_side": best["coupling_side"],
+            "zero_segments": segments, "zero_segment_l": segment, "zero_ohm": best["zero_ohm"],
+            "pole_corner": best["pole_corner"], "pole_hz": best["pole_hz"],
+            "model": {corner: {key: float(value) for key, value in entry.items()}
+                      for corner, entry in best["model"].items()}}
+
+
+# ---------------------------------------------------------------
+# Design
+# ---------------------------------------------------------------
+
+def assemble(currents, pair, mirror, output_fingers, vcm, pseudo, cg_side, compensation):
+    nmos = dict(NMOS_UNIT)
     return {
         "cell": "mi_ota",
         "ports": PORTS,
         "vcm": vcm,
-        "ibias": bias,
+        "ibias": currents["bias"],
         "currents": currents,
-        "headroom": headroom,
-        "nmos_unit": dict(NMOS_UNIT),
-        "pmos_unit": dict(PMOS_UNIT),
-        "output_pmos": output_pmos,
         "devices": {
-            "mb": {"kind": "nfet", **NMOS_UNIT, "m": BIAS_FINGERS, "d": "ibias", "g": "ibias", "s": "vss", "b": "vss"},
-            "mt": {"kind": "nfet", **NMOS_UNIT, "m": currents["tail_units"], "d": "tail", "g": "ibias", "s": "vss", "b": "vss"},
-            "m6": {"kind": "nfet", **NMOS_UNIT, "m": currents["output_units"], "d": "out", "g": "ng", "s": "vss", "b": "vss"},
-            "m1": {"kind": "nfet", "w": pair["w"], "l": pair["l"], "m": pair["fingers"], "d": "n1", "g": "gp", "s": "tail", "b": "vss"},
-            "m2": {"kind": "nfet", "w": pair["w"], "l": pair["l"], "m": pair["fingers"], "d": "nd", "g": "gn", "s": "tail", "b": "vss"},
-            "m3": {"kind": "pfet", **PMOS_UNIT, "m": MIRROR_FINGERS, "d": "n1", "g": "nd", "s": "vdd", "b": "vdd"},
-            "m4": {"kind": "pfet", **PMOS_UNIT, "m": MIRROR_FINGERS, "d": "nd", "g": "nd", "s": "vdd", "b": "vdd"},
-            "m5": {"kind": "pfet", **PMOS_UNIT, "m": output_pmos["fingers"], "d": "out", "g": "n1", "s": "vdd", "b": "vdd"},
+            "mb": {"kind": "nfet", **nmos, "m": BIAS_FINGERS, "d": "ibias", "g": "ibias", "s": "vss", "b": "vss"},
+            "mt": {"kind": "nfet", **nmos, "m": currents["tail_units"], "d": "tail", "g": "ibias", "s": "vss",
+                   "b": "vss"},
+            "m6": {"kind": "nfet", **nmos, "m": currents["output_units"], "d": "out", "g": "ng", "s": "vss",
+                   "b": "vss"},
+            "m1": {"kind": "nfet", "w": pair["w"], "l": pair["l"], "m": pair["fingers"], "d": "n1", "g": "gp",
+                   "s": "tail", "b": "vss"},
+            "m2": {"kind": "nfet", "w": pair["w"], "l": pair["l"], "m": pair["fingers"], "d": "nd", "g": "gn",
+                   "s": "tail", "b": "vss"},
+            "m3": {"kind": "pfet", "w": mirror["w"], "l": mirror["l"], "m": mirror["fingers"], "d": "n1",
+                   "g": "nd", "s": "vdd", "b": "vdd"},
+            "m4": {"kind": "pfet", "w": mirror["w"], "l": mirror["l"], "m": mirror["fingers"], "d": "nd",
+                   "g": "nd", "s": "vdd", "b": "vdd"},
+            "m5": {"kind": "pfet", **OUTPUT_UNIT, "m": output_fingers, "d": "out", "g": "n1", "s": "vdd",
+                   "b": "vdd"},
         },
         "capacitors": {
             "cp1": {"top": "gp", "bottom": "inp1", "side": cg_side, "m": budget.CG_UNITS},
             "cp2": {"top": "gp", "bottom": "inp2", "side": cg_side, "m": budget.CG_UNITS},
             "cn1": {"top": "gn", "bottom": "inn1", "side": cg_side, "m": budget.CG_UNITS},
             "cn2": {"top": "gn", "bottom": "inn2", "side": cg_side, "m": budget.CG_UNITS},
-            "cc": {"top": "nz", "bottom": "out", "side": miller["side"], "m": 1},
-            "cac": {"top": "n1", "bottom": "ng", "side": cac_side, "m": 1},
+            "cc": {"top": "nz", "bottom": "out", "side": compensation["miller_side"], "m": 1},
+            "cac": {"top": "n1", "bottom": "ng", "side": compensation["coupling_side"], "m": 1},
         },
         "stacks": {
             **{name: {"a": ends[0], "b": ends[1], "pairs": pseudo["pairs"], "w": pseudo["w"], "l": pseudo["l"]}
                for name, ends in STACKS.items()},
             "rab": {"a": "ibias", "b": "ng", "pairs": 1, "w": pseudo["w"], "l": pseudo["l"]},
         },
-        "resistors": {"rz": {"a": "n1", "b": "nz", "sub": "vss", "w": 0.35, "l": zero["l"]}},
+        "resistors": {"rz": {"a": "n1", "b": "nz", "sub": "vss", "w": 0.35,
+                             "l": compensation["zero_segment_l"], "segments": compensation["zero_segments"]}},
         "pseudo": pseudo,
-        "miller": miller,
-        "zero": zero,
+        "compensation": compensation,
     }
+
+
+# Stand-in compensation for the DC sweeps, which do not depend on it
+PLACEHOLDER = {"miller_side": 11.0, "coupling_side": 6.0, "zero_segments": 1, "zero_segment_l": 10.0}
+
+
+def size():
+    currents = size_currents()
+    half = currents["tail"] / 2
+    pair = size_pair(half)
+    mirror = size_mirror(half)
+    cg_side = devices.mim_side_for(budget.CG / budget.CG_UNITS)
+    pseudo = size_pseudo(cg_side)
+
+    # choose the output PMOS and VCM on the swing margins at the supply ends
+    ends = [(corner, vdd) for corner in CORNERS for vdd in (budget.VDD_LOW, budget.VDD_HIGH)]
+
+    def evaluate(count):
+        design = assemble(currents, pair, mirror, count, 0.0, pseudo, cg_side, PLACEHOLDER)
+        return swing_margins(design, [(corner, vdd, vcm) for corner, vdd in ends for vcm in VCM_LEVELS])
+
+    point = choose_operating_point(evaluate)
+    tails = check_tail(pair, half, point["vcm"])
+
+    # size the loop on its model
+    biased = assemble(currents, pair, mirror, point["fingers"], point["vcm"], pseudo, cg_side, PLACEHOLDER)
+    corner_table = {corner: corner_parameters(biased, corner) for corner in CORNERS}
+    compensation = size_compensation(corner_table)
+
+    design = assemble(currents, pair, mirror, point["fingers"], point["vcm"], pseudo, cg_side, compensation)
+
+    # run the swing at the chosen VCM
+    checked = swing_margins(design, [(corner, vdd, point["vcm"]) for corner in CORNERS
+                                     for vdd in (budget.VDD_LOW, budget.VDD, budget.VDD_HIGH)])
+    case = min(checked, key=lambda key: min(checked[key].values()))
+    device = min(checked[case], key=checked[case].get)
+    log(f"swing at VCM {point['vcm']:.3f} V: least margin {checked[case][device] * 1e3:.0f} mV in {device} "
+        f"at {case[0]}, {case[1]} V")
+    design["headroom"] = {"least_margin": checked[case][device], "device": device, "case": list(case[:2]),
+                          "tail_ss_cold": tails["ss_cold"], "tail_sf_cold": tails["sf_cold"]}
+    design["pair"] = pair
+    design["mirror"] = mirror
+    return design
 
 
 def stack_nodes(name, stack):
@@ -198,6 +535,12 @@ def stack_nodes(name, stack):
 
 def stack_well(name, stack):
     return f"{name}_{stack['pairs']}"
+
+
+def resistor_nodes(name, resistor):
+    """Nets of a resistor string from end a to end b."""
+    count = resistor.get("segments", 1)
+    return [resistor["a"]] + [f"{name}_{index}" for index in range(1, count)] + [resistor["b"]]
 
 
 def schematic(design):
@@ -214,9 +557,12 @@ def schematic(design):
         lines.append(f"X{name} {cap['top']} {cap['bottom']} sky130_fd_pr__cap_mim_m3_1 "
                      f"w={cap['side']:g} l={cap['side']:g} m={cap['m']}")
 
-    # resistors
+    # resistor strings
     for name, resistor in design["resistors"].items():
-        lines.append(f"X{name} {resistor['a']} {resistor['b']} {resistor['sub']} {RESISTOR} l={resistor['l']:g}")
+        nets = resistor_nodes(name, resistor)
+        for index in range(len(nets) - 1):
+            lines.append(f"X{name}_{index + 1} {nets[index]} {nets[index + 1]} {resistor['sub']} {RESISTOR} "
+                         f"l={resistor['l']:g}")
 
     # pseudo-resistor stacks
     for name, stack in design["stacks"].items():
@@ -237,7 +583,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         design = size()
-    except (SizingError, kit.KitError, kit.SpiceError) as error:
+    except (SizingError, kit.KitError, kit.SpiceError, measure.MeasureError) as error:
         print(f"sizing mi_ota: {error}", file=sys.stderr)
         return 1
     options.out.mkdir(parents=True, exist_ok=True)

@@ -332,6 +332,108 @@ def test_loop_crossing_single_crossing_reports_one():
     assert measure.loop_crossing(freq, two_pole(freq, 1000.0, 100.0, 1e6))["crossings"] == 1
 
 
+# double injection and the closed-loop conversion
+
+def broken_loop(gain, zo, zin):
+    # solve the voltage injection
+    ones, zeros = np.ones_like(gain), np.zeros_like(gain)
+    matrix = np.stack([np.stack([-ones, ones, zeros], -1),
+                       np.stack([zeros, ones, -zin], -1),
+                       np.stack([ones, gain, zo], -1)], -2)
+    right = np.stack([ones, zeros, zeros], -1)[..., None]
+    out, fb, _ = np.linalg.solve(matrix, right)[..., 0].T
+
+    # solve the current injection
+    matrix = np.stack([np.stack([1 + gain, -zo], -1), np.stack([ones, zin], -1)], -2)
+    right = np.stack([zeros, zin], -1)[..., None]
+    _, current = np.linalg.solve(matrix, right)[..., 0].T
+    return out, fb, current
+
+
+def injected_loop(freq, f2):
+    # drive 0.5 pF from 750 kOhm and 1 pF
+    true_loop = two_pole(freq, 1000.0, 1e3, f2)
+    zin = 1 / (2j * np.pi * freq * 0.5e-12)
+    zo = 750e3 / (1 + 2j * np.pi * freq * 750e3 * 1e-12)
+    gain = true_loop * (zin + zo) / zin
+    out, fb, current = broken_loop(gain, zo, zin)
+    tv = measure.voltage_injection(freq, out, fb)
+    return tv, measure.double_injection(freq, tv, measure.current_injection(freq, current))
+
+
+def pole_for_margin(margin):
+    # place the second pole
+    def error(f2):
+        return two_pole_margin(two_pole_unity(1000.0, 1e3, f2), 1e3, f2) - margin
+    return bisect(error, 1e5, 1e9)
+
+
+def test_double_injection_derivation_on_random_loops():
+    rng = np.random.default_rng(1)
+    gain, zo, zin = (rng.normal(size=(3, 50)) + 1j * rng.normal(size=(3, 50))) * [[100], [1], [1]]
+    freq = np.geomspace(1, 1e6, 50)
+    out, fb, current = broken_loop(gain, zo, zin)
+    tv = measure.voltage_injection(freq, out, fb)
+    np.testing.assert_allclose(fb - out, 1, atol=1e-12)
+    np.testing.assert_allclose(tv, gain + zo / zin, rtol=1e-9)
+    np.testing.assert_allclose(measure.current_injection(freq, current), (1 + gain) * zin / zo, rtol=1e-9)
+    result = measure.double_injection(freq, tv, measure.current_injection(freq, current))
+    np.testing.assert_allclose(result, gain * zin / (zin + zo), rtol=1e-9)
+
+
+def test_double_injection_gives_true_margin_where_voltage_alone_is_off():
+    freq = np.geomspace(1, 1e8, 8001)
+    f2 = pole_for_margin(55.0)
+    tv, loop = injected_loop(freq, f2)
+    result = measure.loop_crossing(freq, loop)
+    assert result["phase_margin_deg"] == pytest.approx(55.0, abs=0.01)
+    assert result["unity_hz"] == pytest.approx(two_pole_unity(1000.0, 1e3, f2), rel=1e-5)
+    assert abs(measure.loop_crossing(freq, tv)["phase_margin_deg"] - 55.0) > 3
+
+
+@pytest.mark.parametrize("margin", [59.9, 60.1])
+def test_double_injection_margin_either_side_of_60(margin):
+    freq = np.geomspace(1, 1e8, 8001)
+    _, loop = injected_loop(freq, pole_for_margin(margin))
+    reading = measure.loop_crossing(freq, loop)["phase_margin_deg"]
+    assert reading == pytest.approx(margin, abs=0.01)
+    assert (reading < 60) == (margin < 60)
+
+
+def test_loop_from_closed_two_pole_follower():
+    freq = np.geomspace(1, 1e8, 8001)
+    loop = two_pole(freq, 1000.0, 1e3, 2e6)
+    source = np.full(freq.size, 2e-3 * np.exp(0.3j))
+    result = measure.loop_from_closed(freq, source * loop / (1 + loop), source)
+    np.testing.assert_allclose(result, loop, rtol=1e-9)
+    unity = two_pole_unity(1000.0, 1e3, 2e6)
+    margin = measure.loop_crossing(freq, result)["phase_margin_deg"]
+    assert margin == pytest.approx(two_pole_margin(unity, 1e3, 2e6), abs=1e-3)
+
+
+ZERO_DENOMINATORS = {
+    "fb_zero": (lambda f: measure.voltage_injection(f, np.ones(4), [1.0, 1.0, 0.0, 1.0]),
+                "-out / fb: denominator is zero at 100 Hz"),
+    "all_current_to_out": (lambda f: measure.current_injection(f, [0.5, 1.0, 0.5, 0.5]),
+                           "denominator is zero at 10 Hz"),
+    "tv_plus_ti_is_minus_2": (lambda f: measure.double_injection(f, [3.0, 3.0, 3.0, -3.0], np.ones(4)),
+                           "denominator is zero at 1000 Hz"),
+    "source_zero": (lambda f: measure.loop_from_closed(f, np.ones(4) / 2, [0.0, 1.0, 1.0, 1.0]),
+                    "H = out / source: denominator is zero at 1 Hz"),
+    "closed_gain_one": (lambda f: measure.loop_from_closed(f, [0.5, 0.5, 1.0, 0.5], np.ones(4)),
+                        "H / \\(1 - H\\): denominator is zero at 100 Hz"),
+    "overflow": (lambda f: measure.voltage_injection(f, np.ones(4), [1.0, 1e-320, 1.0, 1.0]),
+                 "overflows at 10 Hz"),
+}
+
+
+@pytest.mark.parametrize("case", ZERO_DENOMINATORS)
+def test_injection_zero_denominator_raises(case):
+    call, message = ZERO_DENOMINATORS[case]
+    with pytest.raises(MeasureError, match=message):
+        call(np.array(SWEEP))
+
+
 # dc_gain_db
 
 @pytest.mark.parametrize("at_hz", [10.0, 15.0, 1e6], ids=["on_point", "between_points", "last_point"])
@@ -667,6 +769,18 @@ SWEEP_CALLS = {
     "min_saturation_margin": (
         lambda f, y: measure.min_saturation_margin(f, {"m1": y}, {"m1": np.zeros(len(y))}),
         [0.3, 0.2, 0.1, 0.2]),
+    "voltage_injection": (
+        lambda f, y: measure.voltage_injection(f, y, np.ones(len(y))),
+        [10.0, 5.0, 0.5, 0.1]),
+    "current_injection": (
+        lambda f, y: measure.current_injection(f, y),
+        [0.9 + 0.1j, 0.5, 0.2, 0.1]),
+    "double_injection": (
+        lambda f, y: measure.double_injection(f, y, np.full(len(y), 1e3)),
+        [10.0, 5.0, 0.5, 0.1]),
+    "loop_from_closed": (
+        lambda f, y: measure.loop_from_closed(f, y, np.ones(len(y))),
+        [0.9, 0.5, 0.2, 0.1j]),
 }
 SWEEP = [1.0, 10.0, 100.0, 1000.0]
 

@@ -1,8 +1,11 @@
 # Multiple-input OTA bench helpers
 
+import math
+
+import numpy as np
 import pytest
 
-from benches import mi_ota
+from benches import measure, mi_ota
 
 NETLIST = """* extracted
 .subckt mi_ota inp1 inp2 inn1 inn2 out ibias vdd
@@ -74,3 +77,116 @@ def test_template_with_unfilled_field_fails():
 
 def test_unknown_bench_is_refused(capsys):
     assert mi_ota.main(["noise"]) == 2
+
+
+# loop figures from written sweeps
+
+FREQ = np.geomspace(0.01, 1e8, 4001)
+
+
+def two_pole(freq, f2):
+    return 300 / ((1 + 1j * freq / 1e3) * (1 + 1j * freq / f2))
+
+
+def write_wrdata(path, freq, vectors):
+    columns = []
+    for vector in vectors:
+        columns += [freq, np.real(vector), np.imag(vector)]
+    np.savetxt(path, np.column_stack(columns), fmt="%.15e")
+    return path
+
+
+def injection_files(folder, loop, freq=FREQ, break_volts=0.0):
+    # write both injection runs
+    ratio = 0.5j * freq / (200e3 + 1j * freq)
+    gain = loop * (1 + ratio)
+    tv = gain + ratio
+    ti = (1 + gain) / ratio
+    fb = 1 / (1 + tv)
+    out = fb - 1
+    current = ti / (1 + ti)
+    node = 1e3 * (1 - current)
+    voltage_path = write_wrdata(folder / "loop.txt", freq, [out, fb, np.zeros(freq.size), out / 500])
+    current_path = write_wrdata(folder / "inject.txt", freq, [current, node, node + break_volts])
+    return voltage_path, current_path
+
+
+def test_loop_figures_give_the_true_loop(tmp_path):
+    loop = two_pole(FREQ, 1e6)
+    figures = mi_ota.loop_figures(*injection_files(tmp_path, loop))
+    true = measure.loop_crossing(FREQ, loop)
+    assert figures["phase_margin_deg"] == pytest.approx(true["phase_margin_deg"], abs=0.01)
+    assert figures["unity_hz"] == pytest.approx(true["unity_hz"], rel=1e-4)
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(500), abs=1e-9)
+
+
+def test_loop_figures_missing_current_file_fail(tmp_path):
+    voltage_path, current_path = injection_files(tmp_path, two_pole(FREQ, 1e6))
+    current_path.unlink()
+    with pytest.raises(measure.MeasureError, match="cannot be read"):
+        mi_ota.loop_figures(voltage_path, current_path)
+
+
+def test_loop_figures_garbled_field_fail(tmp_path):
+    voltage_path, current_path = injection_files(tmp_path, two_pole(FREQ, 1e6))
+    lines = current_path.read_text().splitlines()
+    lines[7] = lines[7].replace("e", "x", 1)
+    current_path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        mi_ota.loop_figures(voltage_path, current_path)
+
+
+def test_loop_figures_different_sweeps_fail(tmp_path):
+    voltage_path, _ = injection_files(tmp_path, two_pole(FREQ, 1e6))
+    other = tmp_path / "other"
+    other.mkdir()
+    _, current_path = injection_files(other, two_pole(FREQ * 1.001, 1e6), freq=FREQ * 1.001)
+    with pytest.raises(mi_ota.BenchError, match="different sweeps"):
+        mi_ota.loop_figures(voltage_path, current_path)
+
+
+def test_loop_figures_break_still_driven_fail(tmp_path):
+    paths = injection_files(tmp_path, two_pole(FREQ, 1e6), break_volts=1.0)
+    with pytest.raises(mi_ota.BenchError, match="the break carries 1 V"):
+        mi_ota.loop_figures(*paths)
+
+
+def test_loop_with_three_crossings_is_refused():
+    # dip |L| below 1 and back with a notch
+    x = 1j * FREQ / 1e4
+    loop = two_pole(FREQ, 1e6) * (1 + 0.002 * x + x * x) / (1 + 0.2 * x + x * x)
+    assert measure.loop_crossing(FREQ, loop)["crossings"] == 3
+    with pytest.raises(mi_ota.BenchError, match="crosses unity 3 times"):
+        mi_ota.loop_margin(FREQ, loop, "loop gain")
+
+
+@pytest.mark.parametrize("first, passes", [(1 - 1e-9, False), (1 + 1e-9, True)])
+def test_loop_first_point_either_side_of_unity(first, passes):
+    freq = np.array([1.0, 10.0, 100.0])
+    loop = np.array([first, 0.5, 0.1])
+    if passes:
+        assert mi_ota.loop_margin(freq, loop, "loop gain")["unity_hz"] < 1 + 1e-6
+    else:
+        with pytest.raises(measure.MeasureError, match="expected above 1"):
+            mi_ota.loop_margin(freq, loop, "loop gain")
+
+
+def test_follower_margin_matches_the_open_loop(tmp_path):
+    loop = two_pole(FREQ, 1e6)
+    source = np.ones(FREQ.size)
+    path = write_wrdata(tmp_path / "follower.txt", FREQ, [loop / (1 + loop), source])
+    margin = mi_ota.follower_margin(path)
+    assert margin == pytest.approx(measure.loop_crossing(FREQ, loop)["phase_margin_deg"], abs=1e-6)
+
+
+def test_follower_margin_unity_closed_gain_fails(tmp_path):
+    closed = np.full(FREQ.size, 0.5 + 0j)
+    closed[3] = 1.0
+    path = write_wrdata(tmp_path / "follower.txt", FREQ, [closed, np.ones(FREQ.size)])
+    with pytest.raises(measure.MeasureError, match="denominator is zero"):
+        mi_ota.follower_margin(path)
+
+
+def test_follower_margin_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot be read"):
+        mi_ota.follower_margin(tmp_path / "follower.txt")

@@ -212,6 +212,39 @@ proc ota::measure {command args} {
     return $result
 }
 
+# Find the met1 contacts at the bottom and top of a placed kit resistor
+# Magic selects no paint inside a subcell from the parent, so the contacts
+# are read in the resistor's own cell and moved to where it was placed.
+proc ota::segmentContacts {instance} {
+    select cell $instance
+    lassign [select bbox] px1 py1 px2 py2
+    set child [instance list celldef $instance]
+    load $child
+    select top cell
+    lassign [select bbox] cx1 cy1 cx2 cy2
+    set dx [expr {($px1 - $cx1) / 200.0}]
+    set dy [expr {($py1 - $cy1) / 200.0}]
+    set middle [expr {($cy1 + $cy2) / 400.0}]
+    set contacts {}
+    foreach {low high} [list [expr {$cy1 / 200.0}] $middle $middle [expr {$cy2 / 200.0}]] {
+        box values {*}[lmap value [list [expr {$cx1 / 200.0}] $low [expr {$cx2 / 200.0}] $high] {
+            format %.3fum $value
+        }]
+        select area metal1
+        if {[lindex [what -list] 0] eq ""} {
+            error "no met1 contact in $child between y [format %.3f $low] and [format %.3f $high] um"
+        }
+        lassign [select bbox] x1 y1 x2 y2
+        select clear
+        lappend contacts [list met1 [expr {$x1 / 200.0 + $dx}] [expr {$y1 / 200.0 + $dy}] \
+            [expr {$x2 / 200.0 + $dx}] [expr {$y2 / 200.0 + $dy}]]
+    }
+    load mi_ota
+    select top cell
+    edit
+    return $contacts
+}
+
 # Read an entry of the sizing and check the nets that the floorplan routes
 proc ota::entry {design group name nets} {
     set entry [dict get $design $group $name]
@@ -303,7 +336,8 @@ proc ota::build {} {
         -w [dict get $rab w] -l [dict get $rab l]]
     set stackSize [measure ladder::pseudo_res {*}$stackArgs]
     set stackBox [dict get $stackSize bbox]
-    set rabBox [dict get [measure ladder::pseudo_res {*}$rabArgs] bbox]
+    set rabSize [measure ladder::pseudo_res {*}$rabArgs]
+    set rabBox [dict get $rabSize bbox]
     set stackW [width $stackBox]
     set stackH [height $stackBox]
     set rabW [width $rabBox]
@@ -326,9 +360,11 @@ proc ota::build {} {
             -devices [list m4 [dict get $m4 m] m3 [dict get $m3 m]]] \
         p2 [list ladder::mirror -type pfet -w [dict get $m5 w] -l [dict get $m5 l] \
             -devices [list m5 [dict get $m5 m]]]]
+    set rowSizes [dict create]
     set rowBoxes [dict create]
     dict for {name options} $rowOptions {
-        dict set rowBoxes $name [dict get [measure {*}$options] bbox]
+        dict set rowSizes $name [measure {*}$options]
+        dict set rowBoxes $name [dict get $rowSizes $name bbox]
     }
     progress "measured the blocks, stack [format %.3f $stackW] x [format %.3f $stackH] um"
 
@@ -432,14 +468,34 @@ proc ota::build {} {
         dict set xRisers $net $x
     }
     set nmosRight [snap [expr {[dict get $xRisers ndA] - 0.13 - 0.14 - $ringMargin}]]
+
+    # Stack the rows downwards, lowering each until its tracks clear the rab pads
+    # The wires from the rab pads run left across the riser group on met2,
+    # so the gn, n1 and ng tracks that reach the same group must not share
+    # a height with them.
+    set crossing {n3 gate n2 {gate.b drain.a} n1 {}}
+    set rabSpans [spans $rabSize {a b} $yRab]
     set rows [dict create]
-    set y [snap [expr {$yRow2 - 0.3 - $ringMargin}]]
+    set drops {}
+    set top [snap [expr {$yRow2 - 0.3 - $ringMargin}]]
     foreach name {n3 n2 n1} {
-        set box [dict get $rowBoxes $name]
-        set y [snap [expr {$y - [height $box]}]]
+        set size [dict get $rowSizes $name]
+        set box [dict get $size bbox]
+        set y ""
+        for {set dy 0.0} {$dy < 2.0} {set dy [expr {$dy + 0.05}]} {
+            set base [snap [expr {$top - $dy - [height $box]}]]
+            if {[apart $rabSpans [spans $size [dict get $crossing $name] $base]]} {
+                set y $base
+                lappend drops $name [format %.2f $dy]
+                break
+            }
+        }
+        if {$y eq ""} {
+            error "no height of the $name row keeps its tracks clear of the rab pads"
+        }
         dict set rows $name [{*}[dict get $rowOptions $name] \
             -origin [list [snap [expr {$nmosRight - [width $box]}]] $y]]
-        set y [expr {$y - 0.3}]
+        set top [expr {$y - 0.3}]
     }
     set nmosRing [ladder::guard_ring -type ptap \
         -box [ladder::Union [lmap name {n1 n2 n3} {dict get $rows $name bbox}]]]
@@ -475,24 +531,55 @@ proc ota::build {} {
             keep $net [terminal [dict get $rows $name] $track]
         }
     }
-    progress "drew the NMOS and PMOS rows in their guard rings"
+    progress "drew the NMOS and PMOS rows in their guard rings, NMOS rows lowered by [join $drops] um"
 
-    # Place rz upright right of the out riser, its top contact level with the cc top pad
+    # Place the rz segments upright right of the out riser, their tops level with the cc top pad
+    # The segments alternate their joins between top and bottom, so n1
+    # enters the first one at the bottom from the p2 gate track and nz
+    # leaves the last one at the top, or at the bottom for an even count.
     set xOut [snap [expr {max($xRight + $rabW - 0.18, [lindex [dict get $pmosRing bbox] 2] - 0.18,
         [lindex [dict get $cc bbox] 2]) + 0.14 + 0.13}]]
     set xRz [snap [expr {$xOut + 1.0}]]
     set nzY [centreY [lindex [terminal $cc top] 1]]
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 rz l [dict get $rz l] guard 0
-    select cell rz
-    lassign [select bbox] x1 y1 x2 y2
-    set rzW [expr {($x2 - $x1) / 200.0}]
-    set rzH [expr {($y2 - $y1) / 200.0}]
     set rzTop [snap [expr {$nzY + 0.4}]]
-    move to [format %.3fum [snap [expr {$xRz - $rzW / 2.0}]]] [format %.3fum [expr {$rzTop - $rzH}]]
-    select clear
+    set segmentCount [dict get $rz segments]
+    set segments {}
+    for {set i 1} {$i <= $segmentCount} {incr i} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 rz_$i l [dict get $rz l] guard 0
+        select cell rz_$i
+        lassign [select bbox] x1 y1 x2 y2
+        set rzW [expr {($x2 - $x1) / 200.0}]
+        set rzH [expr {($y2 - $y1) / 200.0}]
+
+        # Step the segments at the generator's own pitch for nx resistors
+        set segmentPitch [expr {$rzW + 0.48}]
+        set x [snap [expr {$xRz + ($i - 1) * $segmentPitch}]]
+        move to [format %.3fum [snap [expr {$x - $rzW / 2.0}]]] [format %.3fum [expr {$rzTop - $rzH}]]
+        select clear
+        lappend segments [segmentContacts rz_$i]
+    }
     set rzBottom [expr {$rzTop - $rzH}]
-    progress "placed rz, [format %.3f $rzW] x [format %.3f $rzH] um from the kit's generator"
+
+    # Record the segment contacts under the schematic's node names
+    set nodes [list [dict get $rz a]]
+    for {set i 1} {$i < $segmentCount} {incr i} {
+        lappend nodes rz_$i
+    }
+    lappend nodes [dict get $rz b]
+    set i 0
+    foreach contacts $segments {
+        lassign $contacts bottom top
+        if {$i % 2} {
+            keep [lindex $nodes [expr {$i + 1}]] [list $bottom]
+            keep [lindex $nodes $i] [list $top]
+        } else {
+            keep [lindex $nodes $i] [list $bottom]
+            keep [lindex $nodes [expr {$i + 1}]] [list $top]
+        }
+        incr i
+    }
+    progress "placed rz, $segmentCount segments of [format %.3f $rzW] x [format %.3f $rzH] um from the kit's generator"
 
     # ---------------------------------------------------------------
     # Routing
@@ -550,9 +637,35 @@ proc ota::build {} {
     set outRightYs [list [reach out [lindex [terminal $cc bottom.cc] 1] $xOut] \
         [reach out [firstOf $p2Row drain.m5] $xOut]]
     set outRiser [riser out $xOut $outRightYs]
-    reach nz [lindex [terminal $cc top] 1] $xRz $nzY
     set y [reach n1 [firstOf $p2Row gate] $xRz]
     vwire n1 $xRz [expr {$y - 0.16}] [expr {$rzBottom + 0.6}]
+
+    # Join the rz segments in series at alternate ends
+    for {set i 1} {$i < $segmentCount} {incr i} {
+        set end [expr {$i % 2 ? 1 : 0}]
+        lassign [lindex $segments [expr {$i - 1}] $end] layer x1 y1 x2 y2
+        lassign [lindex $segments $i $end] layer a1 b1 a2 b2
+        if {$end} {
+            wire rz_$i met1 $x1 [expr {$y2 - 0.3}] $a2 $y2
+        } else {
+            wire rz_$i met1 $x1 $y1 $a2 [expr {$y1 + 0.3}]
+        }
+    }
+
+    # Bring nz from the cc top pad to the free end of the last segment
+    # An even count leaves that end at the bottom, and nz then drops to it
+    # on a met1 riser right of the segments.
+    lassign [lindex $segments end] bottom top
+    set xLast [centreX $bottom]
+    if {$segmentCount % 2} {
+        reach nz [lindex [terminal $cc top] 1] $xLast $nzY
+    } else {
+        set xNz [snap [expr {$xLast + $segmentPitch}]]
+        reach nz [lindex [terminal $cc top] 1] $xNz $nzY
+        lassign $bottom layer x1 y1 x2 y2
+        vwire nz $xNz $y1 [expr {$nzY + 0.16}]
+        wire nz met1 $x1 $y1 [expr {$xNz + 0.13}] [expr {$y1 + 0.3}]
+    }
 
     # Connect the rows to their risers in the gap
     dict lappend ys n1 [reach n1 [lindex [terminal $cac top] 1] $xN1]
@@ -631,7 +744,9 @@ proc ota::finish {} {
     drc check
     drc catchup
     set count [drc list count total]
-    if {$count eq ""} {set count 0}
+    if {![string is integer -strict $count]} {
+        error "Magic DRC gave no error count"
+    }
     foreach {why boxes} [drc listall why] {
         progress "DRC: $why ([llength $boxes])"
     }

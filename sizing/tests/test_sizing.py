@@ -82,84 +82,138 @@ def test_nonpositive_resistance_fails():
         devices.resistor_length(0.0)
 
 
-# VCM choice against the tail headroom, with the kit runs replaced
+# finger choice against the weak-inversion ceiling
+def ceiling_diode(ratio_at):
+    def diode(kind, w, l, current, corner, vdd=1.2):
+        ratio = 30.0 if w >= 80.0 else ratio_at(w)
+        return {"vgs": 0.4, "vdsat": 0.05, "gm": ratio * current, "id": current, "cgg": 1e-15,
+                "gm_over_id": ratio}
+    return diode
+
+
+def test_narrowest_finger_at_ninety_percent_is_picked(monkeypatch):
+    # four fingers reach 27.0/V first at 1.5 um, 6 um in all
+    monkeypatch.setattr(devices, "diode", ceiling_diode(lambda w: 27.0 if w >= 6.0 else 26.9))
+    result = mi_ota.narrowest_finger("nfet", 2.0, 4, 1e-7, "tt", "pair")
+    assert result["w"] == 1.5
+    assert result["gm_over_id"] == 27.0
+
+
+def test_finger_just_under_ninety_percent_everywhere_fails(monkeypatch):
+    monkeypatch.setattr(devices, "diode", ceiling_diode(lambda w: 26.99))
+    with pytest.raises(SizingError, match="reaches 90 percent"):
+        mi_ota.narrowest_finger("pfet", 2.0, 4, 1e-7, "fs_hot", "mirror")
+
+
+# VCM and output PMOS against the swing margins
+def swing_table(low, high):
+    """Margins at VCM 0.64 and 0.69 for two points, each a dict of device margins."""
+    table = {}
+    for point, (first, second) in {("ss_cold", 1.14): low, ("sf_cold", 1.14): high}.items():
+        table[(*point, 0.64)] = first
+        table[(*point, 0.69)] = second
+    return table
+
+
+def test_vcm_balances_the_tail_against_the_pair():
+    # mt gains 2 mV and m1 loses 2 mV for every 5 mV of VCM, so they cross at 0.665 V
+    table = swing_table(({"mt": 0.090, "m1": 0.140}, {"mt": 0.110, "m1": 0.120}),
+                        ({"mt": 0.150, "m1": 0.110}, {"mt": 0.170, "m1": 0.090}))
+    vcm, margin, point, device = mi_ota.best_vcm(table)
+    assert vcm == pytest.approx(0.665)
+    assert margin == pytest.approx(0.100)
+    assert device in ("mt", "m1")
+
+
+def test_vcm_follows_the_worse_point_in_either_order():
+    tight = ({"mt": 0.080, "m1": 0.140}, {"mt": 0.100, "m1": 0.120})
+    loose = ({"mt": 0.150, "m1": 0.150}, {"mt": 0.170, "m1": 0.130})
+    first = mi_ota.best_vcm(swing_table(tight, loose))
+    second = mi_ota.best_vcm(swing_table(loose, tight))
+    # the tight point crosses at 0.715 V with 110 mV, where the loose one still keeps 120 mV
+    assert first[0] == second[0] == pytest.approx(0.715)
+    assert first[1] == second[1] == pytest.approx(0.110)
+
+
+def test_swing_table_with_one_vcm_level_fails():
+    table = {("tt", 1.14, 0.64): {"m1": 0.2}}
+    with pytest.raises(SizingError, match="exactly two VCM levels"):
+        mi_ota.best_vcm(table)
+
+
+def flat_table(margin, device="m1"):
+    return {("tt", 1.14, 0.64): {device: margin}, ("tt", 1.14, 0.69): {device: margin}}
+
+
+def test_output_pmos_with_the_greatest_margin_wins_in_either_order():
+    margins = {6: 0.104, 7: 0.110, 8: 0.107}
+    assert mi_ota.choose_operating_point(lambda count: flat_table(margins[count]), [6, 7, 8])["fingers"] == 7
+    assert mi_ota.choose_operating_point(lambda count: flat_table(margins[count]), [8, 7, 6])["fingers"] == 7
+
+
+def test_output_pmos_tie_goes_to_fewer_fingers():
+    assert mi_ota.choose_operating_point(lambda count: flat_table(0.11), [5, 6])["fingers"] == 5
+
+
+def test_output_pmos_margin_just_under_floor_fails():
+    with pytest.raises(SizingError, match="leaves 100 mV"):
+        mi_ota.choose_operating_point(lambda count: flat_table(0.0999), [6])
+
+
+def test_output_pmos_margin_at_floor_passes():
+    assert mi_ota.choose_operating_point(lambda count: flat_table(0.1), [6])["margin"] == pytest.approx(0.1)
+
+
 def fake_tail(offset):
     def follower(w, l, current, gate, corner, fingers=1):
         return {"tail": gate - offset[corner], "vdsat": 0.04}
     return follower
 
 
-def fake_diode(vgs):
-    def diode(kind, w, l, current, corner, vdd=1.2):
-        return {"vgs": vgs, "vdsat": 0.05, "gm": 1e-6, "id": current, "cgg": 1e-15, "gm_over_id": 20}
-    return diode
+def test_tail_just_under_headroom_fails_at_either_cold_corner(monkeypatch):
+    for offsets in ({"ss_cold": 0.4851, "sf_cold": 0.45}, {"ss_cold": 0.45, "sf_cold": 0.4851}):
+        monkeypatch.setattr(devices, "follower_source", fake_tail(offsets))
+        with pytest.raises(SizingError, match="under 180 mV"):
+            mi_ota.check_tail({"w": 1, "l": 1, "fingers": 2}, 1e-7, 0.665)
 
 
-def test_vcm_is_lowest_with_headroom_at_either_cold_corner(monkeypatch):
-    monkeypatch.setattr(devices, "follower_source", fake_tail({"ss_cold": 0.50, "sf_cold": 0.45}))
-    monkeypatch.setattr(devices, "diode", fake_diode(0.5))
-    vcm, headroom = mi_ota.choose_vcm({"w": 1, "l": 1, "fingers": 2}, 1e-7, 4e-7, 4)
-    assert vcm == pytest.approx(0.68)
-    assert headroom["tail_ss_cold"] >= budget.TAIL_HEADROOM_MIN
-
-
-def test_vcm_follows_the_worse_corner_in_either_order(monkeypatch):
-    monkeypatch.setattr(devices, "follower_source", fake_tail({"ss_cold": 0.45, "sf_cold": 0.50}))
-    monkeypatch.setattr(devices, "diode", fake_diode(0.5))
-    vcm, _ = mi_ota.choose_vcm({"w": 1, "l": 1, "fingers": 2}, 1e-7, 4e-7, 4)
-    assert vcm == pytest.approx(0.68)
-
-
-def test_pair_margin_just_under_floor_fails(monkeypatch):
-    # tail 0.18 V, vdsat 0.04 V, so a load Vsg of 0.821 V leaves 99 mV at 1.14 V
-    monkeypatch.setattr(devices, "follower_source", fake_tail({"ss_cold": 0.50, "sf_cold": 0.50}))
-    monkeypatch.setattr(devices, "diode", fake_diode(0.821))
-    with pytest.raises(SizingError, match="pair margin 99 mV"):
-        mi_ota.choose_vcm({"w": 1, "l": 1, "fingers": 2}, 1e-7, 4e-7, 4)
-
-
-def test_pair_margin_at_floor_passes(monkeypatch):
-    monkeypatch.setattr(devices, "follower_source", fake_tail({"ss_cold": 0.50, "sf_cold": 0.50}))
-    monkeypatch.setattr(devices, "diode", fake_diode(0.819))
-    vcm, headroom = mi_ota.choose_vcm({"w": 1, "l": 1, "fingers": 2}, 1e-7, 4e-7, 4)
-    assert headroom["pair_margin_sf_cold"] >= 0.1
-
-
-def density_diode(vgs_at):
-    def diode(kind, w, l, current, corner, vdd=1.2):
-        return {"vgs": vgs_at(current), "vdsat": 0.05, "gm": 1e-6, "id": current, "cgg": 1e-15,
-                "gm_over_id": 20}
-    return diode
-
-
-def test_output_pmos_takes_the_most_fingers_that_keep_the_copy_margin(monkeypatch):
-    # Vsg is 0.1 V plus 1 mV a nA, so 6 fingers (72 nA) leave 122 mV and 4 (108 nA) leave 158 mV
-    monkeypatch.setattr(devices, "diode", density_diode(lambda current: 0.1 + current * 1e6))
-    result = mi_ota.size_output_pmos(432e-9, 36e-9)
-    assert result["fingers"] == 4
-    assert result["copy_margin_fs_hot"] >= mi_ota.COPY_MARGIN
-
-
-def test_output_pmos_copy_margin_just_under_floor_fails(monkeypatch):
-    floor = 0.05 + mi_ota.COPY_MARGIN
-    monkeypatch.setattr(devices, "diode", density_diode(lambda current: floor - 0.001))
-    with pytest.raises(SizingError, match="no output PMOS finger count"):
-        mi_ota.size_output_pmos(432e-9, 36e-9)
-
-
-def test_output_pmos_copy_margin_at_floor_passes(monkeypatch):
-    floor = 0.05 + mi_ota.COPY_MARGIN
-    monkeypatch.setattr(devices, "diode", density_diode(lambda current: floor))
-    assert mi_ota.size_output_pmos(432e-9, 36e-9)["fingers"] == 12
+def test_tail_at_headroom_passes(monkeypatch):
+    monkeypatch.setattr(devices, "follower_source", fake_tail({"ss_cold": 0.485, "sf_cold": 0.45}))
+    tails = mi_ota.check_tail({"w": 1, "l": 1, "fingers": 2}, 1e-7, 0.665)
+    assert tails["ss_cold"] == pytest.approx(0.18)
 
 
 # pseudo-resistor stack
-def test_stack_pairs_round_up(monkeypatch):
-    needed = budget.PSEUDO_MARGIN / (2 * math.pi * budget.PSEUDO_CORNER_MAX * budget.CG)
-    monkeypatch.setattr(devices, "pseudo_resistor_pair", lambda w, l, corner: needed / 9.5)
-    assert mi_ota.size_pseudo(budget.CG)["pairs"] == 10
-    monkeypatch.setattr(devices, "pseudo_resistor_pair", lambda w, l, corner: needed / 9.0)
-    assert mi_ota.size_pseudo(budget.CG)["pairs"] == 9
+def test_stack_pairs_round_up_against_cg_at_fs_hot(monkeypatch):
+    cg = 0.2e-12
+    needed = budget.PSEUDO_MARGIN / (2 * math.pi * budget.PSEUDO_CORNER_MAX * budget.CG_UNITS * cg)
+    monkeypatch.setattr(devices, "mim_capacitance", lambda w, l, corner: cg if corner == "fs_hot" else 1.0)
+    monkeypatch.setattr(devices, "pseudo_resistor_stack", lambda w, l, pairs, corner: pairs * needed / 9.5)
+    result = mi_ota.size_pseudo(10.0)
+    assert result["pairs"] == 10
+    assert result["corner_hz_fs_hot"] == pytest.approx(budget.PSEUDO_CORNER_MAX / budget.PSEUDO_MARGIN * 0.95)
+
+
+def test_stack_that_loses_more_than_a_pair_gains_pairs(monkeypatch):
+    # the drawn stack reads 5 percent under n single pairs, so one more pair is needed
+    cg = 0.2e-12
+    needed = budget.PSEUDO_MARGIN / (2 * math.pi * budget.PSEUDO_CORNER_MAX * budget.CG_UNITS * cg)
+    monkeypatch.setattr(devices, "mim_capacitance", lambda w, l, corner: cg)
+    monkeypatch.setattr(devices, "pseudo_resistor_stack",
+                        lambda w, l, pairs, corner: needed / 9.0 * (1 if pairs == 1 else 0.95 * pairs))
+    assert mi_ota.size_pseudo(10.0)["pairs"] == 10
+
+
+def test_drawn_stack_reads_under_its_pairs_alone():
+    single = devices.pseudo_resistor_stack(0.42, 20.0, 1, "fs_hot")
+    stack = devices.pseudo_resistor_stack(0.42, 20.0, 4, "fs_hot")
+    assert stack == pytest.approx(4 * single, rel=0.1)
+    assert single == pytest.approx(devices.pseudo_resistor_pair(0.42, 20.0, "fs_hot"), rel=1e-6)
+
+
+def test_stack_of_no_pairs_fails():
+    with pytest.raises(SizingError, match="whole number of pairs"):
+        devices.pseudo_resistor_stack(0.42, 20.0, 0, "tt")
 
 
 # hand calculation of weak-inversion gm
@@ -171,12 +225,48 @@ def test_weak_inversion_gm_matches_hand_calculation():
     assert 1.2 < devices.slope_factor(point, "tt") < 1.6
 
 
-def test_miller_capacitor_matches_hand_calculation():
-    pair = {"w": 2.5, "l": 2.0, "fingers": 4}
-    miller = mi_ota.size_miller(pair, 144e-9, budget.CG)
-    gm = 144e-9 / (1.4 * devices.thermal_voltage(85.0))
-    hand = 0.45 * gm / (2 * math.pi * mi_ota.LOOP_UNITY_TARGET)
-    assert miller["c"] == pytest.approx(hand, rel=0.25)
+# loop model and compensation
+PARAMETERS = {"corner": "tt", "gm1": 3.6e-6, "cgg_pair": 70e-15, "mirror_pole_hz": 1e12,
+              "gm5": 7e-6, "cgg5": 40e-15, "gm6": 10e-6, "cgg6": 30e-15,
+              "mim_area": 2.0e-15, "mim_perimeter": 0.5e-15, "ohm_per_um": 7.3e3, "ohm_ends": 2e3,
+              "cg": 0.5e-12}
+
+
+def test_zero_resistance_matches_hand_calculation():
+    elements = mi_ota.loop_elements(PARAMETERS, 11.0, 6.0, 1.0)
+    cac = (2.0e-15 * 6.0 + 0.5e-15) * 6.0
+    gm_out = 7e-6 + cac / (cac + 30e-15) * 10e-6
+    c_load = 1e-12 + 0.5e-12 * 0.57e-12 / 1.07e-12
+    cc = (2.0e-15 * 11.0 + 0.5e-15) * 11.0
+    assert elements["gm_out"] == pytest.approx(gm_out)
+    assert elements["c_load"] == pytest.approx(c_load)
+    assert mi_ota.zero_resistance(PARAMETERS, elements) == pytest.approx((1 + c_load / cc) / gm_out)
+
+
+def test_loop_model_unity_matches_one_pole_estimate():
+    # with Rz at 1/gm_out the zero leaves, and a strong output stage puts its pole far above unity
+    parameters = dict(PARAMETERS, cg=5e-12, gm5=1e-3, gm6=1e-3)
+    elements = mi_ota.loop_elements(parameters, 11.0, 6.0, 1.0)
+    elements = dict(elements, c_load=1e-15, rz=1 / elements["gm_out"])
+    figures = mi_ota.model_figures(parameters, elements)
+    hand = elements["beta"] * 3.6e-6 / (2 * math.pi * elements["cc"])
+    assert figures["unity_hz"] == pytest.approx(hand, rel=0.03)
+    assert figures["phase_margin_deg"] > 85
+
+
+def test_compensation_meets_both_floors_on_a_plain_loop():
+    table = {corner: dict(PARAMETERS, corner=corner) for corner in ("tt", "ff_hot")}
+    result = mi_ota.size_compensation(table)
+    for entry in result["model"].values():
+        assert entry["phase_margin_deg"] >= budget.PHASE_MARGIN_MIN + budget.PHASE_MARGIN_ALLOWANCE
+        assert entry["bandwidth_hz"] >= budget.BANDWIDTH_MIN * budget.BANDWIDTH_ALLOWANCE
+    assert result["zero_segment_l"] <= mi_ota.RESISTOR_SEGMENT_MAX
+
+
+def test_compensation_with_a_slow_first_stage_fails():
+    table = {"tt": dict(PARAMETERS, gm1=0.5e-6)}
+    with pytest.raises(SizingError, match="no Miller and coupling capacitor"):
+        mi_ota.size_compensation(table)
 
 
 # kit inputs
@@ -225,10 +315,19 @@ def test_schematic_has_every_device_once():
     text = mi_ota.schematic(design)
     lines = [line for line in text.splitlines() if line.startswith("X")]
     stacks = sum(2 * stack["pairs"] for stack in design["stacks"].values())
-    expected = len(design["devices"]) + len(design["capacitors"]) + len(design["resistors"]) + stacks
+    segments = sum(resistor["segments"] for resistor in design["resistors"].values())
+    expected = len(design["devices"]) + len(design["capacitors"]) + segments + stacks
     assert len(lines) == expected
     assert text.splitlines()[1] == ".subckt mi_ota " + " ".join(mi_ota.PORTS)
     json.dumps(design)
+
+
+def test_resistor_string_runs_in_series():
+    resistor = {"a": "n1", "b": "nz", "sub": "vss", "w": 0.35, "l": 16.0, "segments": 3}
+    assert mi_ota.resistor_nodes("rz", resistor) == ["n1", "rz_1", "rz_2", "nz"]
+    design = {"ports": ["n1"], "devices": {}, "capacitors": {}, "stacks": {}, "resistors": {"rz": resistor}}
+    lines = [line.split() for line in mi_ota.schematic(design).splitlines() if line.startswith("Xrz")]
+    assert [line[1:4] for line in lines] == [["n1", "rz_1", "vss"], ["rz_1", "rz_2", "vss"], ["rz_2", "nz", "vss"]]
 
 
 def test_stack_wells_sit_on_the_middle_node():
