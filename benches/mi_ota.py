@@ -252,6 +252,28 @@ def bench_swing(offset=0.0):
     figure("sat_margin_mv", margin * 1e3)
 
 
+def bench_headroom():
+    # follow the nets that share the supply
+    # The figures feed the hand budget of the swing; no row uses them.
+    setting = environment()
+    period = 1 / SWING_FREQUENCY
+    vectors = ["v(xdut.n1)", "v(xdut.tail)", "v(xdut.gp)"]
+    analysis = (f"save {' '.join(vectors)}\n"
+                f"tran {period / 200:.6g} {SWING_PERIODS * period:.6g} {period:.6g} {period / 200:.6g}\n"
+                f"wrdata headroom.txt {' '.join(vectors)}")
+    values, folder = run_deck("mi_ota_follower.sp", "headroom", analysis)
+    time, data = measure.read_wrdata(folder / "headroom.txt", ["n1", "tail", "gp"], complex_data=False)
+    supply = float(setting["SIGNOFF_VDD"])
+    vcm = design()["vcm"]
+    figure("gate_rise_mv", (data["gp"].max() - vcm) * 1e3)
+    figure("n1_high_mv", data["n1"].max() * 1e3)
+    figure("n1_low_mv", data["n1"].min() * 1e3)
+    figure("tail_high_mv", data["tail"].max() * 1e3)
+    figure("tail_low_mv", data["tail"].min() * 1e3)
+    figure("pair_vds_least_mv", (data["n1"] - data["tail"]).min() * 1e3)
+    figure("copy_vsd_least_mv", (supply - data["n1"].max()) * 1e3)
+
+
 def bench_gate():
     setting = environment()
     folder = Path(setting["SIGNOFF_DIR"])
@@ -283,7 +305,8 @@ def bench_swing_low():
 
 
 BENCHES = {"loop": bench_loop, "follower": bench_follower, "supply": bench_supply,
-           "swing": bench_swing, "swing_low": bench_swing_low, "gate": bench_gate}
+           "swing": bench_swing, "swing_low": bench_swing_low, "headroom": bench_headroom,
+           "gate": bench_gate}
 
 
 def main(argv):

@@ -82,8 +82,9 @@ Findings
      - With every multiple-input gate at 0.6 V, the input pair's tail keeps only
        104 to 158 mV at ss and -40 C.
      - medium
-     - The sizing chooses VCM for a 180 mV tail at ss_cold and sf_cold at 1.14 V.
-       It picks 0.67 V.
+     - The sizing chooses VCM on the saturation margins with the signal, at every
+       corner and both supply ends, and holds the tail at 180 mV or more at
+       ss_cold and sf_cold at 1.14 V. It picks 0.665 V.
      - The ``mi_ota_sat_margin`` row at every corner and the
        ``mi_ota_sat_margin_supply_ends`` row at 1.14 V and 1.26 V; the filter's
        crossing runs (``unbuilt:review:R8``).
@@ -91,8 +92,9 @@ Findings
      - A pseudo-resistor sized at ff_hot leaks 2.6 times more at fs_hot, which
        puts the corner near 130 Hz, above the 100 Hz gain reference.
      - medium
-     - The stacks are sized at fs_hot, and the corner is reported at every
-       corner. The sizing picks 10 pairs of 0.42/20 um.
+     - The stacks are sized at fs_hot, as drawn and with CG at its fs_hot value,
+       and the corner is reported at every corner. The sizing picks 12 pairs of
+       0.42/20 um.
      - The ``mi_ota_pr_corner`` row at all five corners; the THD rows of the
        filter at fs_hot (``unbuilt:review:R9``).
    * - R10
@@ -126,8 +128,9 @@ Findings
      - The crossing runs take the response, distortion and supply benches of the
        filter at 1.14 V and 1.26 V, at ss with -40 C and at ff with 85 C. The
        multiple-input OTA carries a row at both supply ends.
-     - ``mi_ota_sat_margin_supply_ends``; the crossing runs
-       (``unbuilt:study:crossing_runs``, ``unbuilt:review:S1``).
+     - ``mi_ota_sat_margin_supply_ends`` and ``mi_ota_phase_margin_supply_ends``;
+       the crossing runs (``unbuilt:study:crossing_runs``,
+       ``unbuilt:review:S1``).
    * - S2
      - The input must sit at the internal VCM, which the user is not given. An
        input centred 100 mV below VCM takes the same margin off the tail.
@@ -140,16 +143,19 @@ Findings
 Runs of the second review's cases
 ---------------------------------
 
-Both cases of the second review were run on the schematic of the multiple-input
-OTA, in its unity-gain follower with the 200 mVpp, 5 kHz input of the swing bench.
+Both cases of the second review were run on the multiple-input OTA, in its
+unity-gain follower with the 200 mVpp, 5 kHz input of the swing bench.
 
-For S1, the swing bench was run at 1.14 V and 1.26 V. The least saturation margin
-is 62 mV at sf_cold and 1.14 V (the input pair device m1), against 122 mV at
-1.2 V. Every other corner keeps at least 116 mV at both supply ends. The case
-holds, so the row ``mi_ota_sat_margin_supply_ends`` carries it.
+For S1, the swing bench runs at 1.14 V and 1.26 V in the row
+``mi_ota_sat_margin_supply_ends``. On the first mi_ota it read 62 mV at sf_cold
+and 1.14 V (the input pair device m1). After the resizing recorded in
+doc/mi_ota.rst, the sign-off run on the extracted netlist reads at least 103.5 mV
+at every corner and both supply ends, and the phase margin row at the supply ends
+reads at least 62.5 degrees. The case holds, and the rows carry it.
 
-For S2, the input and its sine were centred 100 mV below VCM. At ss_cold the
-least margin falls from 117 mV to 76 mV (the tail device mt), and at tt from
-174 mV to 133 mV. The case holds, and it is left for the VCM pin, the input
-level of the datasheet and the filter's distortion bench, none of which exist
-yet.
+For S2, the bench mi_ota_swing_low centres the input and its sine 100 mV under
+VCM. ``signoff sim signoff/ladder.toml mi_ota_swing_low`` on the extracted netlist
+gives a least margin of 69.7 mV at ss_cold, 72.1 mV at fs_hot and 127.7 mV at tt,
+against 110.4, 104.1 and 168.9 mV with the input at VCM. The case holds, and it is
+left for the VCM pin, the input level of the datasheet and the filter's distortion
+bench, none of which exist yet.

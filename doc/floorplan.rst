@@ -55,15 +55,18 @@ Cells
      - Share of the plan's budget, um2
      - Run
    * - mi_ota
-     - 4,571
-     - about 6,100
-     - ``mi_ota.area_um2`` of the sign-off run by .ci/run on the commit that added this table
+     - 5,323
+     - at most about 6,300
+     - ``mi_ota.area_um2`` of the sign-off run by .ci/run in a clean clone, the run of the results in doc/mi_ota.rst
 
 The mi_ota share is worked out from the plan's area table for one of its eight
-OTAs: 1,625 um2 of OTA devices and guard rings (13,000 over eight), five
-pseudo-resistor stacks at about 910 um2 each (31,000 over 34 stacks), and about
-800 um2 of Miller and coupling capacitors (the 8,000 um2 less the VCM
-decoupling capacitor, over eight). The multiple-input capacitors cost nothing
-extra, because they are placed over the stacks, as the plan requires. The drawn
-cell is 90.9 x 49.8 um. Its two CG arrays lie over the four input stacks, and the
-Miller and coupling capacitors lie beside them.
+OTAs: 1,625 um2 of OTA devices and guard rings (13,000 over eight), four input
+pseudo-resistor stacks at about 910 um2 each (31,000 over 34 stacks, 3,650 um2),
+and at most 1,000 um2 of Miller and coupling capacitors (8,000 um2 over eight,
+of which the VCM decoupling capacitor takes a part). That adds up to at most
+about 6,300 um2. The class-AB pseudo-resistor is a single pair, which the plan's
+34 stacks do not count. The multiple-input capacitors cost nothing extra, because
+they are placed over the stacks, as the plan requires. The drawn cell is 94.24 x
+56.49 um, the bounding box of its GDS. Its two CG arrays lie over the four input
+stacks, and the Miller and coupling capacitors lie beside them, with the four
+segments of rz to their right.

@@ -34,7 +34,7 @@ Ports
      - supply
      - 1.2 V supply and ground
 
-Every input must sit at VCM (0.67 V) at DC, because the multiple-input gates take
+Every input must sit at VCM (0.665 V) at DC, because the multiple-input gates take
 the mean DC level of their inputs and the pair's headroom is sized for VCM.
 
 Circuit
@@ -51,55 +51,170 @@ are those of the present sizing.
      - Size
      - Function
    * - mb, mt
-     - nfet_01v8_lvt, 1/1 um, 2 and 12 fingers
+     - nfet_01v8_lvt, 0.5/1 um, 2 and 12 fingers
      - bias diode and tail source, 288 nA in the tail
    * - m1, m2
      - nfet_01v8_lvt, 2.5/2 um, 4 fingers each
      - input pair, common-centroid
    * - m4, m3
-     - pfet_01v8_lvt, 1/2 um, 4 fingers each
+     - pfet_01v8_lvt, 3/2 um, 4 fingers each
      - mirror load
    * - m5
-     - pfet_01v8_lvt, 1/2 um, 4 fingers
+     - pfet_01v8_lvt, 1/2 um, 8 fingers
      - output, gate on the first-stage output n1
    * - m6
-     - nfet_01v8_lvt, 1/1 um, 18 fingers
+     - nfet_01v8_lvt, 0.5/1 um, 18 fingers
      - output, gate AC-coupled from n1 through cac and biased from ibias
        through one pseudo-resistor pair, 432 nA
    * - cp1, cp2, cn1, cn2
      - cap_mim_m3_1, two 11.1 um units each, 0.5 pF
      - summing capacitors CG of the two gates
-   * - cc, rz
-     - cap_mim_m3_1 of 11.6 um, res_xhigh_po of 0.35 by 14.5 um
-     - Miller capacitor with its zero-nulling resistor (about 107 kOhm)
+   * - cc
+     - cap_mim_m3_1 of 11.1 um
+     - Miller capacitor
+   * - rz
+     - four res_xhigh_po of 0.35 by 16.12 um in series
+     - zero-nulling resistor, about 546 kOhm at fs_hot
    * - cac
-     - cap_mim_m3_1 of 12.7 um
+     - cap_mim_m3_1 of 5.0 um
      - coupling capacitor of the class-AB gate
    * - rp1, rp2, rn1, rn2
-     - 10 back-to-back pairs of pfet_01v8_lvt, 0.42/20 um
+     - 12 back-to-back pairs of pfet_01v8_lvt, 0.42/20 um
      - pseudo-resistors of the multiple-input gates, sized at fs_hot
    * - rab
      - 1 pair of pfet_01v8_lvt, 0.42/20 um
      - pseudo-resistor of the class-AB gate
 
-The sizing makes these choices, in this order:
+Sizing
+------
+
+The sizing makes these choices, in this order. Each line of its log
+(``make sizing``) gives the figure that decided the choice.
 
 - The currents are whole numbers of the 24 nA unit of the bias diode: 288 nA in
   the tail and 432 nA in the output stage, 720 nA in all against the plan's 0.8 uA.
 - The pair's finger is the narrowest that reaches 90% of the weak-inversion gm/Id
-  of a very wide device at tt.
-- The output PMOS has the most fingers that still leave 130 mV across the mirror
-  copy m3 at fs_hot. The fast low-Vt PMOS at 85 C has the least Vsg, and the
-  copy sees the Vsg of m5, so m5 runs denser than the mirror.
-- VCM is the lowest level on a 10 mV grid that gives the tail 180 mV at ss_cold
-  and sf_cold at 1.14 V, and the pair must then keep 100 mV at sf_cold.
-- The pseudo-resistor stack has enough pairs for a corner of 50 Hz at fs_hot with
-  a 15% margin.
-- The Miller capacitor follows from the pair's gm at ff_hot and a loop unity
-  target of 0.9 MHz. The one-pole estimate ignores the output pole, so the
-  simulated unity frequency is about 20% lower.
-- The zero-nulling resistor is 1.8 over the output stage's gm at tt, which puts
-  the Miller zero in the left half-plane.
+  of a very wide device at tt (2.5 um).
+- The mirror's finger follows the same rule at fs_hot (3 um). A mirror near weak
+  inversion has the least vdsat, and the copy m3 keeps only the Vsg of m5 less
+  that vdsat.
+- The pseudo-resistor stack is simulated as it is drawn, with one well on the
+  middle node of the whole stack, at fs_hot. CG takes its fs_hot value of 443 fF.
+  The stack gets enough pairs for a corner of 50 Hz with a 15% margin. Twelve
+  pairs give 8.69 GOhm, a corner of 41.4 Hz, which is 1.21 times under 50 Hz
+  before the wiring and gate capacitance are counted.
+- The output PMOS fingers and VCM are chosen together on the swing itself. For
+  each count from 4 to 12, the follower with the 200 mVpp, 5 kHz input is
+  simulated at every corner, at 1.14 V and 1.26 V, and at VCM of 0.64 V and
+  0.69 V. The least vds - vdsat of each device is taken as linear in VCM between
+  those runs, VCM is set on a 5 mV grid to give the greatest least margin, and
+  the count with the greatest margin wins. The tail must then still sit at
+  180 mV or more at ss_cold and sf_cold at 1.14 V, as the plan asks. The next
+  section gives the result.
+- The compensation is derived from the output pole and the load, as the section
+  after that describes.
+
+Headroom at 1.14 V
+------------------
+
+The row at both supply ends is decided at sf_cold and 1.14 V, where the slow
+PMOS at -40 C has the largest Vsg. The output PMOS sets the first-stage output,
+n1 = VDD - Vsg5, and the input pair must fit between n1 and the tail. The budget
+below is worked from ``signoff sim signoff/ladder.toml mi_ota_headroom --corner
+sf_cold --at vdd=1.14 --schematic``, which follows n1, the tail and gp over the
+swing, and from the mi_ota_swing bench at the same point. VCM is 0.665 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - mV
+   * - supply
+     - 1,140
+   * - n1 at its lowest, when m5 carries the load current at the positive peak
+     - 406
+   * - Vsg of m5 at that moment
+     - 734
+   * - tail at its highest, with gp 49.6 mV above VCM
+     - 267
+   * - vds of m1 at its least, n1 - tail
+     - 140
+   * - margin of m1, from mi_ota_swing
+     - 105
+   * - vdsat of m1, the difference
+     - 35
+
+Two other devices bound the same choice. The tail source mt keeps the tail less
+its vdsat on the negative peak. At ss_cold and 1.14 V the tail falls to 145 mV and
+the margin is 110 mV, so VCM cannot go lower. The copy m3 keeps the Vsg of m5 less
+its own vdsat. At fs_hot and 1.26 V the fast PMOS at 85 C leaves m3 only 171 mV at
+the negative peak, and the margin is 107 mV. A less dense m5 would lift n1 for m1
+and take the same room off m3. The Vsg of m5 moves by about 550 mV between
+sf_cold (734 mV) and fs_hot (171 mV), which is why the three margins meet near 105
+to 110 mV.
+
+These attempts were made on the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Least margin
+     - Source of the figure
+   * - m5 of 1/2 um with 4, 6 and 12 fingers, 1/2 um mirror, VCM 0.67 V
+     - 62 mV (m1 at sf_cold, 1.14 V, 4 fingers)
+     - sign-off runs of the first mi_ota
+   * - mirror of 4/2 um, m5 of 1/2 um with 8 fingers, VCM 0.67 V
+     - 101 mV, but a phase margin of 55 degrees with the first compensation
+     - schematic runs of the benches on edited copies of the sizing's output,
+       whose scripts are not kept
+   * - mirror of 4/2 um, m5 of 2/4 um with 10 to 12 fingers
+     - 108 to 113 mV, but a phase margin of 48 degrees with the first
+       compensation, because m5 adds about 200 fF on n1
+     - the same
+   * - present sizing, m5 of 1/2 um with 4 to 12 fingers against VCM
+     - 82 to 106 mV, best at 8 fingers and 0.665 V
+     - the log of ``make sizing``
+   * - present sizing after extraction
+     - 103.5 mV (m3 at fs_hot, 1.26 V)
+     - the sign-off run in Results
+
+A VCM that tracks the Vgs of the input pair would remove the 43 mV by which the
+tail sits higher at sf_cold than at ss_cold (225 and 182 mV in the sizing log).
+Worked through the same budget, with that room shared by the three devices, it
+would raise their margins by about 15 mV. It changes how VCM is made, and the
+fixed VCM already meets the row, so it was not taken.
+
+Compensation
+------------
+
+The loop is that of the unity-gain follower. Out returns through CG onto gn, which
+also holds CG to VCM and the pair's gate capacitance, so the feedback factor is
+CG/(2 CG + Cgg2), about 0.47. The load is the 1 pF of the bench plus that series
+branch, about 1.27 pF, and 750 kOhm to VCM.
+
+The sizing solves a small-signal model of the two stages (n1, the node between
+rz and cc, and out) with the mirror pole on one half of the first stage. Its
+transconductances and gate capacitances come from the follower's operating point
+at each corner, and its MIM and resistor values from the kit at that corner.
+
+- The output pole is gm_out/(2 pi C_load), with gm_out = gm5 + gm6 cac/(cac +
+  Cgg6). It is lowest at fs_hot, at 1.55 MHz.
+- Rz puts the compensation zero on that pole: Rz = (1 + C_load/Cc)/gm_out, which
+  is 546 kOhm at fs_hot. It is drawn as four segments so that it stands beside
+  cc.
+- Cc and cac are taken from a grid of MIM sides. The pick keeps the model's phase
+  margin at 67.5 degrees or more and its follower bandwidth at 1.10 MHz or more
+  at every corner, with the most room left on the scarcer of the two. It is
+  11.1 um for cc and 5.0 um for cac.
+
+The allowances over the floors of 60 degrees and 1 MHz come from measurement.
+The model gives 68.8 degrees at ff_hot and 1.13 MHz at ss_cold. The schematic, in
+``signoff sim signoff/ladder.toml mi_ota_loop --schematic`` and the same for
+mi_ota_follower, gives 68.3 degrees and 1.14 MHz there, but 1.22 MHz at fs_hot,
+where the model reads 1.39 MHz. The extracted netlist of the sign-off run reads
+the margin 5.0 to 7.6 degrees under the schematic at every corner, and the
+bandwidth from 10% under (ff_hot) to 19% over (ss_cold) it.
 
 Simulation
 ----------
@@ -126,17 +241,24 @@ ground, and with the 48 nA bias input from a bench current source.
      - Set-up
      - Figures
    * - mi_ota_loop
-     - follower with the loop broken by a voltage source at inn2, AC from 0.01 Hz
-     - dc_gain_db (out over gp - gn at 0.01 Hz), unity_hz, phase_margin_deg
+     - follower broken at inn2, AC from 0.01 Hz, first with a voltage source in
+       the break and then with a current into it (Middlebrook's double
+       injection); then the closed follower
+     - dc_gain_db (out over gp - gn at 0.01 Hz), unity_hz, phase_margin_deg,
+       follower_margin_deg (the margin of H/(1 - H) from the closed follower),
+       margin_difference_deg
    * - mi_ota_follower
      - unity-gain follower (inp1 = in, inp2 = inn1 = VCM, inn2 = out), AC
      - bandwidth_hz, 3 dB below the gain at 1 kHz
    * - mi_ota_supply
      - follower at op
-     - current_ua into vdd
+     - current_ua, the current into vdd less the 48 nA bias input
    * - mi_ota_swing
      - follower, 200 mVpp at 5 kHz for three periods
      - sat_margin_mv, the least vds - vdsat over the last two periods
+   * - mi_ota_swing_low
+     - as mi_ota_swing, with the input centred 100 mV under VCM
+     - sat_margin_mv; no row uses it, so run it with ``signoff sim``
    * - mi_ota_gate
      - gates brought out of a copy of the netlist and driven by an AC current
      - pr_corner_hz, the highest 1/(2 pi Rpr CG) of the four inputs
@@ -144,12 +266,73 @@ ground, and with the 48 nA bias input from a bench current source.
 The saturation margin leaves out the pseudo-resistors, which work in cut-off,
 and the diode-connected devices mb and m4, whose drain follows their gate.
 
+A single voltage source in the break reads the loop gain as -v(out)/v(fb), which
+is A + Zo/Zin rather than A Zin/(Zin + Zo). The input of inn2 is a 0.5 pF
+capacitor, so Zo/Zin is not small near crossover, and that reading was about
+5 degrees high. The double injection combines the voltage ratio Tv and the
+current ratio Ti as (Tv Ti - 1)/(Tv + Ti + 2), which gives the loop gain itself.
+
+The current row counts the current into vdd less the 48 nA bias input. The
+reference's mirrors supply that input, and the plan budgets it under the
+reference's own 1 uA. With the input counted, the cell draws 48 nA more.
+
+Second calculations
+-------------------
+
+``signoff`` takes the figures of these command benches as printed, so each kind of
+figure is compared once with a calculation of its own in
+benches/tests/test_second_calculation.py, at tt and 1.2 V on the schematic. The
+phase margin is checked at every corner and on the extracted netlist by the row
+mi_ota_margin_agreement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second calculation
+     - Agreement
+   * - dc_gain_db
+     - 48.23 dB
+     - 48.29 dB from gm1/(gds1 + gds3) times gm5/(gds5 + gds6 + 1/750 kOhm)
+       at the operating point
+     - within 0.5 dB
+   * - unity_hz
+     - 903 kHz
+     - 1.079 MHz, beta gm1/(2 pi Cc)
+     - ratio 0.84, within 1.35
+   * - bandwidth_hz
+     - 1.263 MHz
+     - 1.079 MHz, the same estimate
+     - ratio 1.17, within 1.35
+   * - current_ua
+     - 0.742 uA
+     - 0.720 uA from the mirror ratios, 48 nA times 30 over 2
+     - ratio 1.03, within 1.1
+   * - sat_margin_mv
+     - 168.4 mV
+     - 167.0 mV from two operating points with the input held at VCM +-100 mV
+     - within 10 mV
+   * - phase_margin_deg
+     - 70.7 degrees (extracted)
+     - 69.6 degrees from the closed follower (extracted)
+     - within 2 degrees at every corner
+   * - pr_corner_hz
+     - 38.6 Hz at fs_hot (extracted, 8.53 GOhm and 483 fF)
+     - 41.4 Hz from the drawn stack of 8.69 GOhm and CG of 443 fF at fs_hot,
+       without wiring
+     - within 7%
+
+At 0.01 Hz the class-AB gate of m6 follows n1 by only 0.17% at tt, so m6 takes
+part in the gain calculation through its gds alone.
+
 Results
 -------
 
-The figures below are from ``signoff run signoff/ladder.toml``, run by .ci/run in a
-clean clone of commit 993a9ef, on the netlist that Magic extracted from the
-layout. The worst corner is the one with the least margin to the row's limit.
+The figures below are from ``signoff run signoff/ladder.toml`` by .ci/run in a
+clean clone. They are the values of build/signoff/ladder/spec/values.csv of that
+run, on the netlist that Magic extracted from the layout. The worst corner is the
+one with the least margin to the row's limit.
 
 .. list-table::
    :header-rows: 1
@@ -160,44 +343,58 @@ layout. The worst corner is the one with the least margin to the row's limit.
      - Worst corner
    * - mi_ota_dc_gain
      - at least 38 dB
-     - 47.2 dB
-     - 43.8 dB at fs_hot
+     - 48.2 dB
+     - 39.9 dB at fs_hot
    * - mi_ota_bandwidth
      - at least 1 MHz
-     - 1.16 MHz
-     - 1.07 MHz at ss_cold
+     - 1.24 MHz
+     - 1.13 MHz at fs_hot
    * - mi_ota_phase_margin
      - at least 60 degrees
-     - 66.4 degrees
-     - 61.5 degrees at ff_hot
+     - 70.7 degrees
+     - 62.5 degrees at ff_hot
+   * - mi_ota_phase_margin_supply_ends
+     - at least 60 degrees
+     - 70.7 degrees at 1.14 V
+     - 62.5 degrees at ff_hot and 1.26 V
+   * - mi_ota_margin_agreement
+     - at most 2 degrees
+     - 1.07 degrees
+     - 1.41 degrees at ss_cold
    * - mi_ota_current
      - at most 0.8 uA
-     - 0.753 uA
-     - 0.780 uA at ff_hot
+     - 0.741 uA
+     - 0.764 uA at ff_hot
    * - mi_ota_sat_margin
      - at least 100 mV
-     - 174 mV
-     - 117 mV at ss_cold (tail mt)
+     - 168.9 mV
+     - 104.1 mV at fs_hot
+   * - mi_ota_sat_margin_supply_ends
+     - at least 100 mV
+     - 168.3 mV at 1.14 V
+     - 103.5 mV at fs_hot and 1.26 V
+   * - mi_ota_sat_margin_mismatch
+     - at least 100 mV
+     - 163.1 mV, least of 10 samples
+     -
    * - mi_ota_pr_corner
      - at most 50 Hz
      - 0.38 Hz
-     - 45.6 Hz at fs_hot
-   * - mi_ota_sat_margin_supply_ends
-     - at least 100 mV
-     - 174 mV at 1.14 V
-     - 62 mV at sf_cold and 1.14 V (pair m1), not met
+     - 38.6 Hz at fs_hot
    * - mi_ota.area_um2
      - none of its own
-     - 4,571 um2
+     - 5,323 um2
      -
 
-The supply-end row is not met. At sf_cold the slow PMOS needs a large Vsg, which
-lowers the first-stage output, and at 1.14 V the input pair keeps only 62 mV on
-the peaks of the 200 mVpp signal. Fewer output PMOS fingers lift that node less,
-but the copy m3 then falls under 100 mV at fs_hot, where the fast low-Vt PMOS has
-the least Vsg. The row stays in signoff/pending.
+Mismatch is drawn at tt, as the specification draws it for the filter. Drawn at
+the points where the margins are least, the same ten samples on the schematic
+give 77 to 128 mV at sf_cold and 1.14 V and 60 to 138 mV at fs_hot and 1.26 V
+(``signoff sim signoff/ladder.toml mi_ota_swing --corner fs_hot --at vdd=1.26
+--schematic``, which also runs the mismatch row's samples at the corner it is
+given). The offset of the pair thus takes up to 45 mV off the margin there. No
+row of the specification asks for it.
 
-At fs_hot the bench reads 7.24 GOhm and 482 fF for each input branch, 45.6 Hz.
-As a second calculation, ten pairs of 0.756 GOhm (one pair simulated alone at
-fs_hot) and two 11.1 um MIM units of the kit's model at fs_hot (443 fF in all,
-without the wiring) give 1/(2 pi Rpr CG) = 47.5 Hz.
+With the input centred 100 mV under VCM, ``signoff sim signoff/ladder.toml
+mi_ota_swing_low`` on the extracted netlist gives a least margin of 127.7 mV at
+tt, 69.7 mV at ss_cold and 72.1 mV at fs_hot. The filter's input level and its
+tolerance are for the datasheet, as the design review records.
