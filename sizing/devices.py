@@ -96,29 +96,6 @@ print tail vdsat
     return {"tail": tail, "vdsat": vdsat}
 
 
-def pseudo_resistor_pair(w, l, corner, level=0.7):
-    """Small-signal resistance of one back-to-back pfet pair, gates and well on its middle node."""
-    check_size("pfet", w, l)
-    model = MODEL["pfet"]
-    deck = f"""* pseudo-resistor pair
-{kit.header(corner)}{OPTIONS}
-va a 0 dc {level} ac 1
-vb b 0 dc {level}
-x1 m m a m {model} w={w} l={l}
-x2 m m b m {model} w={w} l={l}
-.control
-set num_threads=1
-op
-ac lin 1 1m 1m
-let r = 1/mag(i(vb))
-print r
-.endc
-.end
-"""
-    values = kit.run(deck)
-    return kit.require(values, "r")[0]
-
-
 def pseudo_resistor_stack(w, l, pairs, corner, level=0.7):
     """Small-signal resistance of a stack of back-to-back pfet pairs as it is drawn.
 

@@ -120,6 +120,26 @@ def amplifying(design):
             if device["g"] not in (device["d"], device["s"])]
 
 
+def follower_deck(title, corner, vdd, vcm, netlist, source, control):
+    """The unity-gain follower of the benches around the schematic, with its own control lines."""
+    return f"""* mi_ota follower {title}
+{kit.header(corner)}.include {netlist}
+.option itl1=3000
+vdd vdd 0 {vdd}
+vcm cm 0 {vcm}
+ibias vdd bias {budget.BIAS_INPUT}
+vin in cm {source}
+xdut in cm cm out out bias vdd 0 mi_ota
+rload out cm {budget.R0}
+cload out 0 {budget.LOAD_C}
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
 def swing_deck(corner, vdd, vcm, design, netlist):
     """Follower with the 200 mVpp, 5 kHz input, printing each device's least vds - vdsat."""
     period = 1 / SIGNAL_FREQUENCY
@@ -131,25 +151,11 @@ def swing_deck(corner, vdd, vcm, design, netlist):
     names = " ".join(f"least_{name}" for name in amplifying(design))
     saves = " ".join(f"@m.xdut.x{name}.m{devices.MODEL[design['devices'][name]['kind']]}[{part}]"
                      for name in amplifying(design) for part in ("vds", "vdsat"))
-    return f"""* mi_ota follower with the signal at the input
-{kit.header(corner)}.include {netlist}
-.option itl1=3000
-vdd vdd 0 {vdd}
-vcm cm 0 {vcm}
-ibias vdd bias {budget.BIAS_INPUT}
-vin in cm dc 0 sin(0 {budget.SIGNAL_PEAK} {SIGNAL_FREQUENCY})
-xdut in cm cm out out bias vdd 0 mi_ota
-rload out cm {budget.R0}
-cload out 0 {budget.LOAD_C}
-.control
-set num_threads=1
-save {saves}
-tran {period / 100:.6g} {2 * period:.6g} {period:.6g} {period / 100:.6g}
-{measures}
-print {names}
-.endc
-.end
-"""
+    control = (f"save {saves}\n"
+               f"tran {period / 100:.6g} {2 * period:.6g} {period:.6g} {period / 100:.6g}\n"
+               f"{measures}\nprint {names}")
+    return follower_deck("with the signal at the input", corner, vdd, vcm, netlist,
+                         f"dc 0 sin(0 {budget.SIGNAL_PEAK} {SIGNAL_FREQUENCY})", control)
 
 
 def swing_margins(design, cases):
@@ -257,24 +263,8 @@ def operating_point(design, corner, vdd=budget.VDD):
     with tempfile.TemporaryDirectory() as scratch:
         netlist = Path(scratch) / "mi_ota.spice"
         netlist.write_text(schematic(design))
-        deck = f"""* mi_ota follower at its operating point
-{kit.header(corner)}.include {netlist}
-.option itl1=3000
-vdd vdd 0 {vdd}
-vcm cm 0 {design['vcm']}
-ibias vdd bias {budget.BIAS_INPUT}
-vin in cm dc 0
-xdut in cm cm out out bias vdd 0 mi_ota
-rload out cm {budget.R0}
-cload out 0 {budget.LOAD_C}
-.control
-set num_threads=1
-op
-""" + "\n".join(lines) + f"""
-print {printed}
-.endc
-.end
-"""
+        control = "op\n" + "\n".join(lines) + f"\nprint {printed}"
+        deck = follower_deck("at its operating point", corner, vdd, design["vcm"], netlist, "dc 0", control)
         values = kit.run(deck, Path(scratch), "op")
     return {name: {part: abs(kit.require(values, f"{name}_{part}")[0]) for part in ("gm", "cgg")}
             for name in names}

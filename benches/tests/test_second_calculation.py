@@ -200,7 +200,7 @@ def test_dc_gain_matches_gm_over_gds(bench, point):
     second = values["m5_gm"] / (values["m5_gds"] + values["m6_gds"] + 1 / LOAD_OHM)
     calculated = 20 * math.log10(first * second)
 
-    # 48.23 dB against 48.29 dB by hand, so 0.5 dB where a factor of 2 is 6 dB
+    # 48.23 dB against 48.29 dB from gm/gds, so 0.5 dB where a factor of 2 is 6 dB
     check_separate("dc_gain_db", gain_db, calculated)
     check_difference("dc_gain_db", gain_db, calculated, 0.5)
 

@@ -204,11 +204,11 @@ def test_stack_that_loses_more_than_a_pair_gains_pairs(monkeypatch):
     assert mi_ota.size_pseudo(10.0)["pairs"] == 10
 
 
-def test_drawn_stack_reads_under_its_pairs_alone():
+def test_drawn_stack_reads_near_its_pairs_alone():
+    # the shared well moves each pair's bias a little, so the stack reads a few percent under
     single = devices.pseudo_resistor_stack(0.42, 20.0, 1, "fs_hot")
     stack = devices.pseudo_resistor_stack(0.42, 20.0, 4, "fs_hot")
-    assert stack == pytest.approx(4 * single, rel=0.1)
-    assert single == pytest.approx(devices.pseudo_resistor_pair(0.42, 20.0, "fs_hot"), rel=1e-6)
+    assert 0.9 * 4 * single < stack < 4 * single
 
 
 def test_stack_of_no_pairs_fails():
