@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import os
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -175,7 +176,7 @@ def swing_margins(design, cases):
             values = kit.run(swing_deck(corner, vdd, vcm, design, netlist), folder / f"case{index}", "swing")
             return dict(zip(names, kit.require(values, *(f"least_{name}" for name in names))))
 
-        with ThreadPoolExecutor(max_workers=8) as pool:
+        with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
             results = list(pool.map(run, enumerate(cases)))
     return dict(zip(cases, results))
 
