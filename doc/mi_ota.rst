@@ -181,8 +181,8 @@ These attempts were made on the row.
 
 A VCM that tracks the Vgs of the input pair would remove the 43 mV by which the
 tail sits higher at sf_cold than at ss_cold (225 and 182 mV in the sizing log).
-Worked through the same budget, with that room shared by the three devices, it
-would raise their margins by about 15 mV. It changes how VCM is made, and the
+Worked roughly through the same budget, with that room shared by the three
+devices, it would raise their margins by 10 to 15 mV. It changes how VCM is made, and the
 fixed VCM already meets the row, so it was not taken.
 
 Compensation
