@@ -315,7 +315,7 @@ mi_ota_margin_agreement.
      - within 10 mV
    * - phase_margin_deg
      - 70.7 degrees (extracted)
-     - 69.6 degrees from the closed follower (extracted)
+     - 71.7 degrees from the closed follower (extracted)
      - within 2 degrees at every corner
    * - pr_corner_hz
      - 38.6 Hz at fs_hot (extracted, 8.53 GOhm and 483 fF)
