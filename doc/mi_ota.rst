@@ -321,7 +321,7 @@ mi_ota_margin_agreement.
      - 38.6 Hz at fs_hot (extracted, 8.53 GOhm and 483 fF)
      - 41.4 Hz from the drawn stack of 8.69 GOhm and CG of 443 fF at fs_hot,
        without wiring
-     - within 7%
+     - ratio 1.07, within 8%
 
 At 0.01 Hz the class-AB gate of m6 follows n1 by only 0.17% at tt, so m6 takes
 part in the gain calculation through its gds alone.
