@@ -230,17 +230,20 @@ def bench_supply():
     figure("current_ua", current * 1e6)
 
 
+def swing_transient():
+    period = 1 / SWING_FREQUENCY
+    return f"tran {period / 200:.6g} {SWING_PERIODS * period:.6g} {period:.6g} {period / 200:.6g}"
+
+
 def bench_swing(offset=0.0):
     setting = environment()
     devices = amplifying_devices(subckt(Path(setting["SIGNOFF_NETLIST"]).read_text(), "mi_ota"))
-    period = 1 / SWING_FREQUENCY
     vectors = []
     for name, model in devices:
         inner = f"@m.xdut.{name}.m{model}"
         vectors += [f"{inner}[vds]", f"{inner}[vdsat]"]
     saves = "save " + " ".join(vectors)
-    analysis = (f"{saves}\ntran {period / 200:.6g} {SWING_PERIODS * period:.6g} {period:.6g} {period / 200:.6g}\n"
-                f"wrdata swing.txt {' '.join(vectors)}")
+    analysis = f"{saves}\n{swing_transient()}\nwrdata swing.txt {' '.join(vectors)}"
     _, folder = run_deck("mi_ota_follower.sp", "swing", analysis, offset=offset)
     names = [f"{name}.{part}" for name, _ in devices for part in ("vds", "vdsat")]
     time, data = measure.read_wrdata(folder / "swing.txt", names, complex_data=False)
@@ -256,13 +259,10 @@ def bench_headroom():
     # follow the nets that share the supply
     # The figures feed the hand budget of the swing; no row uses them.
     setting = environment()
-    period = 1 / SWING_FREQUENCY
     vectors = ["v(xdut.n1)", "v(xdut.tail)", "v(xdut.gp)"]
-    analysis = (f"save {' '.join(vectors)}\n"
-                f"tran {period / 200:.6g} {SWING_PERIODS * period:.6g} {period:.6g} {period / 200:.6g}\n"
-                f"wrdata headroom.txt {' '.join(vectors)}")
-    values, folder = run_deck("mi_ota_follower.sp", "headroom", analysis)
-    time, data = measure.read_wrdata(folder / "headroom.txt", ["n1", "tail", "gp"], complex_data=False)
+    analysis = f"save {' '.join(vectors)}\n{swing_transient()}\nwrdata headroom.txt {' '.join(vectors)}"
+    _, folder = run_deck("mi_ota_follower.sp", "headroom", analysis)
+    _, data = measure.read_wrdata(folder / "headroom.txt", ["n1", "tail", "gp"], complex_data=False)
     supply = float(setting["SIGNOFF_VDD"])
     vcm = design()["vcm"]
     figure("gate_rise_mv", (data["gp"].max() - vcm) * 1e3)

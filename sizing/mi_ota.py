@@ -355,7 +355,7 @@ def model_figures(parameters, elements):
             "bandwidth_hz": measure.bandwidth_3db(freq, closed, 1e3), "crossings": crossing["crossings"]}
 
 
-def zero_resistance(parameters, elements):
+def zero_resistance(elements):
     """Rz that puts the compensation zero on the output pole: (1 + C_load/Cc)/gm_out."""
     return (1 + elements["c_load"] / elements["cc"]) / elements["gm_out"]
 
@@ -374,13 +374,13 @@ def size_compensation(corner_table):
     for coupling_side in COUPLING_SIDES:
         for miller_side in MILLER_SIDES:
             # cancel the lowest output pole
-            poles = {}
-            for corner, parameters in corner_table.items():
-                elements = loop_elements(parameters, miller_side, coupling_side, 1.0)
-                poles[corner] = elements["gm_out"] / (2 * math.pi * elements["c_load"])
+            unzeroed = {corner: loop_elements(parameters, miller_side, coupling_side, 1.0)
+                        for corner, parameters in corner_table.items()}
+            poles = {corner: elements["gm_out"] / (2 * math.pi * elements["c_load"])
+                     for corner, elements in unzeroed.items()}
             pole_corner = min(poles, key=poles.get)
+            target = zero_resistance(unzeroed[pole_corner])
             parameters = corner_table[pole_corner]
-            target = zero_resistance(parameters, loop_elements(parameters, miller_side, coupling_side, 1.0))
             length = (target - parameters["ohm_ends"]) / parameters["ohm_per_um"]
 
             # check every corner on the model
@@ -405,7 +405,7 @@ def size_compensation(corner_table):
                         "zero_ohm": target, "model": figures}
     if best is None or best["room"] < 0:
         raise SizingError("no Miller and coupling capacitor on the grid keeps the loop model's phase margin "
-                          f"over {margin_floor:.0f} degrees and its bandwidth over {bandwidth_floor / 1e6:.2f} MHz")
+                          f"over {margin_floor:.1f} degrees and its bandwidth over {bandwidth_floor / 1e6:.2f} MHz")
 
     # split Rz into segments that fit beside the Miller capacitor
     segments = math.ceil(best["zero_length"] / RESISTOR_SEGMENT_MAX)

@@ -240,7 +240,7 @@ def test_zero_resistance_matches_hand_calculation():
     cc = (2.0e-15 * 11.0 + 0.5e-15) * 11.0
     assert elements["gm_out"] == pytest.approx(gm_out)
     assert elements["c_load"] == pytest.approx(c_load)
-    assert mi_ota.zero_resistance(PARAMETERS, elements) == pytest.approx((1 + c_load / cc) / gm_out)
+    assert mi_ota.zero_resistance(elements) == pytest.approx((1 + c_load / cc) / gm_out)
 
 
 def test_loop_model_unity_matches_one_pole_estimate():
