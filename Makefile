@@ -9,13 +9,23 @@ export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS = 1
 
+# Python with the klayout module, which the primitive tests use to read GDS back
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+
 .PHONY: all sizing layout test test-python test-layout signoff clean
+
+# Remove a half-written target so that the next run remakes it
+.DELETE_ON_ERROR:
+
+PRIMITIVE_CELLS = $(patsubst layout/primitives/tests/cells/%.tcl,%,\
+	$(filter-out %/cell.tcl,$(wildcard layout/primitives/tests/cells/*.tcl)))
 
 all: sizing layout
 
 sizing: build/mi_ota/mi_ota.spice
 
-layout: build/mi_ota/mi_ota.gds
+layout: build/mi_ota/mi_ota.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds)
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv --system-site-packages $(VENV)
@@ -28,6 +38,11 @@ build/mi_ota/mi_ota.spice build/mi_ota/mi_ota.json &: sizing/mi_ota.py sizing/de
 
 build/mi_ota/mi_ota.gds: build/mi_ota/mi_ota.json layout/cells/mi_ota.tcl layout/primitives/primitives.tcl
 	cd build/mi_ota && $(MAGIC) $(CURDIR)/layout/cells/mi_ota.tcl < /dev/null
+
+build/primitives/%.gds: layout/primitives/tests/cells/%.tcl layout/primitives/tests/cells/cell.tcl \
+		layout/primitives/primitives.tcl
+	mkdir -p build/primitives
+	cd build/primitives && $(MAGIC) $(CURDIR)/$< < /dev/null
 
 test: test-python test-layout
 

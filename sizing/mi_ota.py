@@ -65,14 +65,27 @@ def size_currents(bias=budget.BIAS_INPUT, tail=budget.TAIL_CURRENT, output=budge
 
 def narrowest_finger(kind, length, fingers, current, corner, what):
     """Narrowest finger that reaches 90 percent of the weak-inversion gm/Id of a very wide device."""
-    ceiling = devices.diode(kind, CEILING_WIDTH, length, current, corner)["gm_over_id"]
-    for finger in FINGER_WIDTHS:
-        point = devices.diode(kind, finger * fingers, length, current, corner)
-        if point["gm_over_id"] >= 0.9 * ceiling:
-            log(f"{what} finger {finger} um: gm/Id {point['gm_over_id']:.1f}/V of {ceiling:.1f}/V at {corner}")
-            return {"w": finger, "l": length, "fingers": fingers, "gm_over_id": point["gm_over_id"],
+
+    # read gm/Id at one total width
+    def gm_over_id(width, label):
+        value = devices.diode(kind, width, length, current, corner).get("gm_over_id")
+        readable = isinstance(value, (int, float)) and not isinstance(value, bool)
+        if not (readable and math.isfinite(value) and value > 0):
+            raise SizingError(f"{what} {label}: {kind} gm/Id reads {value!r} at {corner}, "
+                              f"not a positive finite number")
+        return value
+
+    # read the wide-device ceiling
+    ceiling = gm_over_id(CEILING_WIDTH, f"ceiling device {CEILING_WIDTH} um wide")
+
+    # try the widths narrowest first
+    for finger in sorted(FINGER_WIDTHS):
+        ratio = gm_over_id(finger * fingers, f"finger {finger} um ({fingers} fingers, {finger * fingers:g} um)")
+        if ratio >= 0.9 * ceiling:
+            log(f"{what} finger {finger} um: gm/Id {ratio:.1f}/V of {ceiling:.1f}/V at {corner}")
+            return {"w": finger, "l": length, "fingers": fingers, "gm_over_id": ratio,
                     "gm_over_id_ceiling": ceiling}
-    raise SizingError(f"no {what} finger up to {FINGER_WIDTHS[-1]} um reaches 90 percent of the "
+    raise SizingError(f"no {what} finger up to {max(FINGER_WIDTHS)} um reaches 90 percent of the "
                       f"weak-inversion gm/Id")
 
 

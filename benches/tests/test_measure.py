@@ -1,7 +1,10 @@
 """Measurement library tests"""
 
 import math
+import os
+import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +20,9 @@ from benches.measure import MeasureError  # noqa: E402
 
 # The fixture deck gen.sp places the RC pole here
 FIXTURE_POLE_HZ = 1.0 / (2 * math.pi * 1e3 * 159.155e-9)
+GEN_DECK = CASES / "gen.sp"
+WAVEFORMS = ("ac.txt", "tran.txt")
+NGSPICE_SECONDS = 60
 
 
 # Analytic models
@@ -65,10 +71,91 @@ def bisect(function, low, high, steps=200):
     return math.sqrt(low * high)
 
 
+# waveforms written by ngspice from gen.sp
+
+def write_waveforms(folder, deck=GEN_DECK):
+    """Run ngspice in batch mode on a copy of deck in folder and return the folder."""
+    folder = Path(folder)
+    if not Path(deck).is_file():
+        pytest.fail(f"{deck} is missing, so the wrdata fixtures cannot be written")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH, so the wrdata fixtures cannot be written")
+
+    # run on one thread
+    shutil.copy(deck, folder / "gen.sp")
+    print(f"running {ngspice} -b gen.sp in {folder}", flush=True)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice, "-b", "gen.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=NGSPICE_SECONDS)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"ngspice ran over {NGSPICE_SECONDS} s on {folder / 'gen.sp'}")
+    log = result.stdout + result.stderr
+    (folder / "gen.out").write_text(log)
+    if result.returncode != 0:
+        pytest.fail(f"ngspice exited {result.returncode} on {folder / 'gen.sp'}: {log[-400:]}")
+    for line in log.splitlines():
+        if re.search(r"\berror\b", line, re.I):
+            pytest.fail(f"ngspice on {folder / 'gen.sp'}: {line.strip()}")
+
+    # check both files were written
+    for name in WAVEFORMS:
+        path = folder / name
+        if not path.is_file() or not path.read_text().strip():
+            pytest.fail(f"ngspice wrote no {name} from {folder / 'gen.sp'}")
+        print(f"wrote {name}, {len(path.read_text().splitlines())} rows", flush=True)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def waveforms(tmp_path_factory):
+    return write_waveforms(tmp_path_factory.mktemp("waveforms"))
+
+
+def test_waveforms_without_ngspice_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="ngspice is not on PATH"):
+        write_waveforms(tmp_path)
+
+
+def test_waveforms_from_a_deck_that_writes_nothing_fail(tmp_path):
+    deck = tmp_path / "quiet.sp"
+    deck.write_text(GEN_DECK.read_text().replace("wrdata tran.txt", "print"))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(pytest.fail.Exception, match="wrote no tran.txt"):
+        write_waveforms(folder, deck)
+
+
+def fake_ngspice(outcome):
+    # stand in for subprocess.run with one failing outcome
+    def run(command, **options):
+        if outcome == "timeout":
+            raise subprocess.TimeoutExpired(command, options["timeout"])
+        if outcome == "exit":
+            return subprocess.CompletedProcess(command, 1, "", "")
+        return subprocess.CompletedProcess(command, 0, "Error: unknown vector v(ot)\n", "")
+    return run
+
+
+@pytest.mark.parametrize("outcome, message", [("timeout", "ran over 60 s"), ("exit", "exited 1"),
+                                              ("error_line", "unknown vector")])
+def test_waveforms_from_a_failed_run_fail(tmp_path, monkeypatch, outcome, message):
+    monkeypatch.setattr(subprocess, "run", fake_ngspice(outcome))
+    with pytest.raises(pytest.fail.Exception, match=message):
+        write_waveforms(tmp_path)
+
+
+def test_waveforms_from_a_missing_deck_fail(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="is missing"):
+        write_waveforms(tmp_path, tmp_path / "absent.sp")
+
+
 # read_wrdata on ngspice output
 
-def test_read_wrdata_ngspice_ac_file_gives_complex_rc_response():
-    freq, vectors = measure.read_wrdata(CASES / "ac.txt", ["v(out)", "v(in)"], complex_data=True)
+def test_read_wrdata_ngspice_ac_file_gives_complex_rc_response(waveforms):
+    freq, vectors = measure.read_wrdata(waveforms / "ac.txt", ["v(out)", "v(in)"], complex_data=True)
     assert freq.size == 61
     assert freq[0] == 1.0 and freq[-1] == pytest.approx(1e6, rel=1e-9)
     assert np.iscomplexobj(vectors["v(out)"])
@@ -77,8 +164,8 @@ def test_read_wrdata_ngspice_ac_file_gives_complex_rc_response():
     np.testing.assert_allclose(vectors["v(out)"], expected, rtol=1e-6, atol=1e-9)
 
 
-def test_read_wrdata_ngspice_tran_file_gives_real_pulse():
-    time, vectors = measure.read_wrdata(CASES / "tran.txt", ["v(out)", "v(in)"],
+def test_read_wrdata_ngspice_tran_file_gives_real_pulse(waveforms):
+    time, vectors = measure.read_wrdata(waveforms / "tran.txt", ["v(out)", "v(in)"],
                                         complex_data=False)
     assert time.size == 80
     assert np.all(np.diff(time) > 0)
@@ -91,23 +178,24 @@ def test_read_wrdata_ngspice_tran_file_gives_real_pulse():
     assert not np.allclose(vectors["v(out)"], vectors["v(in)"])
 
 
-def test_bandwidth_of_ngspice_ac_file_is_the_rc_pole():
-    freq, vectors = measure.read_wrdata(CASES / "ac.txt", ["v(out)", "v(in)"], complex_data=True)
+def test_bandwidth_of_ngspice_ac_file_is_the_rc_pole(waveforms):
+    freq, vectors = measure.read_wrdata(waveforms / "ac.txt", ["v(out)", "v(in)"], complex_data=True)
     gain = vectors["v(out)"] / vectors["v(in)"]
     edge = measure.bandwidth_3db(freq, gain, ref_hz=1.0)
     assert edge == pytest.approx(lowpass_edge(FIXTURE_POLE_HZ, 1.0), rel=1e-4)
 
 
-def test_dc_gain_of_ngspice_ac_file_is_unity():
-    freq, vectors = measure.read_wrdata(CASES / "ac.txt", ["v(out)", "v(in)"], complex_data=True)
+def test_dc_gain_of_ngspice_ac_file_is_unity(waveforms):
+    freq, vectors = measure.read_wrdata(waveforms / "ac.txt", ["v(out)", "v(in)"], complex_data=True)
     gain = measure.dc_gain_db(freq, vectors["v(out)"], vectors["v(in)"], at_hz=1.0)
     assert gain == pytest.approx(-10 * math.log10(1 + (1 / FIXTURE_POLE_HZ) ** 2), abs=1e-6)
 
 
 # read_wrdata on bad files
 
-def ac_lines():
-    return (CASES / "ac.txt").read_text().splitlines()
+@pytest.fixture
+def ac_lines(waveforms):
+    return (waveforms / "ac.txt").read_text().splitlines()
 
 
 def write_lines(path, lines):
@@ -134,24 +222,24 @@ def test_read_wrdata_blank_only_file_raises(tmp_path):
         measure.read_wrdata(path, ["v(out)"], complex_data=False)
 
 
-def test_read_wrdata_row_one_column_short_raises(tmp_path):
-    lines = ac_lines()
+def test_read_wrdata_row_one_column_short_raises(tmp_path, ac_lines):
+    lines = list(ac_lines)
     lines[4] = " ".join(lines[4].split()[:-1])
     path = write_lines(tmp_path / "short.txt", lines)
     with pytest.raises(MeasureError, match=r":5: has 5 fields, expected 6"):
         measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
 
 
-def test_read_wrdata_last_row_truncated_raises(tmp_path):
-    lines = ac_lines()
+def test_read_wrdata_last_row_truncated_raises(tmp_path, ac_lines):
+    lines = list(ac_lines)
     lines[-1] = " ".join(lines[-1].split()[:3])
     path = write_lines(tmp_path / "truncated.txt", lines)
     with pytest.raises(MeasureError, match=r":61: has 3 fields"):
         measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
 
 
-def test_read_wrdata_non_numeric_field_raises(tmp_path):
-    lines = ac_lines()
+def test_read_wrdata_non_numeric_field_raises(tmp_path, ac_lines):
+    lines = list(ac_lines)
     fields = lines[7].split()
     fields[2] = "-1.2589x-03"
     lines[7] = " ".join(fields)
@@ -160,8 +248,8 @@ def test_read_wrdata_non_numeric_field_raises(tmp_path):
         measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
 
 
-def test_read_wrdata_nan_field_raises(tmp_path):
-    lines = ac_lines()
+def test_read_wrdata_nan_field_raises(tmp_path, ac_lines):
+    lines = list(ac_lines)
     fields = lines[3].split()
     fields[1] = "nan"
     lines[3] = " ".join(fields)
@@ -170,23 +258,23 @@ def test_read_wrdata_nan_field_raises(tmp_path):
         measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
 
 
-def test_read_wrdata_vector_name_header_raises(tmp_path):
-    lines = [" frequency v(out) v(out) frequency v(in) v(in)"] + ac_lines()
+def test_read_wrdata_vector_name_header_raises(tmp_path, ac_lines):
+    lines = [" frequency v(out) v(out) frequency v(in) v(in)"] + ac_lines
     path = write_lines(tmp_path / "header.txt", lines)
     with pytest.raises(MeasureError, match="wr_vecnames"):
         measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
 
 
-def test_read_wrdata_blank_line_inside_data_raises(tmp_path):
-    lines = ac_lines()
+def test_read_wrdata_blank_line_inside_data_raises(tmp_path, ac_lines):
+    lines = list(ac_lines)
     lines.insert(10, "")
     path = write_lines(tmp_path / "gap.txt", lines)
     with pytest.raises(MeasureError, match="blank line"):
         measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
 
 
-def test_read_wrdata_mismatched_scale_columns_raise(tmp_path):
-    lines = ac_lines()
+def test_read_wrdata_mismatched_scale_columns_raise(tmp_path, ac_lines):
+    lines = list(ac_lines)
     fields = lines[20].split()
     fields[3] = "1.00000001e+02"
     lines[20] = " ".join(fields)
@@ -195,37 +283,53 @@ def test_read_wrdata_mismatched_scale_columns_raise(tmp_path):
         measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
 
 
-def test_read_wrdata_complex_file_read_as_real_raises_on_column_count():
+def test_read_wrdata_complex_file_read_as_real_raises_on_column_count(waveforms):
     with pytest.raises(MeasureError, match="has 6 fields, expected 4 for 2 real vectors"):
-        measure.read_wrdata(CASES / "ac.txt", ["v(out)", "v(in)"], complex_data=False)
+        measure.read_wrdata(waveforms / "ac.txt", ["v(out)", "v(in)"], complex_data=False)
 
 
-def test_read_wrdata_complex_file_read_as_three_real_vectors_raises_on_scale():
+def test_read_wrdata_complex_file_read_as_three_real_vectors_raises_on_scale(waveforms):
     with pytest.raises(MeasureError, match="scale column of v2"):
-        measure.read_wrdata(CASES / "ac.txt", ["v1", "v2", "v3"], complex_data=False)
+        measure.read_wrdata(waveforms / "ac.txt", ["v1", "v2", "v3"], complex_data=False)
 
 
-def test_read_wrdata_real_file_read_as_complex_raises_on_column_count():
+def test_read_wrdata_real_file_read_as_complex_raises_on_column_count(waveforms):
     with pytest.raises(MeasureError, match="has 4 fields, expected 6 for 2 complex vectors"):
-        measure.read_wrdata(CASES / "tran.txt", ["v(out)", "v(in)"], complex_data=True)
+        measure.read_wrdata(waveforms / "tran.txt", ["v(out)", "v(in)"], complex_data=True)
 
 
-def test_read_wrdata_too_few_names_raises():
+def test_read_wrdata_too_few_names_raises(waveforms):
     with pytest.raises(MeasureError, match="expected 2 for 1 real"):
-        measure.read_wrdata(CASES / "tran.txt", ["v(out)"], complex_data=False)
+        measure.read_wrdata(waveforms / "tran.txt", ["v(out)"], complex_data=False)
 
 
-@pytest.mark.parametrize("names", [[], "v(out)", ["v(out)", "v(out)"]],
-                         ids=["no_names", "names_as_string", "repeated_name"])
-def test_read_wrdata_bad_name_list_raises(names):
-    with pytest.raises(MeasureError):
-        measure.read_wrdata(CASES / "tran.txt", names, complex_data=False)
+@pytest.mark.parametrize("names, message", [
+    ([], "read_wrdata: no vector names given"),
+    ("v(out)", "read_wrdata: names must be a list of vector names, not the string 'v(out)'"),
+    (["v(out)", "v(out)"], "read_wrdata: vector names repeat in ['v(out)', 'v(out)']"),
+], ids=["no_names", "names_as_string", "repeated_name"])
+def test_read_wrdata_bad_name_list_raises(names, message, waveforms):
+    with pytest.raises(MeasureError, match="^" + re.escape(message) + "$"):
+        measure.read_wrdata(waveforms / "tran.txt", names, complex_data=False)
 
 
-def test_read_wrdata_copy_of_ngspice_file_reads_the_same(tmp_path):
-    path = shutil.copy(CASES / "tran.txt", tmp_path / "copy.txt")
+def test_read_wrdata_copy_of_ngspice_file_reads_the_same(tmp_path, waveforms):
+    path = shutil.copy(waveforms / "tran.txt", tmp_path / "copy.txt")
     time, vectors = measure.read_wrdata(path, ["a", "b"], complex_data=False)
     assert time.size == 80 and set(vectors) == {"a", "b"}
+
+    # compare with the original read and with the raw columns
+    original_time, original = measure.read_wrdata(waveforms / "tran.txt", ["v(out)", "v(in)"],
+                                                  complex_data=False)
+    np.testing.assert_array_equal(time, original_time)
+    np.testing.assert_array_equal(vectors["a"], original["v(out)"])
+    np.testing.assert_array_equal(vectors["b"], original["v(in)"])
+    columns = np.loadtxt(path)
+    assert columns.shape == (80, 4)
+    np.testing.assert_array_equal(time, columns[:, 0])
+    np.testing.assert_array_equal(vectors["a"], columns[:, 1])
+    np.testing.assert_array_equal(vectors["b"], columns[:, 3])
+    assert not np.array_equal(vectors["a"], vectors["b"])
 
 
 # loop_crossing
@@ -320,11 +424,31 @@ def test_loop_crossing_multiple_crossings_are_counted():
     assert result["phase_margin_deg"] == pytest.approx(180 + math.degrees(phase), abs=1e-2)
 
 
-def test_loop_crossing_returns_the_three_figures():
+@pytest.mark.parametrize("a0, f1, f2", [(1000.0, 100.0, 1e6), (1000.0, 100.0, 2e5), (30.0, 1e3, 2e4)],
+                         ids=["second_pole_far", "second_pole_near", "second_pole_under_unity"])
+def test_loop_crossing_returns_the_three_figures(a0, f1, f2):
     freq = np.geomspace(1, 1e7, 701)
-    result = measure.loop_crossing(freq, two_pole(freq, 1000.0, 100.0, 1e6))
+    result = measure.loop_crossing(freq, two_pole(freq, a0, f1, f2))
     assert set(result) == {"unity_hz", "phase_margin_deg", "crossings"}
     assert isinstance(result["crossings"], int)
+
+    # compare with the closed form of the two-pole loop
+    unity = two_pole_unity(a0, f1, f2)
+    print(f"unity {result['unity_hz']:.6g} Hz against {unity:.6g} Hz, margin "
+          f"{result['phase_margin_deg']:.4f} deg against {two_pole_margin(unity, f1, f2):.4f} deg", flush=True)
+    assert result["unity_hz"] == pytest.approx(unity, rel=5e-5)
+    assert result["phase_margin_deg"] == pytest.approx(two_pole_margin(unity, f1, f2), abs=2e-3)
+    assert result["crossings"] == 1
+
+
+def test_loop_crossing_one_pole_loop_gives_its_closed_form():
+    # |L| = 100/sqrt(1 + (f/1 kHz)^2) is 1 at f = sqrt(9999) kHz
+    freq = np.geomspace(1, 1e7, 701)
+    result = measure.loop_crossing(freq, 100 / (1 + 1j * freq / 1e3))
+    unity = 1e3 * math.sqrt(9999)
+    assert result["unity_hz"] == pytest.approx(unity, rel=1e-5)
+    assert result["phase_margin_deg"] == pytest.approx(180 - math.degrees(math.atan(math.sqrt(9999))), abs=1e-3)
+    assert result["crossings"] == 1
 
 
 def test_loop_crossing_single_crossing_reports_one():
@@ -784,34 +908,100 @@ SWEEP_CALLS = {
 }
 SWEEP = [1.0, 10.0, 100.0, 1000.0]
 
+# Scale and first vector of each call as its messages name them
+SWEEP_ARGUMENTS = {
+    "loop_crossing": ("freq", "loop"),
+    "dc_gain_db": ("freq", "out"),
+    "bandwidth_3db": ("freq", "gain"),
+    "branch_corner": ("freq", "current"),
+    "min_saturation_margin": ("time", "vds[m1]"),
+    "voltage_injection": ("freq", "out"),
+    "current_injection": ("freq", "current"),
+    "double_injection": ("freq", "tv"),
+    "loop_from_closed": ("freq", "out"),
+}
+
+# Bad sweeps with the argument blamed and the message. A complex vector prints a
+# bad value as (inf+0j), a real one as inf.
+SCALE, VALUES = 0, 1
 BAD_SWEEPS = {
-    "empty": lambda f, y: ([], []),
-    "one_point": lambda f, y: (f[:1], y[:1]),
-    "values_one_short": lambda f, y: (f, y[:-1]),
-    "values_one_long": lambda f, y: (f, y + y[-1:]),
-    "nan_in_freq": lambda f, y: ([f[0], math.nan] + f[2:], y),
-    "inf_in_values": lambda f, y: (f, y[:2] + [math.inf] + y[3:]),
-    "nan_in_values": lambda f, y: (f, [math.nan] + y[1:]),
-    "repeated_freq": lambda f, y: (f[:2] + [f[1]] + f[3:], y),
-    "decreasing_freq": lambda f, y: ([f[0], f[2], f[1], f[3]], y),
-    "two_dimensional": lambda f, y: (f, [y, y]),
-    "text_values": lambda f, y: (f, ["a"] * len(y)),
+    "empty": (lambda f, y: ([], []), SCALE, r"is empty"),
+    "one_point": (lambda f, y: (f[:1], y[:1]), SCALE, r"has 1 point, at least 2 are needed"),
+    "values_one_short": (lambda f, y: (f, y[:-1]), VALUES, r"has 3 points, expected 4 to match the scale"),
+    "values_one_long": (lambda f, y: (f, y + y[-1:]), VALUES, r"has 5 points, expected 4 to match the scale"),
+    "nan_in_freq": (lambda f, y: ([f[0], math.nan] + f[2:], y), SCALE, r"value nan at index 1 is not finite"),
+    "inf_in_values": (lambda f, y: (f, y[:2] + [math.inf] + y[3:]), VALUES,
+                      r"value (inf|\(inf\+0j\)) at index 2 is not finite"),
+    "nan_in_values": (lambda f, y: (f, [math.nan] + y[1:]), VALUES,
+                      r"value (nan|\(nan\+0j\)) at index 0 is not finite"),
+    "repeated_freq": (lambda f, y: (f[:2] + [f[1]] + f[3:], y), SCALE,
+                      r"not strictly increasing at index 2 \(10 then 10\)"),
+    "decreasing_freq": (lambda f, y: ([f[0], f[2], f[1], f[3]], y), SCALE,
+                        r"not strictly increasing at index 2 \(100 then 10\)"),
+    "two_dimensional": (lambda f, y: (f, [y, y]), VALUES, r"has 2 dimensions, expected 1"),
+    "text_values": (lambda f, y: (f, ["a"] * len(y)), VALUES, r"holds <U1 values, expected numbers"),
+}
+
+
+# Hand figures of each baseline call. |L| falls from 5 to 0.5 across the decade above
+# 10 Hz, so unity is at 50 Hz. The first decade falls 20 log10(2) dB, so the 3.0103 dB
+# edge sits half way up it on log f, within a part in 1e7 of sqrt(10) Hz.
+BASELINE_FIGURES = {
+    "loop_crossing": {"unity_hz": 50.0, "phase_margin_deg": 180.0, "crossings": 1},
+    "dc_gain_db": 20.0,
+    "bandwidth_3db": 10 ** (measure.HALF_POWER_DB / (20 * math.log10(2))),
+    "branch_corner": {"r_ohm": 1.0, "c_farad": 1 / (2 * math.pi), "corner_hz": 1.0},
+    "min_saturation_margin": (0.1, "m1", 100.0),
+    "voltage_injection": [-10.0, -5.0, -0.5, -0.1],
+    "current_injection": [4 + 5j, 1.0, 0.25, 1 / 9],
+    "double_injection": [9999 / 1012, 4999 / 1007, 499 / 1002.5, 99 / 1002.1],
+    "loop_from_closed": [9.0, 1.0, 0.25, 0.1j / (1 - 0.1j)],
 }
 
 
 @pytest.mark.parametrize("function", SWEEP_CALLS)
-def test_valid_sweep_baseline_passes(function):
+def test_valid_sweep_baseline_gives_hand_figures(function):
     call, values = SWEEP_CALLS[function]
-    call(np.array(SWEEP), np.array(values))
+    expected = BASELINE_FIGURES[function]
+    result = call(np.array(SWEEP), np.array(values))
+    print(f"{function}: {result}", flush=True)
+
+    # compare by kind of result
+    if isinstance(expected, dict):
+        assert set(result) == set(expected)
+        for key, value in expected.items():
+            assert result[key] == pytest.approx(value, rel=1e-12), key
+        if "crossings" in expected:
+            assert isinstance(result["crossings"], int)
+    elif isinstance(expected, tuple):
+        margin, device, when = result
+        assert (device, when) == expected[1:]
+        assert margin == pytest.approx(expected[0], rel=1e-12)
+    elif isinstance(expected, list):
+        assert result.shape == (len(SWEEP),)
+        np.testing.assert_allclose(result, expected, rtol=1e-12)
+    else:
+        assert isinstance(result, float)
+        assert result == pytest.approx(expected, rel=1e-12)
+
+
+def test_baseline_figures_cover_every_sweep_call():
+    assert set(BASELINE_FIGURES) == set(SWEEP_CALLS)
 
 
 @pytest.mark.parametrize("bad", BAD_SWEEPS)
 @pytest.mark.parametrize("function", SWEEP_CALLS)
 def test_bad_sweep_raises(function, bad):
     call, values = SWEEP_CALLS[function]
-    freq, data = BAD_SWEEPS[bad](list(SWEEP), list(values))
-    with pytest.raises(MeasureError):
+    spoil, argument, message = BAD_SWEEPS[bad]
+    freq, data = spoil(list(SWEEP), list(values))
+    name = SWEEP_ARGUMENTS[function][argument]
+    with pytest.raises(MeasureError, match=f"^{re.escape(function)} {re.escape(name)}: {message}$"):
         call(np.array(freq), np.array(data))
+
+
+def test_sweep_arguments_cover_every_sweep_call():
+    assert set(SWEEP_ARGUMENTS) == set(SWEEP_CALLS)
 
 
 @pytest.mark.parametrize("function", [name for name in SWEEP_CALLS if name != "min_saturation_margin"])

@@ -75,8 +75,28 @@ def test_template_with_unfilled_field_fails():
         mi_ota.fill("mi_ota_loop.sp", header="h", netlist="n")
 
 
-def test_unknown_bench_is_refused(capsys):
-    assert mi_ota.main(["noise"]) == 2
+@pytest.mark.parametrize("argv", [["noise"], [], ["loop", "gate"], ["Loop"]],
+                         ids=["unknown", "none", "two", "wrong_case"])
+def test_unknown_bench_is_refused(monkeypatch, capsys, argv):
+    # stand in for every bench so that a run of one is seen
+    ran = []
+    for name in list(mi_ota.BENCHES):
+        monkeypatch.setitem(mi_ota.BENCHES, name, lambda name=name: ran.append(name))
+
+    assert mi_ota.main(argv) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err == "usage: mi_ota.py {loop|follower|supply|swing|swing_low|headroom|gate}\n"
+    assert ran == []
+
+
+def test_known_bench_runs_once_and_passes(monkeypatch, capsys):
+    ran = []
+    for name in list(mi_ota.BENCHES):
+        monkeypatch.setitem(mi_ota.BENCHES, name, lambda name=name: ran.append(name))
+    assert mi_ota.main(["gate"]) == 0
+    assert ran == ["gate"]
+    assert capsys.readouterr().err == ""
 
 
 # loop figures from written sweeps
@@ -151,13 +171,97 @@ def test_loop_figures_break_still_driven_fail(tmp_path):
         mi_ota.loop_figures(*paths)
 
 
+def notched(freq):
+    # dip |L| below 1 and back with a notch at 10 kHz
+    x = 1j * freq / 1e4
+    return two_pole(freq, 1e6) * (1 + 0.002 * x + x * x) / (1 + 0.2 * x + x * x)
+
+
+# The notched loop falls through unity in the notch, rises again and falls for good near
+# 300 kHz. A sweep stopped at 100 kHz sees the first two passages only.
+SHORT_FREQ = FREQ[FREQ <= 1e5]
+
+
 def test_loop_with_three_crossings_is_refused():
-    # dip |L| below 1 and back with a notch
-    x = 1j * FREQ / 1e4
-    loop = two_pole(FREQ, 1e6) * (1 + 0.002 * x + x * x) / (1 + 0.2 * x + x * x)
+    loop = notched(FREQ)
     assert measure.loop_crossing(FREQ, loop)["crossings"] == 3
     with pytest.raises(mi_ota.BenchError, match="crosses unity 3 times"):
         mi_ota.loop_margin(FREQ, loop, "loop gain")
+
+
+def test_loop_with_two_crossings_is_refused():
+    loop = notched(SHORT_FREQ)
+    assert measure.loop_crossing(SHORT_FREQ, loop)["crossings"] == 2
+    with pytest.raises(mi_ota.BenchError, match="the loop gain crosses unity 2 times"):
+        mi_ota.loop_margin(SHORT_FREQ, loop, "loop gain")
+
+
+def test_loop_with_one_crossing_passes():
+    loop = two_pole(FREQ, 1e6)
+    crossing = mi_ota.loop_margin(FREQ, loop, "loop gain")
+    assert crossing == measure.loop_crossing(FREQ, loop)
+    assert crossing["crossings"] == 1
+    assert 0 < crossing["phase_margin_deg"] < 180
+
+
+def test_loop_figures_with_three_crossings_are_refused(tmp_path):
+    paths = injection_files(tmp_path, notched(FREQ))
+    with pytest.raises(mi_ota.BenchError, match="crosses unity 3 times"):
+        mi_ota.loop_figures(*paths)
+
+
+def test_loop_figures_with_two_crossings_are_refused(tmp_path):
+    paths = injection_files(tmp_path, notched(SHORT_FREQ), freq=SHORT_FREQ)
+    with pytest.raises(mi_ota.BenchError, match="crosses unity 2 times"):
+        mi_ota.loop_figures(*paths)
+
+
+def test_follower_with_two_crossings_is_refused(tmp_path):
+    loop = notched(SHORT_FREQ)
+    path = write_wrdata(tmp_path / "follower.txt", SHORT_FREQ, [loop / (1 + loop), np.ones(SHORT_FREQ.size)])
+    with pytest.raises(mi_ota.BenchError, match="follower loop gain crosses unity 2 times"):
+        mi_ota.follower_margin(path)
+
+
+def fake_loop_runs(monkeypatch, tmp_path, loop_freq, loop, follower_freq, follower):
+    # write each run's sweeps in place of ngspice
+    def run_deck(template, name, analysis, **values):
+        folder = tmp_path / name
+        folder.mkdir()
+        if name == "loop":
+            injection_files(folder, loop, freq=loop_freq)
+        else:
+            write_wrdata(folder / "follower.txt", follower_freq,
+                         [follower / (1 + follower), np.ones(follower_freq.size)])
+        return {}, folder
+    monkeypatch.setattr(mi_ota, "run_deck", run_deck)
+
+
+@pytest.mark.parametrize("broken, message", [
+    ("loop", "the loop gain crosses unity 3 times"),
+    ("follower", "the follower loop gain crosses unity 2 times"),
+])
+def test_loop_bench_refuses_extra_crossings(monkeypatch, tmp_path, capsys, broken, message):
+    loop = notched(FREQ) if broken == "loop" else two_pole(FREQ, 1e6)
+    follower_freq = SHORT_FREQ if broken == "follower" else FREQ
+    follower = notched(follower_freq) if broken == "follower" else two_pole(FREQ, 1e6)
+    fake_loop_runs(monkeypatch, tmp_path, FREQ, loop, follower_freq, follower)
+    assert mi_ota.main(["loop"]) == 1
+    output = capsys.readouterr()
+    assert f"mi_ota loop: {message}" in output.err
+    assert "phase_margin_deg" not in output.out
+
+
+def test_loop_bench_with_one_crossing_prints_its_figures(monkeypatch, tmp_path, capsys):
+    loop = two_pole(FREQ, 1e6)
+    fake_loop_runs(monkeypatch, tmp_path, FREQ, loop, FREQ, loop)
+    assert mi_ota.main(["loop"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    true = measure.loop_crossing(FREQ, loop)
+    assert float(printed["phase_margin_deg"]) == pytest.approx(true["phase_margin_deg"], abs=0.01)
+    assert float(printed["follower_margin_deg"]) == pytest.approx(true["phase_margin_deg"], abs=1e-4)
+    assert float(printed["margin_difference_deg"]) < 0.01
 
 
 @pytest.mark.parametrize("first, passes", [(1 - 1e-9, False), (1 + 1e-9, True)])

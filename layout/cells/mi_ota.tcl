@@ -34,7 +34,7 @@ proc ota::paintBox {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Paint a metal rectangle and record it for the short check
+# Paint a metal rectangle and record it for the track search
 proc ota::wire {net layer x1 y1 x2 y2} {
     lassign [lsort -real [list $x1 $x2]] x1 x2
     lassign [lsort -real [list $y1 $y2]] y1 y2
@@ -131,24 +131,6 @@ proc ota::unitBottom {result side} {
         }
     }
     return [expr {[::tcl::mathfunc::min {*}$ys] - $side / 2.0}]
-}
-
-# List every pair of nets that touch or come closer than the metal spacing
-proc ota::checkShorts {} {
-    set count [llength $::ota::shapes]
-    set problems {}
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $::ota::shapes $i] net layer x1 y1 x2 y2
-        set gap [expr {[dict get {met1 0.14 met2 0.14 met4 0.3} $layer] - 0.001}]
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $::ota::shapes $j] other otherLayer a1 b1 a2 b2
-            if {$other eq $net || $otherLayer ne $layer} continue
-            if {$a1 < $x2 + $gap && $x1 < $a2 + $gap && $b1 < $y2 + $gap && $y1 < $b2 + $gap} {
-                lappend problems "$layer $net {$x1 $y1 $x2 $y2} against $other {$a1 $b1 $a2 $b2}"
-            }
-        }
-    }
-    return $problems
 }
 
 # Find the lowest y from low up to high where met2 fits from x1 to x2 clear of all other met2
@@ -698,7 +680,7 @@ proc ota::build {} {
     progress "routed the cell"
 
     # ---------------------------------------------------------------
-    # Ports and checks
+    # Ports
     # ---------------------------------------------------------------
 
     # Label the ports on metal
@@ -711,23 +693,12 @@ proc ota::build {} {
     portLabel vdd [lindex [terminal $pmosRing ring] 2]
     portLabel vss [lindex [terminal $nmosRing ring] 2]
 
-    set problems [checkShorts]
-    if {$problems ne ""} {
-        foreach problem $problems {
-            puts stderr "mi_ota: short: $problem"
-        }
-        error "[llength $problems] pairs of nets touch or break the metal spacing"
-    }
-    progress "no two nets touch in the recorded metal"
 }
 
 proc ota::finish {} {
     global buildDir
 
-    # Write the GDS before the full DRC
-    # After a drc(full) check this Magic (8.3.629) leaves the urpm layer out
-    # of the xhigh_po resistor in GDS output, and rz then extracts as a
-    # generic poly resistor.
+    # Write the GDS
     set path [file join $buildDir mi_ota.gds]
     select top cell
     gds write $path
@@ -738,22 +709,6 @@ proc ota::finish {} {
     set w [expr {($x2 - $x1) / 200.0}]
     set h [expr {($y2 - $y1) / 200.0}]
     progress "cell [format %.2f $w] x [format %.2f $h] um, [format %.0f [expr {$w * $h}]] um2"
-
-    # Run Magic's full DRC
-    drc style drc(full)
-    drc check
-    drc catchup
-    set count [drc list count total]
-    if {![string is integer -strict $count]} {
-        error "Magic DRC gave no error count"
-    }
-    foreach {why boxes} [drc listall why] {
-        progress "DRC: $why ([llength $boxes])"
-    }
-    progress "Magic DRC errors: $count"
-    if {$count > 0} {
-        error "Magic DRC found $count errors"
-    }
 }
 
 if {[catch {

@@ -21,6 +21,14 @@ namespace eval ladder {
     variable gateToContact 60
     variable contactSize 170
     variable trackPitch 460
+
+    # Growth of the layers that Magic adds on GDS write (nm)
+    # The implants stand 0.125 um beyond diffusion and tap, lvtn 0.18 um
+    # beyond the gate and npc 0.1 um beyond the poly contact cut.
+    variable writtenGrowth {
+        ndiff 125 pdiff 125 psubdiff 125 nsubdiff 125
+        nfetlvt 180 pfetlvt 180 pc 100
+    }
 }
 
 # ---------------------------------------------------------------
@@ -32,11 +40,16 @@ proc ladder::Options {caller known required defaults arglist} {
         error "$caller: parameters must come as -name value pairs"
     }
     set options $defaults
+    set given {}
     foreach {key value} $arglist {
         set name [string range $key 1 end]
         if {[string index $key 0] ne "-" || $name ni $known} {
             error "$caller: unknown parameter $key (known: -[join $known { -}])"
         }
+        if {$name in $given} {
+            error "$caller: parameter $key is given twice"
+        }
+        lappend given $name
         dict set options $name $value
     }
     foreach name $required {
@@ -61,6 +74,20 @@ proc ladder::Length {caller name value {min ""} {max ""}} {
     }
     if {$max ne "" && $nm > round($max * 1000.0)} {
         error "$caller: -$name must be at most $max um (got $value)"
+    }
+    return $nm
+}
+
+# Check a gate length in um against the floor of its device type
+# The 0.35 um floor of nfet is the specification's, as the kit's
+# nfet_01v8_lvt goes down to 0.15 um. For pfet_01v8_lvt it is the kit's.
+proc ladder::GateLength {caller type value} {
+    set nm [Length $caller l $value]
+    if {$nm < 350} {
+        if {$type eq "nfet"} {
+            error "$caller: -l must be at least 0.35 um, the specification's floor for nfet (the kit's nfet_01v8_lvt allows 0.15 um) (got $value)"
+        }
+        error "$caller: -l must be at least 0.35 um, the kit's minimum for pfet_01v8_lvt (got $value)"
     }
     return $nm
 }
@@ -141,6 +168,21 @@ proc ladder::ShapesBox {shapes} {
     set boxes {}
     foreach shape $shapes {
         lappend boxes [lrange $shape 1 4]
+    }
+    return [Union $boxes]
+}
+
+# Return the extent of shapes as Magic writes them to GDS
+proc ladder::WrittenBox {shapes} {
+    variable writtenGrowth
+    set boxes {}
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        set grow 0
+        if {[dict exists $writtenGrowth $layer]} {
+            set grow [dict get $writtenGrowth $layer]
+        }
+        lappend boxes [list [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]]
     }
     return [Union $boxes]
 }
@@ -237,6 +279,37 @@ proc ladder::Report {layout dx dy} {
         }
     }
     return $result
+}
+
+# Give the centroid offset of every named device from the array centre
+# The centre is the middle of all reported centres, dummies included.
+proc ladder::Offsets {devices} {
+    set xs {}
+    set ys {}
+    foreach device $devices {
+        foreach centre [dict get $device centres] {
+            lappend xs [lindex $centre 0]
+            lappend ys [lindex $centre 1]
+        }
+    }
+    set mx [expr {([::tcl::mathfunc::min {*}$xs] + [::tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set my [expr {([::tcl::mathfunc::min {*}$ys] + [::tcl::mathfunc::max {*}$ys]) / 2.0}]
+    set offsets [dict create]
+    foreach device $devices {
+        set name [dict get $device name]
+        if {$name eq "dummy"} continue
+        set sx 0.0
+        set sy 0.0
+        set centres [dict get $device centres]
+        foreach centre $centres {
+            set sx [expr {$sx + [lindex $centre 0]}]
+            set sy [expr {$sy + [lindex $centre 1]}]
+        }
+        set count [llength $centres]
+        dict set offsets $name [list [expr {round(($sx / $count - $mx) * 1e4) / 1e4}] \
+            [expr {round(($sy / $count - $my) * 1e4) / 1e4}]]
+    }
+    return $offsets
 }
 
 # Check that Magic has the sky130A technology loaded
@@ -452,8 +525,8 @@ proc ladder::MosRow {type w l fingers gateNets diffNets sdTracks gateTracks} {
 
     set top [expr {[::tcl::mathfunc::max {*}[dict values $sdY]] + 160}]
     set bottom [expr {[::tcl::mathfunc::min {*}[dict values $gateY]] - 160}]
-    return [dict create shapes $shapes tracks $tracks centres $centres \
-        bbox [list -160 $bottom [expr {$right + 160}] $top]]
+    set bbox [Union [list [list -160 $bottom [expr {$right + 160}] $top] [WrittenBox $shapes]]]
+    return [dict create shapes $shapes tracks $tracks centres $centres bbox $bbox]
 }
 
 proc ladder::MoveShapes {shapes dx dy} {
@@ -489,7 +562,7 @@ proc ladder::mirror {args} {
         {dummies 1 origin {0 0}} $args]
     set type [Choice $caller type [dict get $options type] {nfet pfet}]
     set w [Length $caller w [dict get $options w] 0.42]
-    set l [Length $caller l [dict get $options l] 0.35]
+    set l [GateLength $caller $type [dict get $options l]]
     set devices [NameCounts $caller devices [dict get $options devices]]
     set dummies [Count $caller dummies [dict get $options dummies]]
     set origin [Point $caller origin [dict get $options origin]]
@@ -522,7 +595,9 @@ proc ladder::mirror {args} {
     set layout [dict create shapes [dict get $row shapes] terminals $terminals \
         bbox [dict get $row bbox] \
         devices [MosDevices $type $w $l [dict keys $devices] [dict get $row centres]]]
-    return [Place $layout $origin]
+    set result [Place $layout $origin]
+    dict set result offsets [Offsets [dict get $result devices]]
+    return $result
 }
 
 # ---------------------------------------------------------------
@@ -536,7 +611,7 @@ proc ladder::cc_pair {args} {
         {type w l fingers} {pattern abba dummies 1 origin {0 0}} $args]
     set type [Choice $caller type [dict get $options type] {nfet pfet}]
     set w [Length $caller w [dict get $options w] 0.42]
-    set l [Length $caller l [dict get $options l] 0.35]
+    set l [GateLength $caller $type [dict get $options l]]
     set fingers [Count $caller fingers [dict get $options fingers] 2]
     set pattern [Choice $caller pattern [dict get $options pattern] {abba quad}]
     set dummies [Count $caller dummies [dict get $options dummies]]
@@ -619,8 +694,10 @@ proc ladder::cc_pair {args} {
     }
 
     set layout [dict create shapes $shapes terminals $terminals \
-        bbox [ShapesBox $shapes] devices [MosDevices $type $w $l {a b} $centres]]
-    return [Place $layout $origin]
+        bbox [WrittenBox $shapes] devices [MosDevices $type $w $l {a b} $centres]]
+    set result [Place $layout $origin]
+    dict set result offsets [Offsets [dict get $result devices]]
+    return $result
 }
 
 # ---------------------------------------------------------------
@@ -668,12 +745,42 @@ proc ladder::RingShapes {type inner width} {
     }
 
     # Cover the ring and its inside with n-well
-    set bbox [list $ox1 $oy1 $ox2 $oy2]
     if {$type eq "ntap"} {
-        set bbox [list [expr {$ox1 - 180}] [expr {$oy1 - 180}] [expr {$ox2 + 180}] [expr {$oy2 + 180}]]
-        lappend shapes [list nwell {*}$bbox]
+        lappend shapes [list nwell [expr {$ox1 - 180}] [expr {$oy1 - 180}] [expr {$ox2 + 180}] [expr {$oy2 + 180}]]
     }
-    return [dict create shapes $shapes rings $rings bbox $bbox]
+    return [dict create shapes $shapes rings $rings bbox [WrittenBox $shapes]]
+}
+
+# Refuse a ring around devices of the other type
+# Magic selects the paint of the edit cell inside the ring. An n-tap ring
+# puts everything inside it in n-well, so any n-type device there is wrong.
+# Under a p-tap ring, p-type devices must sit in an n-well of their own,
+# which is judged by comparing the extent of all p-type device paint with
+# that of its part under n-well.
+proc ladder::CheckInside {caller type inner} {
+    box values {*}[lmap value $inner {format %.3fum [expr {$value / 1000.0}]}]
+    select clear
+    if {$type eq "ntap"} {
+        select area allnactivenontap
+        set found [llength [lindex [what -list] 0]]
+        select clear
+        if {$found} {
+            error "$caller: -type ntap would enclose n-type devices in the edit cell (NMOS takes a ptap ring)"
+        }
+        return
+    }
+    select area allpactivenontap
+    if {[llength [lindex [what -list] 0]] == 0} {
+        select clear
+        return
+    }
+    set extent [select bbox]
+    select intersection nwell
+    set covered [expr {[llength [lindex [what -list] 0]] ? [select bbox] : ""}]
+    select clear
+    if {$covered ne $extent} {
+        error "$caller: -type ptap would enclose p-type devices outside an n-well in the edit cell (PMOS takes an ntap ring)"
+    }
 }
 
 proc ladder::guard_ring {args} {
@@ -692,16 +799,17 @@ proc ladder::guard_ring {args} {
     }
     set width [Length $caller width [dict get $options width] 0.29]
     set clearance [dict get $options clearance]
-    if {![string is double -strict $clearance] || $clearance < 0} {
-        error "$caller: -clearance must be a length of at least 0 um (got $clearance)"
+    if {[string is double -strict $clearance] && $clearance < 0.3} {
+        error "$caller: -clearance must be at least 0.3 um (got $clearance)"
     }
-    set clearance [expr {$clearance == 0 ? 0 : [Length $caller clearance $clearance]}]
+    set clearance [Length $caller clearance $clearance 0.3]
     set inner [list [expr {$x1 - $clearance}] [expr {$y1 - $clearance}] \
         [expr {$x2 + $clearance}] [expr {$y2 + $clearance}]]
     if {[lindex $inner 2] - [lindex $inner 0] < 570 || [lindex $inner 3] - [lindex $inner 1] < 570} {
         error "$caller: -box with -clearance must leave at least 0.57 um inside the ring"
     }
     CheckTech $caller
+    CheckInside $caller $type $inner
 
     set ring [RingShapes $type $inner $width]
     set layout [dict create shapes [dict get $ring shapes] bbox [dict get $ring bbox] \
@@ -732,7 +840,7 @@ proc ladder::pseudo_res {args} {
         {w 0.42 l 20 rows 1 origin {0 0} ring_width 0.34 clearance 0.4} $args]
     set pairs [Count $caller pairs [dict get $options pairs] 1]
     set w [Length $caller w [dict get $options w] 0.42]
-    set l [Length $caller l [dict get $options l] 0.35]
+    set l [GateLength $caller pfet [dict get $options l]]
     set rows [Count $caller rows [dict get $options rows] 1]
     set origin [Point $caller origin [dict get $options origin]]
     set ringWidth [Length $caller ring_width [dict get $options ring_width] 0.29]
@@ -880,57 +988,177 @@ proc ladder::pseudo_res {args} {
 # MiM capacitor array
 # ---------------------------------------------------------------
 
-# Pick rows and columns for a unit count and place names so that each
-# unit has a partner at the point reflected through the array centre.
-proc ladder::CapGrid {units} {
-    set total 0
-    dict for {name count} $units {incr total $count}
-    set rows 1
-    for {set r 1} {$r * $r <= $total} {incr r} {
-        if {$total % $r == 0} {set rows $r}
-    }
-    set columns [expr {$total / $rows}]
+# Set a unit of the grid and its partner reflected through the centre
+proc ladder::SetPair {gridVar r c first second} {
+    upvar 1 $gridVar grid
+    set rows [llength $grid]
+    set columns [llength [lindex $grid 0]]
+    lset grid $r $c $first
+    lset grid [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}] $second
+}
 
-    # Make tokens for the first half, same-name pairs first
-    set names {}
-    set counts {}
-    set odd {}
-    dict for {name count} $units {
-        lappend names $name
-        lappend counts [expr {$count / 2}]
-        if {$count % 2} {lappend odd $name}
-    }
-    set centre ""
-    if {$total % 2} {
-        set centre [lindex $odd 0]
-        set odd [lrange $odd 1 end]
-    }
-    set tokens {}
-    foreach name [Spread $names $counts] {
-        lappend tokens [list $name $name]
-    }
-    foreach {first second} $odd {
-        lappend tokens [list $first $second]
-    }
-
-    # Snake through the first half and mirror each slot
-    set grid [lrepeat $rows [lrepeat $columns ""]]
+# List the free units of the first half in snake order
+# The first half holds the units before the centre in row order, so that
+# each of them has its partner in the second half.
+proc ladder::FreeSlots {grid} {
+    set rows [llength $grid]
+    set columns [llength [lindex $grid 0]]
+    set half [expr {$rows * $columns / 2}]
     set slots {}
     for {set r 0} {$r < $rows} {incr r} {
         for {set k 0} {$k < $columns} {incr k} {
             set c [expr {$r % 2 ? $columns - 1 - $k : $k}]
-            if {$r * $columns + $c < $total / 2} {
+            if {$r * $columns + $c < $half && [lindex $grid $r $c] eq ""} {
                 lappend slots [list $r $c]
             }
         }
     }
-    foreach slot $slots token $tokens {
-        lassign $slot r c
-        lset grid $r $c [lindex $token 0]
-        lset grid [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}] [lindex $token 1]
+    return $slots
+}
+
+# Find three free units around the centre whose offsets add up to zero,
+# with their three reflections free too, and return their offsets
+proc ladder::Triangle {grid px py} {
+    set rows [llength $grid]
+    set columns [llength [lindex $grid 0]]
+    set hr [expr {($rows - 1) / 2}]
+    set hc [expr {($columns - 1) / 2}]
+    set near {}
+    for {set dr -2} {$dr <= 2} {incr dr} {
+        for {set dc -2} {$dc <= 2} {incr dc} {
+            if {($dr == 0 && $dc == 0) || abs($dr) > $hr || abs($dc) > $hc} continue
+            lappend near [list $dr $dc]
+        }
     }
-    if {$centre ne ""} {
+    set best ""
+    set bestCost 0
+    foreach u $near {
+        foreach v $near {
+            lassign $u ur uc
+            lassign $v vr vc
+            set w [list [expr {-$ur - $vr}] [expr {-$uc - $vc}]]
+            lassign $w wr wc
+            if {abs($wr) > $hr || abs($wc) > $hc || ($wr == 0 && $wc == 0)} continue
+            if {$u eq $v || $u eq $w || $v eq $w} continue
+            set free 1
+            set cost 0.0
+            foreach offset [list $u $v $w] {
+                lassign $offset dr dc
+                foreach sign {1 -1} {
+                    if {[lindex $grid [expr {$hr + $sign * $dr}] [expr {$hc + $sign * $dc}]] ne ""} {
+                        set free 0
+                    }
+                }
+                set cost [expr {$cost + ($dr * $py) ** 2 + ($dc * $px) ** 2}]
+            }
+            if {$free && ($best eq "" || $cost < $bestCost - 1e-6)} {
+                set best [list $u $v $w]
+                set bestCost $cost
+            }
+        }
+    }
+    return $best
+}
+
+# Find the free unit of the first half nearest the array centre
+proc ladder::NearestSlot {grid px py} {
+    set cr [expr {([llength $grid] - 1) / 2.0}]
+    set cc [expr {([llength [lindex $grid 0]] - 1) / 2.0}]
+    set nearest ""
+    foreach slot [FreeSlots $grid] {
+        lassign $slot r c
+        set cost [expr {(($r - $cr) * $py) ** 2 + (($c - $cc) * $px) ** 2}]
+        if {$nearest eq "" || $cost < $nearestCost - 1e-6} {
+            set nearest $slot
+            set nearestCost $cost
+        }
+    }
+    return $nearest
+}
+
+# Place names on a grid of rows and columns, with dummy for the pads
+# Names are placed in pairs reflected through the array centre, so the
+# centroid of an even count is on the centre. Odd counts are handled
+# first. One takes the centre unit (dummy does when the pad count is odd),
+# and the others are taken in pairs of two names. In a grid of three or
+# more rows with a centre unit, such a pair is placed as a triangle of
+# three units around the centre and its reflection, so both centroids stay
+# on the centre. Otherwise the pair is placed on the two reflected units
+# nearest the centre, which moves both centroids off it. Pads then take
+# the corners and the remaining pairs are interleaved in snake order.
+proc ladder::CapGrid {units rows columns px py} {
+    set total 0
+    dict for {name count} $units {incr total $count}
+    set cells [expr {$rows * $columns}]
+    set remaining $units
+    if {$cells > $total} {
+        dict set remaining dummy [expr {$cells - $total}]
+    }
+    set grid [lrepeat $rows [lrepeat $columns ""]]
+
+    # Give the centre to an odd count
+    set odd {}
+    dict for {name count} $remaining {
+        if {$count % 2} {
+            lappend odd $name
+        }
+    }
+    if {$cells % 2} {
+        set centre [lindex $odd 0]
+        if {"dummy" in $odd} {
+            set centre dummy
+        }
         lset grid [expr {$rows / 2}] [expr {$columns / 2}] $centre
+        dict incr remaining $centre -1
+        set odd [lsearch -all -inline -not -exact $odd $centre]
+    }
+
+    # Place the pairs of odd counts, reflected pairs first
+    set triangles {}
+    set reflected {}
+    foreach {first second} $odd {
+        if {$rows >= 3 && $cells % 2
+            && [dict get $remaining $first] >= 3 && [dict get $remaining $second] >= 3} {
+            lappend triangles $first $second
+        } else {
+            lappend reflected $first $second
+        }
+    }
+    foreach {first second} $reflected {
+        SetPair grid {*}[NearestSlot $grid $px $py] $first $second
+        dict incr remaining $first -1
+        dict incr remaining $second -1
+    }
+    foreach {first second} $triangles {
+        set triangle [Triangle $grid $px $py]
+        if {$triangle eq ""} {
+            SetPair grid {*}[NearestSlot $grid $px $py] $first $second
+            dict incr remaining $first -1
+            dict incr remaining $second -1
+            continue
+        }
+        foreach offset $triangle {
+            lassign $offset dr dc
+            SetPair grid [expr {$rows / 2 + $dr}] [expr {$columns / 2 + $dc}] $first $second
+        }
+        dict incr remaining $first -3
+        dict incr remaining $second -3
+    }
+
+    # Put the pads in the corners
+    if {[dict exists $remaining dummy]} {
+        set slots [FreeSlots $grid]
+        for {set k 0} {$k < [dict get $remaining dummy] / 2} {incr k} {
+            SetPair grid {*}[lindex $slots $k] dummy dummy
+        }
+        dict unset remaining dummy
+    }
+
+    # Interleave the same-name pairs over the rest of the first half
+    set names [dict keys $remaining]
+    set counts [lmap name $names {expr {[dict get $remaining $name] / 2}}]
+    foreach slot [FreeSlots $grid] name [Spread $names $counts] {
+        SetPair grid {*}$slot $name $name
     }
     return $grid
 }
@@ -942,45 +1170,71 @@ proc ladder::CapGrid {units} {
 # tabs are drawn alike, so every unit sees the same tracks underneath.
 #
 # The unit pitch, measured by the cap-pitch test on extracted device
-# positions, is w + 1.5 um in x. In y it is w + 1.78 um for one name and
-# grows by 0.46 um for each further name (w + 2.24 um for two names).
+# positions, is w + 1.5 um in x. In y it is w + 1.78 um for one track and
+# grows by 0.46 um for each further track (w + 2.24 um for two). There is
+# a track for each name, and one more for dummy when the grid has pads.
 proc ladder::cap_array {args} {
     set caller ladder::cap_array
-    set options [Options $caller {units w dummy_ring origin} {units w} \
-        {dummy_ring 0 origin {0 0}} $args]
+    set options [Options $caller {units w rows dummy_ring origin} {units w} \
+        {rows "" dummy_ring 0 origin {0 0}} $args]
     set units [NameCounts $caller units [dict get $options units]]
     set w [Length $caller w [dict get $options w] 2 30]
     set ring [Choice $caller dummy_ring [dict get $options dummy_ring] {0 1}]
     set origin [Point $caller origin [dict get $options origin]]
+
+    # Choose rows and columns
+    set total 0
+    dict for {name count} $units {incr total $count}
+    set rows [dict get $options rows]
+    if {$rows eq ""} {
+        set rows 1
+        for {set r 1} {$r * $r <= $total} {incr r} {
+            if {$total % $r == 0} {set rows $r}
+        }
+    } else {
+        set rows [Count $caller rows $rows 1]
+        if {$rows > $total} {
+            error "$caller: -rows $rows is more than the $total units"
+        }
+    }
+    set columns [expr {($total + $rows - 1) / $rows}]
+    set pads [expr {$rows * $columns - $total}]
+    if {$pads >= $columns} {
+        error "$caller: -rows $rows would leave a row of padding only for $total units"
+    }
     CheckTech $caller
 
     set names [dict keys $units]
-    set nameCount [llength $names]
-    set grid [CapGrid $units]
-    set rows [llength $grid]
-    set columns [llength [lindex $grid 0]]
+    set trackNames $names
+    if {$pads} {
+        lappend trackNames dummy
+    }
+    set trackCount [llength $trackNames]
 
     # Set the pitch from the 1.34 um rule for met3 near an unrelated mimcap
     set gapX 1500
-    set gapY [expr {1780 + 460 * ($nameCount - 1)}]
+    set gapY [expr {1780 + 460 * ($trackCount - 1)}]
     set px [expr {$w + $gapX}]
     set py [expr {$w + $gapY}]
-    set tabBottom [expr {-440 - 460 * ($nameCount - 1)}]
+    set tabBottom [expr {-440 - 460 * ($trackCount - 1)}]
     set halfW [Half $w]
     set strap [::tcl::mathfunc::min 1000 [expr {$w - 390}]]
     set strap [expr {($strap / 10) * 10}]
     set spineX1 [expr {($columns - 1) * $px + $w + 350}]
     set spineX2 [expr {$spineX1 + 800}]
+    set grid [CapGrid $units $rows $columns $px $py]
 
     set shapes {}
     set trackYs [dict create]
     set centres [dict create]
+    set padCentres {}
+    set top 0
     for {set r 0} {$r < $rows} {incr r} {
         set Y [expr {$r * $py}]
         for {set c 0} {$c < $columns} {incr c} {
             set X [expr {$c * $px}]
             set name [lindex $grid $r $c]
-            set k [lsearch $names $name]
+            set k [lsearch $trackNames $name]
             set cx [expr {$X + $halfW}]
             lappend shapes [list metal3 [expr {$X - 150}] [expr {$Y - 150}] [expr {$X + $w + 150}] [expr {$Y + $w + 150}]]
             lappend shapes [list metal3 [expr {$cx - 300}] [expr {$Y + $tabBottom}] [expr {$cx + 300}] [expr {$Y - 150}]]
@@ -989,16 +1243,54 @@ proc ladder::cap_array {args} {
             lappend shapes [list metal4 [expr {$X + 195}] [expr {$Y + 195}] [expr {$X + $w - 195}] [expr {$Y + $w - 195}]]
             set yv [expr {$Y - 260 - 460 * $k}]
             lappend shapes [list via2 [expr {$cx - 140}] [expr {$yv - 140}] [expr {$cx + 140}] [expr {$yv + 140}]]
-            dict lappend centres $name [list [expr {$X + $w / 2.0}] [expr {$Y + $w / 2.0}]]
+            set centre [list [expr {$X + $w / 2.0}] [expr {$Y + $w / 2.0}]]
+            if {$name ne "dummy"} {
+                dict lappend centres $name $centre
+                continue
+            }
+
+            # Tie the top plate of a pad down to its tab
+            lappend shapes [list via3 [expr {$cx - 160}] [expr {$Y - 420}] [expr {$cx + 160}] [expr {$Y - 100}]]
+            lappend shapes [list metal4 [expr {$X + 195}] [expr {$Y - 425}] [expr {$X + $w - 195}] [expr {$Y + 195}]]
+            lappend padCentres $centre
         }
 
-        # Strap the row to the spine
+        # Strap each run of units between pads to the spine
+        # A run that stops short of the last column climbs in the gap after
+        # it to a met4 bypass over the row, which reaches the spine above the
+        # pads. The bypass lies below the pad ties of the next row.
         set yc [expr {$Y + $halfW}]
-        lappend shapes [list metal4 195 [expr {$yc - $strap / 2}] $spineX2 [expr {$yc + $strap / 2}]]
+        set runs {}
+        set run {}
+        for {set c 0} {$c <= $columns} {incr c} {
+            if {$c < $columns && [lindex $grid $r $c] ne "dummy"} {
+                lappend run $c
+            } elseif {$run ne ""} {
+                lappend runs $run
+                set run {}
+            }
+        }
+        foreach run $runs {
+            set x1 [expr {[lindex $run 0] * $px + 195}]
+            set last [lindex $run end]
+            if {$last == $columns - 1} {
+                lappend shapes [list metal4 $x1 [expr {$yc - $strap / 2}] $spineX2 [expr {$yc + $strap / 2}]]
+                set top [::tcl::mathfunc::max $top [expr {$yc + $strap / 2}]]
+                continue
+            }
+            set jx1 [expr {$last * $px + $w + 450}]
+            set jx2 [expr {$jx1 + 600}]
+            set by1 [expr {$Y + $w + 405}]
+            set by2 [expr {$by1 + 600}]
+            lappend shapes [list metal4 $x1 [expr {$yc - $strap / 2}] $jx2 [expr {$yc + $strap / 2}]]
+            lappend shapes [list metal4 $jx1 [expr {$yc - $strap / 2}] $jx2 $by2]
+            lappend shapes [list metal4 $jx1 $by1 $spineX2 $by2]
+            set top [::tcl::mathfunc::max $top $by2]
+        }
 
         # Record the tracks of this row channel
-        for {set k 0} {$k < $nameCount} {incr k} {
-            dict lappend trackYs [lindex $names $k] [expr {$Y - 260 - 460 * $k}]
+        for {set k 0} {$k < $trackCount} {incr k} {
+            dict lappend trackYs [lindex $trackNames $k] [expr {$Y - 260 - 460 * $k}]
         }
     }
 
@@ -1054,7 +1346,6 @@ proc ladder::cap_array {args} {
     }
 
     # Run the top plate spine down to a pad below the array
-    set top [expr {($rows - 1) * $py + $halfW + $strap / 2}]
     set padTop [::tcl::mathfunc::min [expr {$bottom - 400}] [expr {$ring ? -$py - 1340 : -1340}]]
     set padTop [::tcl::mathfunc::min $padTop [expr {$tabBottom - 400}]]
     set scx [expr {($spineX1 + $spineX2) / 2}]
@@ -1068,10 +1359,12 @@ proc ladder::cap_array {args} {
     lappend shapes [list via2 [expr {$scx - 140}] [expr {$pcy - 140}] [expr {$scx + 140}] [expr {$pcy + 140}]]
 
     # Join bottom plate tracks with met1 buses on the left
+    # With both pads and the dummy ring, the dummy bus runs down to a met2
+    # strap from the ring's pad, so the two form one dummy net.
     set trackRight [expr {($columns - 1) * $px + $w}]
     set terminals [dict create top [list [list metal4 {*}$padBox] [list metal2 {*}$padBox]]]
     set k 0
-    foreach name $names {
+    foreach name $trackNames {
         set xb [expr {$left - 500 - 500 * $k}]
         set ys [dict get $trackYs $name]
         set tracks {}
@@ -1081,14 +1374,24 @@ proc ladder::cap_array {args} {
             lappend tracks $track
             lappend shapes [list via1 [expr {$xb - 130}] [expr {$y - 130}] [expr {$xb + 130}] [expr {$y + 130}]]
         }
-        set bus [list metal1 [expr {$xb - 130}] [expr {[::tcl::mathfunc::min {*}$ys] - 160}] \
+        set busBottom [expr {[::tcl::mathfunc::min {*}$ys] - 160}]
+        if {$name eq "dummy" && $ring} {
+            set busBottom [expr {$Y1 - 1000}]
+            lappend shapes [list metal2 [expr {$xb - 160}] $busBottom [expr {$X1 - 100}] [expr {$busBottom + 400}]]
+            lappend shapes [list via1 [expr {$xb - 130}] [expr {$busBottom + 70}] [expr {$xb + 130}] [expr {$busBottom + 330}]]
+        }
+        set bus [list metal1 [expr {$xb - 130}] $busBottom \
             [expr {$xb + 130}] [expr {[::tcl::mathfunc::max {*}$ys] + 160}]]
         lappend shapes $bus
-        dict set terminals bottom.$name [concat [list $bus] $tracks]
+        if {$name eq "dummy"} {
+            dict set terminals dummy [concat [list $bus] $tracks]
+        } else {
+            dict set terminals bottom.$name [concat [list $bus] $tracks]
+        }
         incr k
     }
     if {$ring} {
-        dict set terminals dummy [list $dummyPad]
+        dict lappend terminals dummy $dummyPad
     }
 
     variable model
@@ -1097,11 +1400,14 @@ proc ladder::cap_array {args} {
         lappend devices [dict create name $name type [dict get $model cap] w $w l $w \
             fingers [llength [dict get $centres $name]] centres [dict get $centres $name]]
     }
-    if {$ring} {
+    set dummyCentres [concat $dummyCentres $padCentres]
+    if {[llength $dummyCentres]} {
         lappend devices [dict create name dummy type [dict get $model cap] w $w l $w \
             fingers [llength $dummyCentres] centres $dummyCentres]
     }
-    set layout [dict create shapes $shapes terminals $terminals bbox [ShapesBox $shapes] \
+    set layout [dict create shapes $shapes terminals $terminals bbox [WrittenBox $shapes] \
         devices $devices pitch [list [Um $px] [Um $py]] grid $grid]
-    return [Place $layout $origin]
+    set result [Place $layout $origin]
+    dict set result offsets [Offsets [dict get $result devices]]
+    return $result
 }

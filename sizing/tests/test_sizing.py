@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 
 import pytest
 
@@ -10,8 +11,9 @@ from sizing.devices import SizingError
 
 
 # device size checks
-def test_width_at_minimum_passes():
-    devices.check_size("nfet", 0.42, 0.35)
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_width_at_minimum_passes(kind):
+    assert devices.check_size(kind, 0.42, 0.35) is None
 
 
 def test_width_just_under_minimum_fails():
@@ -51,8 +53,25 @@ def test_currents_not_whole_units_fail():
 
 
 # MIM unit range
-def test_mim_unit_at_range_ends_passes():
-    assert devices.mim_capacitance(2.0, 30.0) > 0
+def mim_hand(w, l):
+    # the kit's MIM model at tt gives 2 fF/um2 with each side grown by 0.15 um
+    return 2e-15 * (w + 0.15) * (l + 0.15)
+
+
+@pytest.mark.parametrize("side, expected", [(2.0, 9.245e-15), (30.0, 1.818045e-12)],
+                         ids=["low_end", "high_end"])
+def test_mim_unit_at_range_end_gives_its_capacitance(side, expected):
+    assert mim_hand(side, side) == pytest.approx(expected, rel=1e-12)
+    capacitance = devices.mim_capacitance(side, side)
+    print(f"{side} um unit: {capacitance:.6e} F", flush=True)
+    assert capacitance == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("w, l", [(1.995, 10.0), (10.0, 1.995), (30.005, 10.0), (10.0, 30.005)],
+                         ids=["w_under_low_end", "l_under_low_end", "w_over_high_end", "l_over_high_end"])
+def test_mim_unit_just_past_range_end_fails(w, l):
+    with pytest.raises(SizingError, match=re.escape(f"unit {w} x {l} um is outside the 2 to 30 um range")):
+        devices.mim_capacitance(w, l)
 
 
 def test_mim_unit_just_under_range_fails():
@@ -105,6 +124,123 @@ def test_finger_just_under_ninety_percent_everywhere_fails(monkeypatch):
         mi_ota.narrowest_finger("pfet", 2.0, 4, 1e-7, "fs_hot", "mirror")
 
 
+CEILING = 30.0
+LIMIT = 0.9 * CEILING
+
+
+def finger_diode(ratios, calls=None, fingers=4, ceiling=CEILING):
+    # give the wide device the ceiling and each finger width its own gm/Id
+    def diode(kind, w, l, current, corner, vdd=1.2):
+        if calls is not None:
+            calls.append((kind, w, l, current, corner))
+        ratio = ceiling if w == mi_ota.CEILING_WIDTH else ratios.get(round(w / fingers, 6), 20.0)
+        return {"vgs": 0.4, "vdsat": 0.05, "gm": ratio * current, "id": current, "cgg": 1e-15,
+                "gm_over_id": ratio}
+    return diode
+
+
+@pytest.mark.parametrize("ratio, picked", [(LIMIT * (1 - 1e-9), 1.25), (LIMIT, 1.0),
+                                           (LIMIT * (1 + 1e-9), 1.0)],
+                         ids=["just_under", "at_limit", "just_over"])
+def test_finger_either_side_of_ninety_percent(monkeypatch, ratio, picked):
+    monkeypatch.setattr(devices, "diode", finger_diode({1.0: ratio, 1.25: 28.0, 1.5: 28.0}))
+    result = mi_ota.narrowest_finger("nfet", 2.0, 4, 1e-7, "tt", "pair")
+    assert result["w"] == picked
+    assert result["gm_over_id_ceiling"] == CEILING
+
+
+@pytest.mark.parametrize("narrow, wide", [(27.5, 29.5), (29.5, 27.5)],
+                         ids=["wider_has_more_gm_over_id", "narrower_has_more_gm_over_id"])
+def test_narrowest_passing_finger_wins_in_either_order(monkeypatch, narrow, wide):
+    # pass at 0.75 um and 2 um with a failing width between them
+    monkeypatch.setattr(devices, "diode", finger_diode({0.75: narrow, 1.0: 26.0, 2.0: wide}))
+    result = mi_ota.narrowest_finger("nfet", 2.0, 4, 1e-7, "tt", "pair")
+    assert result["w"] == 0.75
+    assert result["gm_over_id"] == narrow
+
+
+def test_unsorted_finger_widths_still_give_the_narrowest(monkeypatch):
+    calls = []
+    monkeypatch.setattr(mi_ota, "FINGER_WIDTHS", (2.0, 0.75, 1.0, 0.5))
+    monkeypatch.setattr(devices, "diode", finger_diode({0.5: 26.0, 0.75: 27.5, 1.0: 26.0, 2.0: 29.5}, calls))
+    result = mi_ota.narrowest_finger("nfet", 2.0, 4, 1e-7, "tt", "pair")
+    assert result["w"] == 0.75
+    assert [w for _, w, _, _, _ in calls] == [mi_ota.CEILING_WIDTH, 2.0, 3.0]
+
+
+def test_unsorted_finger_widths_name_the_widest_when_none_passes(monkeypatch):
+    monkeypatch.setattr(mi_ota, "FINGER_WIDTHS", (2.0, 0.75, 1.0, 0.5))
+    monkeypatch.setattr(devices, "diode", finger_diode({}))
+    with pytest.raises(SizingError, match="no pair finger up to 2.0 um reaches 90 percent"):
+        mi_ota.narrowest_finger("nfet", 2.0, 4, 1e-7, "tt", "pair")
+
+
+def test_size_pair_stops_at_the_narrowest_passing_finger(monkeypatch):
+    calls = []
+    monkeypatch.setattr(devices, "diode", finger_diode({1.25: 27.2, 1.5: 29.0, 3.0: 29.9}, calls,
+                                                       fingers=mi_ota.PAIR_FINGERS))
+    result = mi_ota.size_pair(1.44e-7)
+    assert result == {"w": 1.25, "l": mi_ota.PAIR_L, "fingers": mi_ota.PAIR_FINGERS,
+                      "gm_over_id": 27.2, "gm_over_id_ceiling": CEILING}
+    widths = [finger * mi_ota.PAIR_FINGERS for finger in (0.5, 0.75, 1.0, 1.25)]
+    assert calls == [("nfet", mi_ota.CEILING_WIDTH, mi_ota.PAIR_L, 1.44e-7, "tt")] + \
+        [("nfet", width, mi_ota.PAIR_L, 1.44e-7, "tt") for width in widths]
+
+
+def test_size_mirror_picks_its_finger_at_fs_hot(monkeypatch):
+    calls = []
+    monkeypatch.setattr(devices, "diode", finger_diode({0.5: 26.9, 0.75: 27.1}, calls,
+                                                       fingers=mi_ota.MIRROR_FINGERS))
+    result = mi_ota.size_mirror(1.44e-7)
+    assert (result["w"], result["l"], result["fingers"]) == (0.75, mi_ota.MIRROR_L, mi_ota.MIRROR_FINGERS)
+    assert {(kind, corner) for kind, _, _, _, corner in calls} == {("pfet", "fs_hot")}
+
+
+def test_finger_with_an_unreadable_ceiling_fails(monkeypatch):
+    monkeypatch.setattr(devices, "diode", finger_diode({0.5: 29.0, 0.75: 29.0}, ceiling=math.nan))
+    with pytest.raises(SizingError, match="pair ceiling device 80.0 um wide: nfet gm/Id reads nan at tt"):
+        mi_ota.narrowest_finger("nfet", 2.0, 4, 1e-7, "tt", "pair")
+
+
+MISSING = object()
+
+
+def spoiled_diode(value, at=1.0, fingers=4):
+    # pass from 1.5 um on and spoil the gm/Id read at one narrower width
+    good = finger_diode({1.5: 29.0}, fingers=fingers)
+
+    def diode(kind, w, l, current, corner, vdd=1.2):
+        point = good(kind, w, l, current, corner)
+        if w != mi_ota.CEILING_WIDTH and round(w / fingers, 6) == at:
+            if value is MISSING:
+                del point["gm_over_id"]
+            else:
+                point["gm_over_id"] = value
+        return point
+    return diode
+
+
+@pytest.mark.parametrize("value, shown", [
+    (math.nan, "nan"), (math.inf, "inf"), (-math.inf, "-inf"), (0.0, "0.0"), (-27.5, "-27.5"),
+    (None, "None"), ("27.5", "'27.5'"), (True, "True"), (MISSING, "None"),
+], ids=["nan", "inf", "minus_inf", "zero", "negative", "none", "text", "bool", "missing"])
+def test_unreadable_finger_gm_over_id_names_the_width(monkeypatch, value, shown):
+    monkeypatch.setattr(devices, "diode", spoiled_diode(value))
+    message = f"pair finger 1.0 um (4 fingers, 4 um): nfet gm/Id reads {shown} at tt"
+    with pytest.raises(SizingError, match=re.escape(message)):
+        mi_ota.narrowest_finger("nfet", 2.0, 4, 1e-7, "tt", "pair")
+
+
+def test_least_positive_finger_gm_over_id_is_read_and_passed_over(monkeypatch):
+    monkeypatch.setattr(devices, "diode", spoiled_diode(5e-324))
+    assert mi_ota.narrowest_finger("nfet", 2.0, 4, 1e-7, "tt", "pair")["w"] == 1.5
+
+
+def test_unreadable_gm_over_id_past_the_pick_is_not_read(monkeypatch):
+    monkeypatch.setattr(devices, "diode", spoiled_diode(math.nan, at=2.0))
+    assert mi_ota.narrowest_finger("nfet", 2.0, 4, 1e-7, "tt", "pair")["w"] == 1.5
+
+
 # VCM and output PMOS against the swing margins
 def swing_table(low, high):
     """Margins at VCM 0.64 and 0.69 for two points, each a dict of device margins."""
@@ -115,14 +251,21 @@ def swing_table(low, high):
     return table
 
 
-def test_vcm_balances_the_tail_against_the_pair():
-    # mt gains 2 mV and m1 loses 2 mV for every 5 mV of VCM, so they cross at 0.665 V
-    table = swing_table(({"mt": 0.090, "m1": 0.140}, {"mt": 0.110, "m1": 0.120}),
-                        ({"mt": 0.150, "m1": 0.110}, {"mt": 0.170, "m1": 0.090}))
+@pytest.mark.parametrize("tight_first", [True, False], ids=["tight_at_ss_cold", "tight_at_sf_cold"])
+@pytest.mark.parametrize("rising, falling", [("mt", "m1"), ("m1", "mt")],
+                         ids=["tail_rises", "pair_rises"])
+def test_vcm_balances_the_tail_against_the_pair(rising, falling, tight_first):
+    # The two margins cross at 0.666 V, off the 5 mV grid. At 0.665 V the rising
+    # margin is 0.4 mV short of the crossing and binds, and at 0.670 V the falling
+    # one is 1.6 mV short, so 0.665 V wins with the rising device binding.
+    tight = ({rising: 0.090, falling: 0.1108}, {rising: 0.110, falling: 0.0908})
+    loose = ({"mt": 0.150, "m1": 0.150}, {"mt": 0.150, "m1": 0.150})
+    table = swing_table(tight, loose) if tight_first else swing_table(loose, tight)
     vcm, margin, point, device = mi_ota.best_vcm(table)
     assert vcm == pytest.approx(0.665)
     assert margin == pytest.approx(0.100)
-    assert device in ("mt", "m1")
+    assert point == (("ss_cold" if tight_first else "sf_cold"), 1.14)
+    assert device == rising
 
 
 def test_vcm_follows_the_worse_point_in_either_order():
@@ -300,8 +443,26 @@ def test_unknown_kit_fails():
 
 
 def test_ngspice_error_fails():
-    with pytest.raises(kit.SpiceError):
-        kit.run("* broken deck\nr1 a 0 1k\nv1 a 0 1\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n")
+    deck = "* broken deck\nr1 a 0 1k\nv1 a 0 1\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n"
+    message = r"(?s)^ngspice exited 1 on .*deck\.sp: .*unknown subckt: x1 a b nosuchcell"
+    with pytest.raises(kit.SpiceError, match=message):
+        kit.run(deck)
+
+
+# a deck that prints r = 1000 wherever ngspice is found
+SOUND_DECK = "* sound deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet r = v(a)/abs(i(v1))\nprint r\n.endc\n.end\n"
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(kit.SpiceError, match="^ngspice is not on PATH$"):
+        kit.run(SOUND_DECK, tmp_path / "run")
+
+
+def test_sound_deck_runs_with_ngspice_on_path(tmp_path):
+    assert kit.run(SOUND_DECK, tmp_path) == {"r": pytest.approx(1000.0, rel=1e-9)}
 
 
 def test_missing_printed_value_fails():
@@ -310,16 +471,161 @@ def test_missing_printed_value_fails():
 
 
 # schematic writer
-def test_schematic_has_every_device_once():
-    design = mi_ota.size()
-    text = mi_ota.schematic(design)
+@pytest.fixture(scope="module")
+def sized():
+    return mi_ota.size()
+
+
+@pytest.fixture(scope="module")
+def written(sized, tmp_path_factory):
+    # write through main with the sized design in place of a second sizing run
+    folder = tmp_path_factory.mktemp("mi_ota")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(mi_ota, "size", lambda: sized)
+        assert mi_ota.main([str(folder)]) == 0
+    return folder
+
+
+def test_schematic_has_every_device_once(sized):
+    text = mi_ota.schematic(sized)
     lines = [line for line in text.splitlines() if line.startswith("X")]
-    stacks = sum(2 * stack["pairs"] for stack in design["stacks"].values())
-    segments = sum(resistor["segments"] for resistor in design["resistors"].values())
-    expected = len(design["devices"]) + len(design["capacitors"]) + segments + stacks
+    stacks = sum(2 * stack["pairs"] for stack in sized["stacks"].values())
+    segments = sum(resistor["segments"] for resistor in sized["resistors"].values())
+    expected = len(sized["devices"]) + len(sized["capacitors"]) + segments + stacks
     assert len(lines) == expected
     assert text.splitlines()[1] == ".subckt mi_ota " + " ".join(mi_ota.PORTS)
-    json.dumps(design)
+
+
+def read_design(path):
+    # refuse NaN and infinity, which the layout's JSON reader cannot parse
+    def refuse(constant):
+        pytest.fail(f"{path} holds {constant}")
+    return json.loads(path.read_text(), parse_constant=refuse)
+
+
+def test_written_json_reads_back_as_the_design(sized, written):
+    data = read_design(written / "mi_ota.json")
+    print(f"read {len(data)} top-level fields from {written / 'mi_ota.json'}", flush=True)
+    assert data == sized
+    assert mi_ota.schematic(data) == mi_ota.schematic(sized)
+
+
+def test_written_spice_is_the_schematic(sized, written):
+    assert (written / "mi_ota.spice").read_text() == mi_ota.schematic(sized)
+
+
+# Fields the layout script and the schematic writer read, by group
+NUMBER, COUNT, NAME = "number", "count", "name"
+GROUPS = {
+    "devices": ({"mb", "mt", "m6", "m1", "m2", "m3", "m4", "m5"},
+                {"kind": NAME, "w": NUMBER, "l": NUMBER, "m": COUNT, "d": NAME, "g": NAME, "s": NAME, "b": NAME}),
+    "capacitors": ({"cp1", "cp2", "cn1", "cn2", "cc", "cac"},
+                   {"top": NAME, "bottom": NAME, "side": NUMBER, "m": COUNT}),
+    "stacks": ({"rp1", "rp2", "rn1", "rn2", "rab"},
+               {"a": NAME, "b": NAME, "pairs": COUNT, "w": NUMBER, "l": NUMBER}),
+    "resistors": ({"rz"}, {"a": NAME, "b": NAME, "sub": NAME, "w": NUMBER, "l": NUMBER, "segments": COUNT}),
+}
+
+
+def field_problem(value, kind):
+    if kind == NAME:
+        return None if isinstance(value, str) and value else f"{value!r} is not a name"
+    if kind == COUNT:
+        # a count written as 12.0 would name the stack well rp1_12.0 in the layout
+        return None if type(value) is int and value >= 1 else f"{value!r} is not a whole count"
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return f"{value!r} is not a number"
+    return None if math.isfinite(value) and value > 0 else f"{value!r} is not a positive finite number"
+
+
+def design_problems(data):
+    problems = []
+
+    # check the top level
+    if data.get("ports") != mi_ota.PORTS:
+        problems.append(f"ports {data.get('ports')!r}")
+    for key in ("vcm", "ibias"):
+        problem = field_problem(data.get(key), NUMBER)
+        if problem:
+            problems.append(f"{key}: {problem}")
+
+    # check each group entry
+    for group, (names, fields) in GROUPS.items():
+        entries = data.get(group, {})
+        if set(entries) != names:
+            problems.append(f"{group} holds {sorted(entries)}, expected {sorted(names)}")
+        for name in sorted(names & set(entries)):
+            for field, kind in fields.items():
+                if field not in entries[name]:
+                    problems.append(f"{group} {name} has no {field}")
+                    continue
+                problem = field_problem(entries[name][field], kind)
+                if problem:
+                    problems.append(f"{group} {name} {field}: {problem}")
+    if problems:
+        return problems
+
+    # check the matches the layout draws on
+    transistors, capacitors, stacks = data["devices"], data["capacitors"], data["stacks"]
+    if any(transistors[name]["kind"] not in devices.MODEL for name in transistors):
+        problems.append("a device kind is neither nfet nor pfet")
+    if transistors["m1"]["m"] != transistors["m2"]["m"]:
+        problems.append("m1 and m2 have different finger counts")
+    for name in ("rp2", "rn1", "rn2"):
+        if any(stacks[name][key] != stacks["rp1"][key] for key in ("pairs", "w", "l")):
+            problems.append(f"stack {name} differs from rp1")
+    for name in ("cp2", "cn1", "cn2"):
+        if any(capacitors[name][key] != capacitors["cp1"][key] for key in ("side", "m")):
+            problems.append(f"capacitor {name} differs from cp1")
+    for name in ("cc", "cac"):
+        if capacitors[name]["m"] != 1:
+            problems.append(f"capacitor {name} has {capacitors[name]['m']} units, the layout draws one")
+    return problems
+
+
+def test_written_json_holds_the_fields_the_layout_reads(written):
+    assert design_problems(read_design(written / "mi_ota.json")) == []
+
+
+def garble(data, group, name, field, value):
+    data = json.loads(json.dumps(data))
+    if value is None:
+        del data[group][name][field]
+    else:
+        data[group][name][field] = value
+    return data
+
+
+@pytest.mark.parametrize("group, name, field, value, message", [
+    ("stacks", "rp1", "pairs", 12.0, "rp1 pairs: 12.0 is not a whole count"),
+    ("devices", "m5", "m", True, "m5 m: True is not a whole count"),
+    ("devices", "m1", "w", "2.5", "m1 w: '2.5' is not a number"),
+    ("capacitors", "cc", "side", 0.0, "cc side: 0.0 is not a positive"),
+    ("resistors", "rz", "sub", None, "rz has no sub"),
+    ("devices", "m3", "d", "", "m3 d: '' is not a name"),
+    ("capacitors", "cn2", "side", 99.9, "cn2 differs from cp1"),
+    ("devices", "m2", "m", 999, "m1 and m2 have different finger counts"),
+    ("devices", "m4", "kind", "pmos", "neither nfet nor pfet"),
+], ids=["pairs_as_float", "count_as_bool", "width_as_text", "zero_side", "missing_field", "empty_net_name",
+        "unmatched_cg", "unmatched_pair", "unknown_kind"])
+def test_garbled_design_is_caught(written, group, name, field, value, message):
+    data = garble(read_design(written / "mi_ota.json"), group, name, field, value)
+    problems = design_problems(data)
+    print(f"{group} {name} {field}: {problems}", flush=True)
+    assert any(message in problem for problem in problems)
+
+
+def test_design_without_a_device_is_caught(written):
+    data = read_design(written / "mi_ota.json")
+    del data["devices"]["m6"]
+    assert any("devices holds" in problem for problem in design_problems(data))
+
+
+def test_json_with_nan_is_refused(tmp_path):
+    path = tmp_path / "mi_ota.json"
+    path.write_text(json.dumps({"vcm": math.nan}))
+    with pytest.raises(pytest.fail.Exception, match="holds NaN"):
+        read_design(path)
 
 
 def test_resistor_string_runs_in_series():

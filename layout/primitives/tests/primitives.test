@@ -8,19 +8,12 @@ namespace import ::tcltest::*
 set here [file normalize [file dirname [info script]]]
 set library [file join [file dirname $here] primitives.tcl]
 set scratch [file normalize [file join [pwd] build primitives-tests]]
-if {[info exists ::env(PDK_ROOT)]} {
-    set pdkRoot $::env(PDK_ROOT)
-} else {
-    set pdkRoot $::PDK_ROOT
-}
-set deck [file join $pdkRoot sky130A libs.tech klayout drc sky130A_mr.drc]
 
 # Start from an empty scratch folder
 file delete -force $scratch
 file mkdir [file join $scratch tcltest]
 cd $scratch
 configure -verbose {start pass error skip} -tmpdir [file join $scratch tcltest]
-testConstraint klayout [expr {[auto_execok klayout] ne "" && [file exists $deck]}]
 
 source $library
 
@@ -39,116 +32,39 @@ proc newCell {name} {
     edit
 }
 
-# Run Magic full DRC on the whole edit cell
-proc magicDrc {cell} {
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set count [drc list count total]
-    if {$count eq ""} {set count 0}
-    foreach {why boxes} [drc listall why] {
-        progress "$cell: $why ([llength $boxes])"
-    }
-    progress "$cell: Magic DRC $count"
-    return $count
-}
-
-# Run the kit's KLayout deck on one cell written from Magic
-proc klayoutDrc {cell} {
-    global deck scratch
-    load $cell
-    gds write $cell.gds
-    set report [file join $scratch $cell.lyrdb]
-    exec env HOME=$scratch klayout -b -r $deck -rd input=$cell.gds -rd top_cell=$cell \
-        -rd report=$report -rd feol=true -rd beol=true -rd offgrid=true \
-        >& [file join $scratch $cell.klayout.log]
-    set file [open $report]
-    set text [read $file]
-    close $file
-    set items [regexp -all -inline {<item>.*?</item>} $text]
-    set rules [dict create]
-    foreach item $items {
-        regexp {<category>([^<]*)</category>} $item -> rule
-        dict incr rules $rule
-    }
-    dict for {rule count} $rules {
-        progress "$cell: KLayout $rule ($count)"
-    }
-    progress "$cell: KLayout DRC [llength $items]"
-    return [llength $items]
-}
-
-# Gather several drawn cells under one top cell, side by side
-proc gatherCells {top cells} {
-    newCell $top
-    set x 0
-    foreach cell $cells {
-        box 0 0 0 0
-        getcell $cell
-        lassign [box values] x1 y1 x2 y2
-        move e [expr {$x - $x1}]i
-        set x [expr {$x + $x2 - $x1 + 4000}]
-    }
-}
-
 # Draw a ring of the right tap type around a MOS primitive
 proc ringAround {type result} {
     set tap [expr {$type eq "nfet" ? "ptap" : "ntap"}]
     return [ladder::guard_ring -type $tap -box [dict get $result bbox]]
 }
 
-# Label the first rectangle of each terminal (dots become underscores)
-proc labelTerminals {result} {
-    dict for {name rects} [dict get $result terminals] {
-        lassign [lindex $rects 0] layer x1 y1 x2 y2
-        set layer [dict get {li locali met1 metal1 met2 metal2 met3 metal3 met4 metal4} $layer]
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        label [string map {. _} $name] c $layer
-    }
-}
-
-# Extract a cell and return its devices as dicts
-proc extractDevices {cell} {
+# Extract a cell and return its device positions in um
+# An extraction that writes no .ext file or lists no device is an error,
+# and so is a device line that does not parse.
+proc extractPositions {cell} {
     load $cell
     select top cell
+    file delete $cell.ext
     extract all
-    ext2spice lvs
-    ext2spice
-    set file [open $cell.spice]
-    set text [read $file]
-    close $file
-    regsub -all {\n\+} $text { } text
-    set devices {}
-    foreach line [split $text \n] {
-        if {![string match X* $line]} continue
-        set nets {}
-        set params [dict create]
-        foreach word [lrange $line 1 end] {
-            if {[regexp {^([a-z]+)=(.*)$} $word -> key value]} {
-                dict set params $key $value
-            } else {
-                lappend nets $word
-            }
-        }
-        set model [lindex $nets end]
-        set nets [lrange $nets 0 end-1]
-        lappend devices [dict merge $params [dict create model $model nets $nets]]
+    if {![file exists $cell.ext]} {
+        error "extraction of $cell wrote no $cell.ext"
     }
-    return $devices
-}
-
-# Read device positions from the .ext file, in um
-proc extPositions {cell} {
     set file [open $cell.ext]
     set text [read $file]
     close $file
-    regexp -line {^scale\s+\S+\s+\S+\s+(\S+)} $text -> scale
+    if {![regexp -line {^scale\s+\S+\s+\S+\s+(\S+)} $text -> scale]} {
+        error "$cell.ext has no scale line"
+    }
     set positions {}
     foreach line [split $text \n] {
-        if {[regexp {^device\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)} $line -> model x y]} {
-            lappend positions [list $model [expr {$x * $scale / 1e8}] [expr {$y * $scale / 1e8}]]
+        if {![string match device* $line]} continue
+        if {![regexp {^device\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)} $line -> model x y]} {
+            error "$cell.ext has a device line that does not parse: $line"
         }
+        lappend positions [list $model [expr {$x * $scale / 1e8}] [expr {$y * $scale / 1e8}]]
+    }
+    if {[llength $positions] == 0} {
+        error "extraction of $cell found no device"
     }
     return $positions
 }
@@ -203,6 +119,72 @@ proc cellName {prefix} {
     return ${prefix}_[incr cellIndex]
 }
 
+# Centroid offsets from the middle of all reported centres, dummies included
+proc centreOffsets {result} {
+    set xs {}
+    set ys {}
+    foreach entry [dict get $result devices] {
+        foreach centre [dict get $entry centres] {
+            lappend xs [lindex $centre 0]
+            lappend ys [lindex $centre 1]
+        }
+    }
+    set mx [expr {([::tcl::mathfunc::min {*}$xs] + [::tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set my [expr {([::tcl::mathfunc::min {*}$ys] + [::tcl::mathfunc::max {*}$ys]) / 2.0}]
+    set offsets [dict create]
+    foreach entry [dict get $result devices] {
+        if {[dict get $entry name] eq "dummy"} continue
+        lassign [centroid [dict get $entry centres]] cx cy
+        dict set offsets [dict get $entry name] [list [expr {$cx - $mx}] [expr {$cy - $my}]]
+    }
+    return $offsets
+}
+
+# Largest centroid offset of a result, from its offsets key
+proc largestOffset {result} {
+    set largest 0.0
+    dict for {name offset} [dict get $result offsets] {
+        lassign $offset dx dy
+        set largest [expr {max($largest, hypot($dx, $dy))}]
+    }
+    return $largest
+}
+
+# Read the extent of GDS files with KLayout's Python module
+proc gdsExtents {files} {
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+        error "PYTHON_EXE is not set, so the GDS cannot be read back"
+    }
+    set script {
+import sys
+import klayout.db as db
+for path in sys.argv[1:]:
+    layout = db.Layout()
+    layout.read(path)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        sys.exit(f"{path}: {len(tops)} top cells")
+    box = tops[0].dbbox()
+    if box.empty():
+        sys.exit(f"{path}: no shapes")
+    print(path, box.left, box.bottom, box.right, box.top)
+}
+    set output [exec $::env(PYTHON_EXE) -c $script {*}$files]
+    set extents [dict create]
+    foreach line [split $output \n] {
+        if {[llength $line] != 5} {
+            error "unexpected line from the GDS reader: $line"
+        }
+        dict set extents [lindex $line 0] [lrange $line 1 4]
+    }
+    foreach path $files {
+        if {![dict exists $extents $path]} {
+            error "the GDS reader gave no extent for $path"
+        }
+    }
+    return $extents
+}
+
 # ---------------------------------------------------------------
 # Parameter checks
 # ---------------------------------------------------------------
@@ -221,13 +203,23 @@ test params-pairs {parameters must come in pairs} -body {
     failure {ladder::guard_ring -type ptap -box}
 } -result {ladder::guard_ring: parameters must come as -name value pairs}
 
+test params-repeated {a parameter given twice fails} -body {
+    list [failure {ladder::mirror -type nfet -w 1 -w 2 -l 0.5 -devices {a 2}}] \
+        [failure {ladder::guard_ring -type ptap -box {0 0 3 3} -type ntap}]
+} -result {{ladder::mirror: parameter -w is given twice} {ladder::guard_ring: parameter -type is given twice}}
+
 test params-negative-width {a negative width fails} -body {
     failure {ladder::mirror -type nfet -w -1 -l 0.5 -devices {a 2}}
 } -result {ladder::mirror: -w must be a positive length in um (got -1)}
 
-test params-short-length {a length under the kit minimum fails} -body {
-    failure {ladder::cc_pair -type pfet -w 1 -l 0.15 -fingers 2}
-} -result {ladder::cc_pair: -l must be at least 0.35 um (got 0.15)}
+test params-short-length {a pfet length under the kit minimum fails} -body {
+    list [failure {ladder::cc_pair -type pfet -w 1 -l 0.15 -fingers 4}] \
+        [failure {ladder::pseudo_res -pairs 2 -l 0.3}]
+} -result {{ladder::cc_pair: -l must be at least 0.35 um, the kit's minimum for pfet_01v8_lvt (got 0.15)} {ladder::pseudo_res: -l must be at least 0.35 um, the kit's minimum for pfet_01v8_lvt (got 0.3)}}
+
+test params-short-nfet {an nfet length under the specification's floor fails} -body {
+    failure {ladder::mirror -type nfet -w 1 -l 0.15 -devices {a 2}}
+} -result {ladder::mirror: -l must be at least 0.35 um, the specification's floor for nfet (the kit's nfet_01v8_lvt allows 0.15 um) (got 0.15)}
 
 test params-narrow-width {a width under the kit minimum fails} -body {
     failure {ladder::pseudo_res -pairs 2 -w 0.3}
@@ -293,6 +285,12 @@ test params-rows {rows must divide the pair count} -body {
     failure {ladder::pseudo_res -pairs 3 -rows 2}
 } -result {ladder::pseudo_res: -rows 2 must divide -pairs 3}
 
+test params-cap-rows {cap array rows must be a count that leaves no row of padding only} -body {
+    list [failure {ladder::cap_array -units {a 2 b 3} -w 4 -rows 0}] \
+        [failure {ladder::cap_array -units {a 2 b 3} -w 4 -rows 4}] \
+        [failure {ladder::cap_array -units {a 2 b 3} -w 4 -rows 6}]
+} -result {{ladder::cap_array: -rows must be an integer of at least 1 (got 0)} {ladder::cap_array: -rows 4 would leave a row of padding only for 5 units} {ladder::cap_array: -rows 6 is more than the 5 units}}
+
 test params-ring-type {a wrong tap type fails} -body {
     failure {ladder::guard_ring -type nwell -box {0 0 2 2}}
 } -result {ladder::guard_ring: -type must be one of ptap, ntap (got nwell)}
@@ -304,6 +302,14 @@ test params-box {an inverted box fails} -body {
 test params-box-values {a box that is not four numbers fails} -body {
     failure {ladder::guard_ring -type ptap -box {0 0 1 x}}
 } -result {ladder::guard_ring: -box must be a list {x1 y1 x2 y2} in um on the 0.005 um grid (got 0 0 1 x)}
+
+test params-clearance {a ring clearance under 0.3 um fails} -body {
+    set messages {}
+    foreach clearance {0.2 0 -1} {
+        lappend messages [failure {ladder::guard_ring -type ptap -box {0 0 3 3} -clearance $clearance}]
+    }
+    set messages
+} -result {{ladder::guard_ring: -clearance must be at least 0.3 um (got 0.2)} {ladder::guard_ring: -clearance must be at least 0.3 um (got 0)} {ladder::guard_ring: -clearance must be at least 0.3 um (got -1)}}
 
 test params-origin {an origin off the grid fails} -body {
     failure {ladder::mirror {*}$mirrorArgs -origin {0 0.0001}}
@@ -397,115 +403,13 @@ test mirror-single {a one-device mirror is a plain transistor with dummies} -bod
         [dict get [device $result dummy] fingers]
 } -result {{source drain.m gate} 4 2}
 
-set mirrorCells {}
-test mirror-drc {mirrors over a range of parameters are clean in Magic} -body {
-    set errors 0
-    foreach {type w l devices dummies} {
-        nfet 0.42 0.35 {a 2} 1
-        pfet 0.42 0.35 {a 2} 0
-        nfet 1 0.5 {ref 2 tail 6} 1
-        pfet 1 0.5 {ref 2 tail 6} 2
-        nfet 5 2 {a 4 b 8 c 2} 1
-        pfet 0.6 4 {a 2 b 2 c 2} 1
-        nfet 2 1 {ref 2 out 4} 0
-        pfet 3 0.35 {a 6 b 6} 2
-    } {
-        set cell [cellName mirror_drc]
-        newCell $cell
-        set result [ladder::mirror -type $type -w $w -l $l -devices $devices -dummies $dummies]
-        ringAround $type $result
-        progress "$type w $w l $l $devices dummies $dummies"
-        incr errors [magicDrc $cell]
-        lappend mirrorCells $cell
-    }
-    set errors
-} -result 0
-
-test mirror-diode {a diode strap inside a ring at 0.8 um clearance is clean and extracts} -body {
-    set cell [cellName mirror_lvs]
-    newCell $cell
-    set result [ladder::mirror -type nfet -w 1 -l 0.5 -devices {ref 2 tail 6}]
-    set x2 [lindex [dict get $result bbox] 2]
-
-    # Strap drain.ref to gate with met1 just past the row end
-    set ys {}
-    foreach net {drain.ref gate} {
-        lassign [lindex [dict get $result terminals $net] 0] layer x1 y1 x y2
-        box ${x}um ${y1}um [expr {$x2 + 0.43}]um ${y2}um
-        paint metal2
-        set yc [expr {($y1 + $y2) / 2.0}]
-        box [expr {$x2 + 0.14}]um [expr {$yc - 0.13}]um [expr {$x2 + 0.40}]um [expr {$yc + 0.13}]um
-        paint via1
-        lappend ys $yc
-    }
-    box [expr {$x2 + 0.14}]um [expr {[lindex $ys 1] - 0.16}]um [expr {$x2 + 0.40}]um [expr {[lindex $ys 0] + 0.16}]um
-    paint metal1
-    set ring [ladder::guard_ring -type ptap -box [dict get $result bbox] -clearance 0.8]
-    labelTerminals $ring
-    labelTerminals [dict create terminals [dict create source [dict get $result terminals source]]]
-    set errors [magicDrc $cell]
-    lappend mirrorCells $cell
-
-    # Sort fingers by how the gate connects
-    set kinds {}
-    foreach device [extractDevices $cell] {
-        lassign [dict get $device nets] drain gate source
-        if {$gate eq "source"} {
-            lappend kinds dummy
-        } elseif {$gate eq $drain || $gate eq $source} {
-            lappend kinds diode
-        } else {
-            lappend kinds plain
-        }
-    }
-    list $errors [count $kinds]
-} -result {0 {diode 2 dummy 2 plain 6}}
-
-test mirror-klayout {the same mirrors are clean in the KLayout deck} -constraints klayout -body {
-    gatherCells mirror_all $mirrorCells
-    klayoutDrc mirror_all
-} -result 0
-
-test mirror-extract {the extracted mirror has one gate, one source and one drain net per device} -body {
-    set cell [cellName mirror_lvs]
-    newCell $cell
-    set result [ladder::mirror -type nfet -w 1 -l 0.5 -devices {ref 2 tail 6}]
-    labelTerminals $result
-    labelTerminals [ringAround nfet $result]
-    set devices [extractDevices $cell]
-    set models {}
-    set sizes {}
-    set gates {}
-    set drains {}
-    set bulks {}
-    set dummies 0
-    foreach device $devices {
-        lassign [dict get $device nets] drain gate source bulk
-        lappend models [dict get $device model]
-        lappend sizes "[dict get $device w]/[dict get $device l]"
-        lappend bulks $bulk
-        if {$gate eq "source"} {
-            incr dummies
-            continue
-        }
-        lappend gates $gate
-        lappend drains [lindex [lsearch -all -inline -not [list $drain $source] source] 0]
-        if {$source ne "source" && $drain ne "source"} {
-            lappend drains "no source on $drain/$source"
-        }
-    }
-    list [llength $devices] [count $models] [count $sizes] [count $gates] [count $drains] \
-        $dummies [count $bulks]
-} -result {10 {sky130_fd_pr__nfet_01v8_lvt 10} {1/0.5 10} {gate 8} {drain_ref 2 drain_tail 6} 2 {ring 10}}
-
 test mirror-extract-positions {extracted finger positions match the reported centres} -body {
     set cell [cellName mirror_lvs]
     newCell $cell
     set result [ladder::mirror -type pfet -w 1 -l 0.5 -devices {ref 2 out 4}]
     ringAround pfet $result
-    extractDevices $cell
     set xs {}
-    foreach position [extPositions $cell] {
+    foreach position [extractPositions $cell] {
         lappend xs [lindex $position 1]
     }
     set reported {}
@@ -525,39 +429,36 @@ test mirror-extract-positions {extracted finger positions match the reported cen
     list [llength $xs] [llength [lsort -unique $offsets]]
 } -result {8 1}
 
-# Sort extracted devices into dummies with every terminal on source and
-# the rest, and name any device that has a drain on source
-proc dummyTerminals {devices} {
-    set kinds {}
-    foreach device $devices {
-        lassign [dict get $device nets] drain gate source
-        if {$gate eq "source" && $drain eq "source" && $source eq "source"} {
-            lappend kinds shorted
-        } elseif {$gate eq "source"} {
-            lappend kinds "dummy $drain/$source"
-        } elseif {$drain eq "source" && $source eq "source"} {
-            lappend kinds "shorted $gate"
-        } else {
-            lappend kinds device
-        }
-    }
-    return [count $kinds]
-}
-
-test mirror-dummies {end dummies extract with gate and both diffusions on source} -body {
+test mirror-offsets {the offsets key gives the centroid offsets of the reported centres} -body {
     set summary {}
-    foreach {devices dummies} {{ref 2 tail 6} 1 {mb 2 mt 12} 1 {a 2 b 2 c 2} 2 {m 2} 1} {
-        set cell [cellName mirror_lvs]
-        newCell $cell
-        set result [ladder::mirror -type nfet -w 1 -l 0.5 -devices $devices -dummies $dummies]
-        labelTerminals $result
-        labelTerminals [ringAround nfet $result]
-        set kinds [dummyTerminals [extractDevices $cell]]
-        progress "$devices dummies $dummies: $kinds"
-        lappend summary $kinds
+    foreach devices {{ref 2 tail 6} {a 2 b 6 c 10} {ref 2 tail 12} {a 2 b 2 c 2}} {
+        newCell [cellName mirror]
+        set result [ladder::mirror -type nfet -w 1 -l 0.5 -devices $devices -origin {1.5 -3}]
+        set expected [centreOffsets $result]
+        set misses 0
+        foreach {name fingers} $devices {
+            foreach reported [dict get $result offsets $name] computed [dict get $expected $name] {
+                if {abs($reported - $computed) > 1e-4} {incr misses}
+            }
+        }
+        progress "$devices: offsets [dict get $result offsets]"
+        lappend summary [list [lsort [dict keys [dict get $result offsets]]] $misses]
     }
     set summary
-} -result {{device 8 shorted 2} {device 14 shorted 2} {device 6 shorted 4} {device 2 shorted 2}}
+} -result {{{ref tail} 0} {{a b c} 0} {{ref tail} 0} {{a b c} 0}}
+
+test mirror-offset-values {the centroid losses of the guide's examples at L = 0.5 um} -body {
+    newCell [cellName mirror]
+    set result [ladder::mirror -type nfet -w 1 -l 0.5 -devices {ref 2 tail 6}]
+    set apart [distance [dict get $result offsets ref] [dict get $result offsets tail]]
+    newCell [cellName mirror]
+    set result [ladder::mirror -type nfet -w 1 -l 0.5 -devices {a 2 b 6 c 10}]
+    set values [list [format %.3f $apart]]
+    foreach name {a b c} {
+        lappend values [format %.3f [lindex [dict get $result offsets $name] 0]]
+    }
+    set values
+} -result {1.053 1.580 -0.527 0.000}
 
 # ---------------------------------------------------------------
 # Common-centroid pair
@@ -596,66 +497,24 @@ test cc-quad-rows {a quad puts each device in both rows} -body {
     set rows
 } -result {2 2}
 
-set ccCells {}
-test cc-drc {pairs over a range of parameters are clean in Magic} -body {
-    set errors 0
-    foreach {type w l fingers pattern dummies} {
-        nfet 0.42 0.35 4 abba 1
-        pfet 0.42 0.35 4 quad 1
-        nfet 2 1 4 abba 0
-        pfet 2 1 4 quad 2
-        nfet 1 0.5 8 quad 1
-        pfet 5 3 8 abba 1
-    } {
-        set cell [cellName cc_drc]
-        newCell $cell
-        set result [ladder::cc_pair -type $type -w $w -l $l -fingers $fingers -pattern $pattern -dummies $dummies]
-        ringAround $type $result
-        progress "$type w $w l $l fingers $fingers $pattern dummies $dummies"
-        incr errors [magicDrc $cell]
-        lappend ccCells $cell
-    }
-    set errors
-} -result 0
-
-test cc-klayout {the same pairs are clean in the KLayout deck} -constraints klayout -body {
-    gatherCells cc_all $ccCells
-    klayoutDrc cc_all
-} -result 0
-
-test cc-extract {the extracted pair has separate gates and drains and a shared source} -body {
-    set cell [cellName cc_lvs]
-    newCell $cell
-    set result [ladder::cc_pair -type pfet -w 2 -l 1 -fingers 4 -pattern quad]
-    labelTerminals $result
-    labelTerminals [ringAround pfet $result]
-    set pairs {}
-    foreach device [extractDevices $cell] {
-        lassign [dict get $device nets] drain gate source bulk
-        if {$gate eq "source"} {
-            lappend pairs dummy
-            continue
-        }
-        set other [lindex [lsearch -all -inline -not [list $drain $source] source] 0]
-        lappend pairs "$gate:$other:[dict get $device model]:[dict get $device w]/[dict get $device l]:$bulk"
-    }
-    count $pairs
-} -result {dummy 4 gate_a:drain_a:sky130_fd_pr__pfet_01v8_lvt:2/1:ring 4 gate_b:drain_b:sky130_fd_pr__pfet_01v8_lvt:2/1:ring 4}
-
-test cc-dummies {end dummies of both patterns extract fully on source} -body {
+test cc-offsets {the offsets key of both patterns matches the reported centres} -body {
     set summary {}
-    foreach {pattern fingers} {abba 4 quad 4 abba 8} {
-        set cell [cellName cc_lvs]
-        newCell $cell
-        set result [ladder::cc_pair -type nfet -w 1 -l 0.5 -fingers $fingers -pattern $pattern]
-        labelTerminals $result
-        labelTerminals [ringAround nfet $result]
-        set kinds [dummyTerminals [extractDevices $cell]]
-        progress "$pattern $fingers: $kinds"
-        lappend summary $kinds
+    foreach {pattern fingers} {abba 4 abba 8 quad 4 quad 12} {
+        newCell [cellName cc]
+        set result [ladder::cc_pair -type pfet -w 1 -l 0.5 -fingers $fingers -pattern $pattern -origin {-2 4}]
+        set expected [centreOffsets $result]
+        set largest 0.0
+        foreach name {a b} {
+            foreach reported [dict get $result offsets $name] computed [dict get $expected $name] {
+                set largest [expr {max($largest, abs($reported - $computed))}]
+            }
+        }
+        progress "$pattern $fingers: offsets [dict get $result offsets]"
+        lappend summary [list [lsort [dict keys [dict get $result offsets]]] [expr {$largest < 1e-4}] \
+            [expr {[largestOffset $result] < 1e-4}]]
     }
     set summary
-} -result {{device 8 shorted 2} {device 8 shorted 4} {device 16 shorted 2}}
+} -result {{{a b} 1 1} {{a b} 1 1} {{a b} 1 1} {{a b} 1 1}}
 
 # ---------------------------------------------------------------
 # Guard ring
@@ -686,212 +545,50 @@ test ring-encloses {the ring encloses every device of its box} -body {
     list $outside $sides [expr {$ix1 < $bx1 && $iy1 < $by1 && $ix2 > $bx2 && $iy2 > $by2}]
 } -result {{} {1 1 1 1} 1}
 
-set ringCells {}
-test ring-drc {rings of both types and several widths are clean in Magic} -body {
-    set errors 0
-    foreach {type box width} {
-        ptap {0 0 0.2 0.2} 0.29
-        ntap {0 0 0.2 0.2} 0.29
-        ptap {0 0 12 3} 0.34
-        ntap {-2 -2 3 9} 0.34
-        ptap {0 0 5 5} 1
-        ntap {0 0 5 5} 1
-    } {
-        set cell [cellName ring_drc]
-        newCell $cell
-        ladder::guard_ring -type $type -box $box -width $width
-        progress "$type box $box width $width"
-        incr errors [magicDrc $cell]
-        lappend ringCells $cell
-    }
-    set errors
-} -result 0
-
-test ring-shared {MOS primitives 0.3 um apart share one ring cleanly} -body {
-    set errors 0
-    foreach type {nfet pfet} {
-        set cell [cellName ring_drc]
-        newCell $cell
-        set first [ladder::mirror -type $type -w 1 -l 0.5 -devices {ref 2 tail 6}]
-        set x [expr {[lindex [dict get $first bbox] 2] + 0.3}]
-        set second [ladder::cc_pair -type $type -w 1 -l 0.5 -fingers 4 -origin [list $x 0]]
-        set y [expr {[lindex [dict get $first bbox] 3] + 0.3}]
-        set third [ladder::mirror -type $type -w 2 -l 1 -devices {a 4} -origin [list 0 $y]]
-        set box [ladder::Union [list [dict get $first bbox] [dict get $second bbox] [dict get $third bbox]]]
-        ringAround $type [dict create bbox $box]
-        progress "$type: three primitives in one ring"
-        incr errors [magicDrc $cell]
-        lappend ringCells $cell
-    }
-    set errors
-} -result 0
-
-test ring-clearance {a ring 0.3 um from a MOS primitive is clean} -body {
-    set errors 0
-    foreach {type tap} {nfet ptap pfet ntap} {
-        set cell [cellName ring_drc]
-        newCell $cell
+test ring-wrong-type {a ring refuses devices of the other type inside it} -body {
+    set messages {}
+    foreach {type tap} {pfet ptap nfet ntap} {
+        newCell [cellName ring]
         set result [ladder::mirror -type $type -w 1 -l 0.5 -devices {ref 2 tail 6}]
-        ladder::guard_ring -type $tap -box [dict get $result bbox] -clearance 0.3
-        progress "$type with a $tap ring at 0.3 um"
-        incr errors [magicDrc $cell]
-        lappend ringCells $cell
+        lappend messages [failure {ladder::guard_ring -type $tap -box [dict get $result bbox]}]
     }
-    set errors
-} -result 0
 
-test ring-neighbours {neighbouring rings at the documented spacings are clean} -body {
-    set errors 0
-    foreach {left right gap} {ptap ntap 0.13 ntap ptap 0.13 ntap ntap 1.27 ptap ptap 0.27 ptap ptap -0.34} {
-        set cell [cellName ring_drc]
-        newCell $cell
-        set first [ladder::guard_ring -type $left -box {0 0 3 3}]
+    # Check a bare diffusion as well
+    newCell [cellName ring]
+    box values 0um 0um 1um 1um
+    paint ndiff
+    lappend messages [failure {ladder::guard_ring -type ntap -box {-1 -1 2 2}}]
+} -result {{ladder::guard_ring: -type ptap would enclose p-type devices outside an n-well in the edit cell (PMOS takes an ntap ring)} {ladder::guard_ring: -type ntap would enclose n-type devices in the edit cell (NMOS takes a ptap ring)} {ladder::guard_ring: -type ntap would enclose n-type devices in the edit cell (NMOS takes a ptap ring)}}
 
-        # Place the second ring so that its bbox starts gap um to the right
-        set margin [expr {0.4 + 0.34 + ($right eq "ntap" ? 0.18 : 0)}]
-        set x [expr {[lindex [dict get $first bbox] 2] + $gap + $margin}]
-        ladder::guard_ring -type $right -box [list $x 0 [expr {$x + 3}] 3]
-        progress "$left then $right, bbox gap $gap um"
-        incr errors [magicDrc $cell]
-        lappend ringCells $cell
+test ring-right-type {rings around devices of their own type still draw} -body {
+    set drawn {}
+
+    # Draw rows of one type in a shared ring, as a cell does
+    foreach type {nfet pfet} {
+        newCell [cellName ring]
+        set first [ladder::mirror -type $type -w 1 -l 0.5 -devices {ref 2 tail 6}]
+        set y [expr {[lindex [dict get $first bbox] 3] + 0.3}]
+        set second [ladder::cc_pair -type $type -w 1 -l 0.5 -fingers 4 -origin [list 0 $y]]
+        set box [ladder::Union [list [dict get $first bbox] [dict get $second bbox]]]
+        lappend drawn [dict exists [ringAround $type [dict create bbox $box]] inner]
     }
-    set errors
-} -result 0
 
-test ring-klayout {the same rings are clean in the KLayout deck} -constraints klayout -body {
-    gatherCells ring_all $ringCells
-    klayoutDrc ring_all
-} -result 0
+    # Draw a pseudo-resistor with its own ring, then a p-tap ring around it
+    newCell [cellName ring]
+    set stack [ladder::pseudo_res -pairs 2 -l 5]
+    lappend drawn [dict exists $stack rows]
+    lappend drawn [dict exists [ladder::guard_ring -type ptap -box [dict get $stack bbox]] inner]
+} -result {1 1 1 1}
 
-test ring-extract {the MOS bulk of every device is the ring net} -body {
-    set cell [cellName ring_lvs]
-    newCell $cell
-    set result [ladder::mirror -type pfet -w 1 -l 0.5 -devices {a 4}]
-    labelTerminals [ringAround pfet $result]
-    set bulks {}
-    foreach device [extractDevices $cell] {
-        lappend bulks [lindex [dict get $device nets] 3]
-    }
-    count $bulks
-} -result {ring 6}
+test ring-clearance-floor {a ring at the 0.3 um floor draws, with its inner edge 0.3 um out} -body {
+    newCell [cellName ring]
+    set ring [ladder::guard_ring -type ptap -box {0 0 3 3} -clearance 0.3]
+    dict get $ring inner
+} -result {-0.3 -0.3 3.3 3.3}
 
 # ---------------------------------------------------------------
 # Pseudo-resistor
 # ---------------------------------------------------------------
-
-set stackCells {}
-test res-drc {pseudo-resistors over a range of parameters are clean in Magic} -body {
-    set errors 0
-    foreach {pairs rows w l} {
-        1 1 0.42 20
-        2 1 0.42 20
-        2 2 0.42 20
-        3 1 0.42 5
-        3 3 0.42 0.35
-        4 2 1 5
-        6 3 0.42 10
-    } {
-        set cell [cellName res_drc]
-        newCell $cell
-        ladder::pseudo_res -pairs $pairs -rows $rows -w $w -l $l
-        progress "pairs $pairs rows $rows w $w l $l"
-        incr errors [magicDrc $cell]
-        lappend stackCells $cell
-    }
-    set errors
-} -result 0
-
-test res-klayout {the same pseudo-resistors are clean in the KLayout deck} -constraints klayout -body {
-    gatherCells res_all $stackCells
-    klayoutDrc res_all
-} -result 0
-
-# Walk the series chain from a to b and report what it finds
-proc seriesChain {devices} {
-    set byNet [dict create]
-    set index 0
-    foreach device $devices {
-        lassign [dict get $device nets] drain gate source bulk
-        dict lappend byNet $drain $index
-        dict lappend byNet $source $index
-        incr index
-    }
-    set net a
-    set used {}
-    set path {}
-    set gateTies 0
-    while {$net ne "b"} {
-        set next ""
-        foreach index [dict get $byNet $net] {
-            if {$index ni $used} {
-                set next $index
-                break
-            }
-        }
-        if {$next eq ""} {
-            return "chain broken at $net"
-        }
-        lappend used $next
-        lassign [dict get [lindex $devices $next] nets] drain gate source bulk
-        set net [expr {$drain eq $net ? $source : $drain}]
-        if {$gate eq $drain || $gate eq $source} {
-            incr gateTies
-        }
-        lappend path $net
-    }
-    return [list [llength $used] $gateTies [lsearch $path mid]]
-}
-
-test res-extract {2N pfets in series from a to b, gates on the pair middles, well on mid} -body {
-    set summary {}
-    foreach {pairs rows} {2 1 3 1 4 2} {
-        set cell [cellName res_lvs]
-        newCell $cell
-        set result [ladder::pseudo_res -pairs $pairs -rows $rows -w 0.42 -l 5]
-        labelTerminals $result
-        set devices [extractDevices $cell]
-        set models {}
-        set bulks {}
-        foreach device $devices {
-            lappend models "[dict get $device model]:[dict get $device w]/[dict get $device l]"
-            lappend bulks [lindex [dict get $device nets] 3]
-        }
-
-        # Check that the middle node sits after N of the 2N devices
-        lassign [seriesChain $devices] length ties midIndex
-        progress "pairs $pairs rows $rows: [llength $devices] devices, chain $length, mid after [expr {$midIndex + 1}]"
-        lappend summary [list [count $models] [count $bulks] $length $ties [expr {$midIndex + 1}]]
-    }
-    set summary
-} -result {{{sky130_fd_pr__pfet_01v8_lvt:0.42/5 4} {mid 4} 4 4 2} {{sky130_fd_pr__pfet_01v8_lvt:0.42/5 6} {mid 6} 6 6 3} {{sky130_fd_pr__pfet_01v8_lvt:0.42/5 8} {mid 8} 8 8 4}}
-
-test res-crossing {a met2 wire across a stack between its pads is clean and joins no net} -body {
-    set summary {}
-    foreach {pairs rows} {3 3 2 2 5 5} {
-        set cell [cellName res_lvs]
-        newCell $cell
-        set result [ladder::pseudo_res -pairs $pairs -rows $rows -l 5]
-        labelTerminals $result
-        lassign [dict get $result bbox] x1 y1 x2 y2
-        lassign [lindex [dict get $result terminals a] 0] layer ax1 ay1 ax2 ay2
-
-        # Cross in the gap below the last row, where an odd middle climbs
-        set y [expr {$ay2 + 0.6 + ($rows - 1) * 1.32 - 0.6}]
-        box ${x1}um ${y}um ${x2}um [expr {$y + 0.3}]um
-        paint metal2
-        label cross c metal2
-        set errors [magicDrc $cell]
-
-        # Look for the crossing label merged into another net
-        extractDevices $cell
-        set file [open $cell.ext]
-        set merged [regexp -all -line {^equiv .*"cross"} [read $file]]
-        close $file
-        progress "pairs $pairs rows $rows: DRC $errors, nets merged with the crossing $merged"
-        lappend summary [list $errors $merged]
-    }
-    set summary
-} -result {{0 0} {0 0} {0 0}}
 
 test res-folding {rows fold the stack and keep every device} -body {
     newCell [cellName res]
@@ -977,14 +674,13 @@ test cap-terminals {each bottom terminal lists its bus and one met2 track per ro
 
 test cap-pitch {the drawn unit pitch, measured on extracted device positions} -body {
     set measured {}
-    foreach {units w} {{a 4} 2 {a 2 b 2} 2 {a 2 b 2} 10 {a 3 b 3 c 3} 5} {
+    foreach {units w rows} {{a 4} 2 {} {a 2 b 2} 2 {} {a 2 b 2} 10 {} {a 3 b 3 c 3} 5 {} {a 3 b 5 c 5} 4 3} {
         set cell [cellName cap_pitch]
         newCell $cell
-        set result [ladder::cap_array -units $units -w $w]
-        extractDevices $cell
+        set result [ladder::cap_array -units $units -w $w {*}[expr {$rows eq "" ? "" : "-rows $rows"}]]
         set xs {}
         set ys {}
-        foreach position [extPositions $cell] {
+        foreach position [extractPositions $cell] {
             lappend xs [format %.3f [lindex $position 1]]
             lappend ys [format %.3f [lindex $position 2]]
         }
@@ -997,79 +693,156 @@ test cap-pitch {the drawn unit pitch, measured on extracted device positions} -b
         lappend measured [list $w $names $px $py]
     }
     set measured
-} -result {{2 1 3.500 3.780} {2 2 3.500 4.240} {10 2 11.500 12.240} {5 3 6.500 7.700}}
+} -result {{2 1 3.500 3.780} {2 2 3.500 4.240} {10 2 11.500 12.240} {5 3 6.500 7.700} {4 3 5.500 7.160}}
 
-set capCells {}
-test cap-drc {arrays over a range of parameters are clean in Magic} -body {
-    set errors 0
-    foreach {units w ring} {
-        {a 1} 2 0
-        {a 2 b 2} 2 1
-        {a 1 b 2} 5 0
-        {a 4 b 4} 5.005 1
-        {a 3 b 3 c 3} 2 1
-        {a 2 b 2 c 2 d 2} 4 0
-        {a 2 b 2} 30 1
-    } {
-        set cell [cellName cap_drc]
-        newCell $cell
-        ladder::cap_array -units $units -w $w -dummy_ring $ring
-        progress "units $units w $w ring $ring"
-        incr errors [magicDrc $cell]
-        lappend capCells $cell
-    }
-    set errors
-} -result 0
-
-test cap-keepout {other met3 1.2 um outside the array bbox is clean} -body {
-    set errors 0
-    foreach {units ring} {{a 2 b 2} 0 {a 2 b 2} 1 {a 1 b 2 c 3} 0} {
-        set cell [cellName cap_drc]
-        newCell $cell
-        set result [ladder::cap_array -units $units -w 3 -dummy_ring $ring]
-        lassign [dict get $result bbox] x1 y1 x2 y2
-
-        # Frame the array with met3 that belongs to nothing in it
-        foreach rect [list \
-            [list [expr {$x1 - 1.5}] [expr {$y1 - 1.5}] [expr {$x1 - 1.2}] [expr {$y2 + 1.5}]] \
-            [list [expr {$x2 + 1.2}] [expr {$y1 - 1.5}] [expr {$x2 + 1.5}] [expr {$y2 + 1.5}]] \
-            [list [expr {$x1 - 1.5}] [expr {$y1 - 1.5}] [expr {$x2 + 1.5}] [expr {$y1 - 1.2}]] \
-            [list [expr {$x1 - 1.5}] [expr {$y2 + 1.2}] [expr {$x2 + 1.5}] [expr {$y2 + 1.5}]]] {
-            lassign $rect a b c d
-            box ${a}um ${b}um ${c}um ${d}um
-            paint metal3
+test cap-offsets {the offsets key matches the reported centres} -body {
+    set summary {}
+    foreach {units ring rows} {{a 2 b 6} 1 {} {a 3 b 5 c 5} 0 {} {a 6 b 3} 1 {} {a 3 b 5 c 5} 1 3 {a 1 b 4} 0 2} {
+        newCell [cellName cap]
+        set result [ladder::cap_array -units $units -w 4 -dummy_ring $ring -origin {2 1} \
+            {*}[expr {$rows eq "" ? "" : "-rows $rows"}]]
+        set expected [centreOffsets $result]
+        set largest 0.0
+        foreach {name count} $units {
+            foreach reported [dict get $result offsets $name] computed [dict get $expected $name] {
+                set largest [expr {max($largest, abs($reported - $computed))}]
+            }
         }
-        progress "units $units ring $ring with a met3 frame"
-        incr errors [magicDrc $cell]
-        lappend capCells $cell
+        progress "$units rows [llength [dict get $result grid]]: offsets [dict get $result offsets]"
+        lappend summary [expr {$largest < 1e-4}]
     }
-    set errors
-} -result 0
+    set summary
+} -result {1 1 1 1 1}
 
-test cap-klayout {the same arrays are clean in the KLayout deck} -constraints klayout -body {
-    gatherCells cap_all $capCells
-    klayoutDrc cap_all
-} -result 0
+test cap-offset-values {three odd names in one row lose their centroids by px / 5} -body {
+    newCell [cellName cap]
+    set result [ladder::cap_array -units {a 3 b 5 c 5} -w 4]
+    lassign [dict get $result bbox] x1 y1 x2 y2
+    set values [list [llength [dict get $result grid]] [format %.1f [expr {$x2 - $x1}]]]
+    foreach name {a b c} {
+        lappend values [format %.3f [lindex [dict get $result offsets $name] 0]]
+    }
+    set values
+} -result {1 73.1 0.000 -1.100 1.100}
 
-test cap-extract {units extract as cap_mim_m3_1 on the right plates} -body {
-    set cell [cellName cap_lvs]
+test cap-rows {three rows hold 13 units with two pads and smaller offsets than one row} -body {
+    newCell [cellName cap]
+    set single [ladder::cap_array -units {a 3 b 5 c 5} -w 4]
+    newCell [cellName cap]
+    set folded [ladder::cap_array -units {a 3 b 5 c 5} -w 4 -rows 3]
+    set grid [dict get $folded grid]
+    progress "rows: [join [lmap row $grid {join [lmap unit $row {string index $unit 0}] {}}] /]"
+    progress "largest offset: one row [format %.3f [largestOffset $single]] um, three rows [format %.3f [largestOffset $folded]] um"
+    set counts {}
+    foreach name {a b c dummy} {
+        lappend counts [dict get [device $folded $name] fingers]
+    }
+    list [llength $grid] [llength [lindex $grid 0]] $counts [count [concat {*}$grid]] \
+        [expr {[largestOffset $folded] < [largestOffset $single]}]
+} -result {3 5 {3 5 5 2} {a 3 b 5 c 5 dummy 2} 1}
+
+test cap-rows-default {without -rows the row count is the largest divisor up to the square root} -body {
+    set summary {}
+    foreach units {{a 3 b 5 c 5} {a 2 b 6} {a 3 b 3 c 3} {a 6 b 6}} {
+        newCell [cellName cap]
+        set plain [ladder::cap_array -units $units -w 2]
+        set rows [llength [dict get $plain grid]]
+        newCell [cellName cap]
+        set given [ladder::cap_array -units $units -w 2 -rows $rows]
+        lappend summary [list $rows [expr {[dict get $plain grid] eq [dict get $given grid]}]]
+    }
+    set summary
+} -result {{1 1} {2 1} {3 1} {3 1}}
+
+test cap-rows-symmetry {padded grids keep every centroid on the centre where the counts allow} -body {
+    set summary {}
+    foreach {units rows} {{a 3 b 5 c 5} 3 {a 4 b 4 c 3} 3 {a 2 b 2 c 3} 2 {a 5 b 5 c 5} 3 {a 6 b 8} 3} {
+        newCell [cellName cap]
+        set result [ladder::cap_array -units $units -w 3 -rows $rows]
+        set grid [dict get $result grid]
+        set pads [llength [lsearch -all [concat {*}$grid] dummy]]
+        progress "$units rows $rows: [join [lmap row $grid {join [lmap unit $row {string index $unit 0}] {}}] /], largest offset [format %.3f [largestOffset $result]] um"
+        lappend summary [list [llength $grid] $pads [expr {[largestOffset $result] < 1e-4}]]
+    }
+    set summary
+} -result {{3 2 1} {3 1 0} {2 1 0} {3 0 1} {3 1 1}}
+
+test cap-rows-terminals {a padded array lists the dummy bus and one dummy track per row} -body {
+    set summary {}
+    foreach ring {0 1} {
+        newCell [cellName cap]
+        set result [ladder::cap_array -units {a 3 b 5 c 5} -w 4 -rows 3 -dummy_ring $ring]
+        set layers [lmap rect [dict get $result terminals dummy] {lindex $rect 0}]
+        lappend summary [count $layers]
+    }
+    set summary
+} -result {{met1 1 met2 3} {met1 1 met2 4}}
+
+# ---------------------------------------------------------------
+# Bounding boxes and extraction
+# ---------------------------------------------------------------
+
+test bbox-gds {every returned bbox is the extent of the written GDS} -body {
+    set cases {
+        mirror_n {ladder::mirror -type nfet -w 1 -l 0.5 -devices {ref 2 tail 6} -origin {1 2}}
+        mirror_p {ladder::mirror -type pfet -w 0.42 -l 0.35 -devices {a 2} -dummies 0}
+        pair_abba {ladder::cc_pair -type nfet -w 1 -l 0.5 -fingers 4}
+        pair_quad {ladder::cc_pair -type pfet -w 2 -l 1 -fingers 4 -pattern quad -origin {-3 0}}
+        cap {ladder::cap_array -units {a 2 b 2} -w 4}
+        cap_ring {ladder::cap_array -units {a 2 b 6} -w 3 -dummy_ring 1}
+        cap_rows {ladder::cap_array -units {a 3 b 5 c 5} -w 4 -rows 3 -dummy_ring 1}
+        res {ladder::pseudo_res -pairs 3 -rows 3 -l 5 -origin {0.5 0.5}}
+        ring_p {ladder::guard_ring -type ptap -box {0 0 3 3}}
+        ring_p_wide {ladder::guard_ring -type ptap -box {-2 -2 12 3} -width 1}
+        ring_n {ladder::guard_ring -type ntap -box {0 0 3 3}}
+    }
+    set boxes [dict create]
+    set files {}
+    set results {}
+    foreach {name script} $cases {
+        set cell [cellName bbox_$name]
+        newCell $cell
+        if {[catch {eval $script} result]} {
+            lappend results "$name: $result"
+            continue
+        }
+        gds write $cell.gds
+        dict set boxes $cell.gds [list $name [dict get $result bbox]]
+        lappend files $cell.gds
+    }
+    set extents [gdsExtents $files]
+    foreach file $files {
+        lassign [dict get $boxes $file] name bbox
+        set extent [dict get $extents $file]
+        set worst 0.0
+        foreach a $bbox b $extent {
+            set worst [expr {max($worst, abs($a - $b))}]
+        }
+        progress "$name: bbox $bbox, GDS [lmap value $extent {format %.3f $value}]"
+        if {$worst > 1e-4} {
+            lappend results "$name: bbox $bbox, GDS $extent"
+        }
+    }
+    set results
+} -result {}
+
+test extract-empty {an extraction that finds no device fails} -body {
+    set cell [cellName empty]
     newCell $cell
-    set result [ladder::cap_array -units {a 2 b 6} -w 4 -dummy_ring 1]
-    labelTerminals $result
-    set plates {}
-    foreach device [extractDevices $cell] {
-        lappend plates "[join [dict get $device nets] :]:[dict get $device model]:[dict get $device w]x[dict get $device l]"
-    }
-    count $plates
-} -result {dummy:dummy:sky130_fd_pr__cap_mim_m3_1:4x4 16 top:bottom_a:sky130_fd_pr__cap_mim_m3_1:4x4 2 top:bottom_b:sky130_fd_pr__cap_mim_m3_1:4x4 6}
+    box values 0um 0um 2um 2um
+    paint metal1
+    failure {extractPositions $cell}
+} -match glob -result {extraction of empty_* found no device}
 
 # ---------------------------------------------------------------
 # Summary
 # ---------------------------------------------------------------
 
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-set skipped $::tcltest::numTests(Skipped)
+set ::testCounts [dict create \
+    total $::tcltest::numTests(Total) \
+    passed $::tcltest::numTests(Passed) \
+    failed $::tcltest::numTests(Failed) \
+    skipped $::tcltest::numTests(Skipped)]
 cleanupTests
-puts "$passed passed, $failed failed, $skipped skipped"
-set failed
+puts "[dict get $::testCounts passed] passed, [dict get $::testCounts failed] failed, [dict get $::testCounts skipped] skipped of [dict get $::testCounts total]"
+set ::testCounts

@@ -5,6 +5,7 @@ r1 in out 1k
 c1 out 0 159.155n
 
 .control
+set num_threads=1
 ac dec 10 1 1meg
 wrdata ac.txt v(out) v(in)
 tran 1u 20u

@@ -2,7 +2,7 @@
 
 agate-ladder is a 4th-order elliptic lowpass ladder filter with no inductors, for the baseband of a microwatt wake-up receiver, together with the Tcl library of Magic layout primitives that it is built from. It is designed on SKY130 with nfet_01v8_lvt and pfet_01v8_lvt devices, cap_mim_m3_1 capacitors and res_xhigh_po resistors, and it runs from 1.2 V. Each inductor of the ladder is a floating simulated inductor of two VD-DIBAs and one grounded capacitor, and each VD-DIBA is made of two multiple-input OTAs.
 
-The first cell, the multiple-input OTA (mi_ota), is built from sizing to layout and signed off. The other cells, the faults, the views and the studies of the specification are not built yet, and each of them stands as a row in signoff/pending.
+The first cell, the multiple-input OTA (mi_ota), is built from sizing to layout and signed off. Nine small test cells of the primitive library are signed off with it, so that the sign-off run judges the primitives' DRC and LVS. The other cells, the faults, the views and the studies of the specification are not built yet, and each of them stands as a row in signoff/pending.
 
 ## Set-up and use
 
@@ -24,6 +24,7 @@ The project needs these tools on the machine:
 | Magic, netgen, KLayout | layout, extraction, LVS and DRC |
 | sky130A in `$PDK_ROOT` (default /opt/pdk) | models, Magic technology and DRC decks |
 | Python 3.11 with venv | sizing, bench scripts and tests (numpy and pytest come from requirements.txt) |
+| a Python with the klayout module, named by `PYTHON_EXE` (default python3) | the primitive tests, which read their GDS back with it |
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, all of which are listed in signoff/pending with their reasons. Every device that the specification names is served by the kit. The 0.35 um res_xhigh_po is instantiated as sky130_fd_pr__res_xhigh_po_0p35, the kit's name for that width.
 
@@ -32,11 +33,11 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that 
 | folder | contents |
 | --- | --- |
 | sizing/ | Python sizing of every device from the budgets and the kit's models, and the schematic writer |
-| layout/primitives/ | the Magic primitive library (mirror, common-centroid pair, capacitor array, pseudo-resistor, guard ring) and its tests |
+| layout/primitives/ | the Magic primitive library (mirror, common-centroid pair, capacitor array, pseudo-resistor, guard ring), its tests and the scripts of its test cells |
 | layout/cells/ | one Magic script for each cell |
 | benches/ | ngspice decks of the benches, their scripts and the measurement library |
 | signoff/ | ladder.toml, the locked ladder.limits.toml, and pending |
 | doc/ | the design review, the floorplan and cell notes |
-| tests/cases/, tests/fixtures/, tests/faults/ | own test inputs, inputs from elsewhere, fault patches |
+| tests/cases/ | own test inputs: the schematics of the primitive test cells and the measurement library's fixture deck |
 
 The specification's limits and corners are locked in signoff/ladder.limits.toml, which is a copy of the project's lock and must not be edited. The project's own rows for each cell are in signoff/ladder.toml.
