@@ -692,7 +692,6 @@ proc ota::build {} {
     portLabel ibias $ibiasRiser
     portLabel vdd [lindex [terminal $pmosRing ring] 2]
     portLabel vss [lindex [terminal $nmosRing ring] 2]
-
 }
 
 proc ota::finish {} {
