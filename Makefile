@@ -23,9 +23,9 @@ PRIMITIVE_CELLS = $(patsubst layout/primitives/tests/cells/%.tcl,%,\
 
 all: sizing layout
 
-sizing: build/mi_ota/mi_ota.spice
+sizing: build/mi_ota/mi_ota.spice build/vd_diba/vd_diba.spice build/bias/bias.spice
 
-layout: build/mi_ota/mi_ota.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds)
+layout: build/mi_ota/mi_ota.gds build/vd_diba/vd_diba.gds build/bias/bias.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds)
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv --system-site-packages $(VENV)
@@ -36,8 +36,28 @@ build/mi_ota/mi_ota.spice build/mi_ota/mi_ota.json &: sizing/mi_ota.py sizing/de
 		benches/measure.py signoff/ladder.limits.toml | $(VENV)/ready
 	$(PYTHON) -m sizing.mi_ota build/mi_ota
 
-build/mi_ota/mi_ota.gds: build/mi_ota/mi_ota.json layout/cells/mi_ota.tcl layout/primitives/primitives.tcl
+VD_DIBA_SIZING = build/vd_diba/vd_diba.spice build/vd_diba/vd_diba.json \
+	build/vd_diba/mi_ota_gm.spice build/vd_diba/mi_ota_gm.json
+
+$(VD_DIBA_SIZING) &: sizing/vd_diba.py sizing/mi_ota.py sizing/devices.py \
+		sizing/kit.py sizing/budget.py benches/measure.py build/mi_ota/mi_ota.json signoff/ladder.limits.toml \
+		| $(VENV)/ready
+	$(PYTHON) -m sizing.vd_diba build/vd_diba
+
+build/vd_diba/vd_diba.gds build/vd_diba/mi_ota_gm.gds &: $(VD_DIBA_SIZING) build/mi_ota/mi_ota.json \
+		layout/cells/vd_diba.tcl layout/cells/ota.tcl layout/primitives/primitives.tcl
+	cd build/vd_diba && $(MAGIC) $(CURDIR)/layout/cells/vd_diba.tcl < /dev/null
+
+build/mi_ota/mi_ota.gds: build/mi_ota/mi_ota.json layout/cells/mi_ota.tcl layout/cells/ota.tcl \
+		layout/primitives/primitives.tcl
 	cd build/mi_ota && $(MAGIC) $(CURDIR)/layout/cells/mi_ota.tcl < /dev/null
+
+build/bias/bias.spice build/bias/bias.json &: sizing/bias.py sizing/mi_ota.py sizing/devices.py sizing/kit.py \
+		sizing/budget.py signoff/ladder.limits.toml | $(VENV)/ready
+	$(PYTHON) -m sizing.bias build/bias
+
+build/bias/bias.gds: build/bias/bias.json layout/cells/bias.tcl layout/primitives/primitives.tcl
+	cd build/bias && $(MAGIC) $(CURDIR)/layout/cells/bias.tcl < /dev/null
 
 build/primitives/%.gds: layout/primitives/tests/cells/%.tcl layout/primitives/tests/cells/cell.tcl \
 		layout/primitives/primitives.tcl
@@ -46,7 +66,7 @@ build/primitives/%.gds: layout/primitives/tests/cells/%.tcl layout/primitives/te
 
 test: test-python test-layout
 
-test-python: build/mi_ota/mi_ota.json | $(VENV)/ready
+test-python: build/mi_ota/mi_ota.json build/bias/bias.json build/bias/bias.gds build/vd_diba/vd_diba.gds | $(VENV)/ready
 	$(PYTHON) -m pytest -v sizing/tests benches/tests
 
 test-layout:

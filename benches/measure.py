@@ -401,3 +401,59 @@ def worst(values, sense):
     pick = max if sense == "max" else min
     name = pick(checked, key=checked.__getitem__)
     return name, checked[name]
+
+
+def phase_deg(freq, values, at_hz):
+    """Phase of values at at_hz in degrees, unwrapped from the first point and interpolated on log f."""
+    freq = _scale("phase_deg freq", freq, positive=True)
+    values = _array("phase_deg values", values, length=freq.size)
+    bracket = _bracket(freq, at_hz, "phase_deg at_hz")
+    zero = np.flatnonzero(values[: bracket[1] + 1] == 0)
+    if zero.size:
+        _fail(f"phase_deg: values are zero at {freq[zero[0]]:g} Hz, so the phase is undefined")
+    phase = np.degrees(np.unwrap(np.angle(values[: bracket[1] + 1])))
+    return float(_at(phase, bracket))
+
+
+def transfer_line(x, y, full_scale, direction=None):
+    """Least-squares line of y against x over a sweep of plus and minus full_scale.
+
+    With direction (the sign of dx/dt at each point, +1 or -1) the fit also takes
+    a step between the rising and the falling halves, which holds the part of y
+    that follows dx/dt, such as a capacitive current under a triangle. Returns
+    slope, offset (y at x = 0), step (half the rising less the falling level,
+    0 without direction) and linearity, the largest distance of y from the fit
+    over the line's rise across full_scale.
+    """
+    x = _array("transfer_line x", x)
+    y = _array("transfer_line y", y, length=x.size)
+    full_scale = _number("transfer_line full_scale", full_scale)
+    if x.dtype.kind == "c" or y.dtype.kind == "c":
+        _fail("transfer_line: x and y must be real")
+    if not full_scale > 0:
+        _fail(f"transfer_line: full_scale {full_scale:g} must be positive")
+    if x.size < 3:
+        _fail(f"transfer_line: {x.size} points, at least 3 are needed")
+
+    # check that the sweep covers both ends
+    if x.max() < 0.95 * full_scale or x.min() > -0.95 * full_scale:
+        _fail(f"transfer_line: x runs from {x.min():g} to {x.max():g}, short of plus and minus {full_scale:g}")
+
+    # fit the line, with the step between the halves if asked
+    columns = [np.ones_like(x), x]
+    if direction is not None:
+        direction = _array("transfer_line direction", direction, length=x.size)
+        if not np.all(np.isin(direction, (-1.0, 1.0))):
+            _fail("transfer_line: direction must hold only +1 and -1")
+        if np.all(direction == direction[0]):
+            _fail("transfer_line: direction never changes, so the sweep has one half only")
+        columns.append(direction)
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), y, rcond=None)
+    offset, slope = solution[0], solution[1]
+    step = solution[2] if direction is not None else 0.0
+    if slope == 0:
+        _fail("transfer_line: the slope is zero")
+    fitted = np.column_stack(columns) @ solution
+    deviation = np.max(np.abs(y - fitted))
+    return {"slope": float(slope), "offset": float(offset), "step": float(step),
+            "linearity": float(deviation / abs(slope * full_scale))}

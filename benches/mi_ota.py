@@ -161,9 +161,12 @@ def loop_margin(freq, loop, name):
     return crossing
 
 
-def loop_figures(voltage_path, current_path):
-    """dc_gain_db, unity_hz and phase_margin_deg from the two injection runs."""
-    freq, voltage = measure.read_wrdata(voltage_path, ["out", "fb", "gp", "gn"], complex_data=True)
+def injection_crossing(voltage_path, current_path, extra=()):
+    """Loop crossing from the voltage and current injection runs at a break from out to fb.
+
+    Returns the sweep, the voltage run's vectors (out, fb and extra) and the crossing.
+    """
+    freq, voltage = measure.read_wrdata(voltage_path, ["out", "fb", *extra], complex_data=True)
     current_freq, current = measure.read_wrdata(current_path, ["current", "out", "fb"], complex_data=True)
     if not np.array_equal(freq, current_freq):
         raise BenchError(f"{voltage_path} and {current_path} hold different sweeps")
@@ -181,7 +184,12 @@ def loop_figures(voltage_path, current_path):
     # combine the two injections
     tv = measure.voltage_injection(freq, voltage["out"], voltage["fb"])
     ti = measure.current_injection(freq, current["current"])
-    crossing = loop_margin(freq, measure.double_injection(freq, tv, ti), "loop gain")
+    return freq, voltage, loop_margin(freq, measure.double_injection(freq, tv, ti), "loop gain")
+
+
+def loop_figures(voltage_path, current_path):
+    """dc_gain_db, unity_hz and phase_margin_deg from the two injection runs."""
+    freq, voltage, crossing = injection_crossing(voltage_path, current_path, ("gp", "gn"))
     return {"dc_gain_db": measure.dc_gain_db(freq, voltage["out"], voltage["gp"] - voltage["gn"], freq[0]),
             "unity_hz": crossing["unity_hz"],
             "phase_margin_deg": crossing["phase_margin_deg"]}

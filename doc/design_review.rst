@@ -3,7 +3,9 @@ Design review
 
 The plan of the filter was reviewed before any design work, by working concrete
 cases through it. Twelve findings came from that first review (R1 to R12) and two
-more from a second reading of the plan and the specification (S1 and S2). This
+more from a second reading of the plan and the specification (S1 and S2). The
+changes to the VD-DIBA and the bias reference were reviewed again before their
+layout, which gave V1 to V8. This
 table is the project's record of each finding: the case that fails, how severe it
 is, what was changed, and the bench, row or run that covers it. A finding whose
 bench does not exist yet is covered by its ``unbuilt:review:`` row in
@@ -28,15 +30,18 @@ Findings
      - high
      - The reference resistor is trimmed with the filter's code, and the total is
        budgeted at 10 uA at tt.
-     - The bias cell's current row and the filter supply bench at every corner
-       (``unbuilt:review:R1``).
+     - ``bias_supply_current``, ``bias_output_low`` and ``bias_output_high`` at
+       every corner, each at the corner's nominal trim code; the filter supply
+       bench (``unbuilt:review:R1``).
    * - R2
      - A plain class-AB copy stage gives a z output resistance under 2 R0, which
        costs the ladder 5 dB of gain and drops the stopband to about 22 dB.
      - high
      - At least 10 R0 at every corner, with long or cascoded copy devices, and the
        measured value in the sizing's ladder prediction.
-     - The z output resistance row of the VD-DIBA bench (``unbuilt:review:R2``).
+     - ``vd_diba_zout`` at every corner and ``vd_diba_zout_mismatch``. The
+       z output resistance of the transconductor that was built is set by its
+       loop gain, not by copy devices (V1, V2).
    * - R3
      - With the MIM pitch that Magic really draws, the area closes near
        0.17 mm2.
@@ -86,8 +91,9 @@ Findings
        corner and both supply ends, and holds the tail at 180 mV or more at
        ss_cold and sf_cold at 1.14 V. It picks 0.665 V.
      - The ``mi_ota_sat_margin`` row at every corner and the
-       ``mi_ota_sat_margin_supply_ends`` row at 1.14 V and 1.26 V; the filter's
-       crossing runs (``unbuilt:review:R8``).
+       ``mi_ota_sat_margin_supply_ends`` row at 1.14 V and 1.26 V;
+       ``vd_diba_sat_margin``, with the pair's headroom checked again by the
+       VD-DIBA sizing; the filter's crossing runs (``unbuilt:review:R8``).
    * - R9
      - A pseudo-resistor sized at ff_hot leaks 2.6 times more at fs_hot, which
        puts the corner near 130 Hz, above the 100 Hz gain reference.
@@ -139,6 +145,65 @@ Findings
        tolerance, and the distortion bench runs at both ends of that tolerance.
      - The vcm_buffer cell, the datasheet and the filter's distortion bench
        (``unbuilt:review:S2``).
+   * - V1
+     - A class-AB copy stage that mirrors the Rset current to z depends on the
+       match of small output devices. Over ten mismatch samples at tt it gave
+       gm Rset from 0.77 to 1.23 and an offset out of z from -71 to +115 nA.
+     - high
+     - OTA1 sums z on its positive gate and Rset runs from x to z, so the Rset
+       current itself flows into z and no copy is needed.
+     - ``vd_diba_gm_rset_mismatch`` and ``vd_diba_z_offset_mismatch``.
+   * - V2
+     - With z on OTA1's positive gate, the z output resistance is
+       Rset (1 + A beta)/(1 - A (alpha - beta)). Equal gate weights leave it near
+       a change of sign, and ten mismatch samples read 426 to 3,306 R0.
+     - medium
+     - Four trim capacitors give z 1.08% less weight than x and keep v+, v- and
+       x equal, so gm stays 1/Rset.
+     - ``vd_diba_zout`` at every corner and ``vd_diba_zout_mismatch``.
+   * - V3
+     - The transconductor's loop also closes through Rset, z and its positive
+       gate. With z open there is no net DC feedback, and a break at the CG input
+       alone misses that path.
+     - medium
+     - The loop bench breaks x ahead of both paths with z on a ladder node. The
+       filter must never leave a z node without a DC path, in any mode.
+     - ``vd_diba_phase_margin_gm``; a power-up transient of the whole ladder at
+       ss_cold and ff_hot at both supply ends (``unbuilt:review:V3``).
+   * - V4
+     - x carries the swing of z on top of the input, and OTA1's common mode moves
+       with z.
+     - medium
+     - The swing bench drives z and the inputs together.
+     - ``vd_diba_sat_margin``; the crossing runs (``unbuilt:review:R8``).
+   * - V5
+     - z carries about 0.74 pF (OTA1's own term and two CG inputs), about 5% of a
+       simulator capacitor.
+     - low
+     - The ladder sizing subtracts the measured capacitance from the capacitors
+       on z nodes.
+     - ``vd_diba_zout.z_capacitance_ff``; the ladder prediction of the filter
+       (``unbuilt:cell:elliptic_lowpass``).
+   * - V6
+     - ngspice applies no temperature coefficient to res_xhigh_po (737.37,
+       737.38 and 737.36 kOhm at -40, 27 and 85 C), so the code that each corner
+       needs moves to the ends of the table on silicon.
+     - high
+     - The bias benches use the codes of the corners as simulated and say so.
+       The temperature study applies the model card's coefficients.
+     - The temperature study (``unbuilt:review:R4``).
+   * - V7
+     - A beta multiplier whose wide NMOS has its bulk on vss runs about 20% under
+       n UT ln K / R.
+     - low
+     - The reference resistor is sized from simulation of the drawn core.
+     - The bias output current row.
+   * - V8
+     - The reference starts on leakage alone at tt, ff_hot and fs_hot, so a
+       start-up check there proves nothing about the start-up branch.
+     - low
+     - The start-up row runs at the cold corners as well, at 1.14 V and 1.2 V.
+     - The bias start-up row.
 
 Runs of the second review's cases
 ---------------------------------

@@ -58,6 +58,20 @@ Cells
      - 5,323
      - at most about 6,300
      - ``mi_ota.area_um2`` of the sign-off run by .ci/run in a clean clone, the run of the results in doc/mi_ota.rst
+   * - mi_ota_gm
+     - 5,323
+     - at most about 6,300, as mi_ota
+     - ``mi_ota_gm.area_um2`` of the sign-off run of the results in doc/vd_diba.rst
+   * - vd_diba
+     - 11,387
+     - at most about 12,600 for two OTAs, and Rset within the plan's 13,000 um2
+       for resistors
+     - ``vd_diba.area_um2`` of the same run
+   * - bias
+     - 4,093
+     - part of the plan's 13,000 um2 of resistors, switches and decoder, and of
+       its OTA devices
+     - ``bias.area_um2`` of the same run
 
 The mi_ota share is worked out from the plan's area table for one of its eight
 OTAs: 1,625 um2 of OTA devices and guard rings (13,000 over eight), four input
@@ -70,3 +84,12 @@ they are placed over the stacks, as the plan requires. The drawn cell is 94.24 x
 56.49 um, the bounding box of its GDS. Its two CG arrays lie over the four input
 stacks, and the Miller and coupling capacitors lie beside them, with the four
 segments of rz to their right.
+
+The trim capacitors of mi_ota_gm lie beside its CG arrays, over the upper stacks,
+so the cell keeps the size of mi_ota. In vd_diba, OTA2 is placed upside down under
+OTA1, so that their transistor rows face one channel. Rset hangs from OTA1's
+output wire in the free column between the PMOS rings and the output risers, and
+reaches down into that channel, which the script weighs against a column right of
+both OTAs and takes for the smaller cell. The bias cell is one long PMOS mirror row of its core
+and nine outputs, with the NMOS core, the start-up devices and the reference string
+below it.

@@ -27,3 +27,15 @@ PSEUDO_MARGIN = 1.15
 # mi_ota read 4 to 5 degrees of phase margin under its schematic.
 BANDWIDTH_ALLOWANCE = 1.10
 PHASE_MARGIN_ALLOWANCE = 7.5
+
+# VD-DIBA of two multiple-input OTAs, the plan's 1.2 uA and 0.8 uA
+VD_DIBA_CURRENT_MAX = 2.0e-6
+# The transconductor's negative gate takes x with more weight than its positive
+# gate takes z, so that the z output resistance Rset (1 + A beta)/(1 - A (alpha - beta))
+# stays positive over mismatch; a design review found that equal weights leave it
+# near the sign change.
+GATE_TILT = 0.01
+
+# 3-bit trim, one factor on every resistor of the filter
+TRIM_STEP = 1.1347
+TRIM_FACTORS = tuple(0.64 * TRIM_STEP ** code for code in range(8))

@@ -284,13 +284,6 @@ def operating_point(design, corner, vdd=budget.VDD):
             for name in names}
 
 
-def linear_fit(function, low, high):
-    """Slope and offset of a kit quantity that is linear in its argument."""
-    first, second = function(low), function(high)
-    slope = (second - first) / (high - low)
-    return slope, first - slope * low
-
-
 def corner_parameters(design, corner):
     """Small-signal values of the loop model at one corner, from the follower's operating point."""
     point = operating_point(design, corner)
@@ -547,8 +540,9 @@ def resistor_nodes(name, resistor):
     return [resistor["a"]] + [f"{name}_{index}" for index in range(1, count)] + [resistor["b"]]
 
 
-def schematic(design):
-    lines = [f"* mi_ota, written by sizing/mi_ota.py", f".subckt mi_ota {' '.join(design['ports'])}"]
+def schematic(design, writer="sizing/mi_ota.py"):
+    cell = design["cell"]
+    lines = [f"* {cell}, written by {writer}", f".subckt {cell} {' '.join(design['ports'])}"]
 
     # transistors
     for name, device in design["devices"].items():
@@ -577,7 +571,7 @@ def schematic(design):
             for index, outer in enumerate((left, right)):
                 lines.append(f"X{name}_{2 * pair + index + 1} {middle} {middle} {outer} {well} {PFET} "
                              f"w={stack['w']:g} l={stack['l']:g}")
-    lines.append(".ends mi_ota")
+    lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
 
 

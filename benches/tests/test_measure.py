@@ -1014,3 +1014,101 @@ def test_log_sweep_non_positive_freq_raises(function, start):
 
 def test_measure_error_is_a_value_error():
     assert issubclass(MeasureError, ValueError)
+
+
+# transfer_line
+def triangle_sweep(points=401):
+    x = np.concatenate([np.linspace(-0.15, 0.15, points), np.linspace(0.15, -0.15, points)])
+    direction = np.concatenate([np.ones(points), -np.ones(points)])
+    return x, direction
+
+
+def test_transfer_line_recovers_slope_and_offset():
+    x, _ = triangle_sweep()
+    line = measure.transfer_line(x, 2e-6 * x + 3e-9, 0.15)
+    assert line["slope"] == pytest.approx(2e-6, rel=1e-9)
+    assert line["offset"] == pytest.approx(3e-9, rel=1e-6)
+    assert line["step"] == 0.0
+    assert line["linearity"] < 1e-9
+
+
+def test_transfer_line_reads_a_cubic_term_as_nonlinearity():
+    x, _ = triangle_sweep()
+    line = measure.transfer_line(x, x + 0.4 * x ** 3, 0.15)
+    # the cubic adds 0.4 * 0.15^2 = 0.9% at the ends, of which the fitted slope takes part
+    assert 0.002 < line["linearity"] < 0.009
+
+
+def test_transfer_line_takes_the_halves_step_out_of_the_linearity():
+    x, direction = triangle_sweep()
+    y = 1e-6 * x + 2e-9 * direction
+    plain = measure.transfer_line(x, y, 0.15)
+    split = measure.transfer_line(x, y, 0.15, direction)
+    assert plain["linearity"] == pytest.approx(2e-9 / (1e-6 * 0.15), rel=1e-3)
+    assert split["step"] == pytest.approx(2e-9, rel=1e-6)
+    assert split["linearity"] < 1e-9
+
+
+@pytest.mark.parametrize("end", [0.1424, -0.1424])
+def test_transfer_line_sweep_just_short_of_either_end_fails(end):
+    x, _ = triangle_sweep()
+    x = np.where(np.sign(x) == np.sign(end), np.clip(np.abs(x), 0, abs(end)) * np.sign(end), x)
+    with pytest.raises(MeasureError, match="short of"):
+        measure.transfer_line(x, x, 0.15)
+
+
+def test_transfer_line_sweep_just_reaching_both_ends_passes():
+    x = np.linspace(-0.1425, 0.1425, 101)
+    assert measure.transfer_line(x, x, 0.15)["slope"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("direction, message", [
+    (np.full(802, 0.5), "only \\+1 and -1"),
+    (np.ones(802), "never changes"),
+    (np.ones(10), "points"),
+])
+def test_transfer_line_with_a_bad_direction_fails(direction, message):
+    x, _ = triangle_sweep()
+    with pytest.raises(MeasureError, match=message):
+        measure.transfer_line(x, x, 0.15, direction)
+
+
+@pytest.mark.parametrize("x, y, scale, message", [
+    ([], [], 0.15, "empty"),
+    ([0.0, np.nan, 0.15], [0, 1, 2], 0.15, "not finite"),
+    (["a", "b", "c"], [0, 1, 2], 0.15, "expected numbers"),
+    ([-0.15, 0.0, 0.15], [0, 1], 0.15, "points"),
+    ([-0.15, 0.0, 0.15], [0, 1, 2], 0.0, "positive"),
+    ([-0.15, 0.15], [0, 1], 0.15, "at least 3"),
+    ([-0.15, 0.0, 0.15], [1, 1, 1], 0.15, "slope is zero"),
+])
+def test_transfer_line_garbled_input_fails(x, y, scale, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.transfer_line(x, y, scale)
+
+
+# phase_deg
+def test_phase_of_a_pole_matches_its_arctangent():
+    freq = np.logspace(1, 7, 241)
+    pole = 1 / (1 + 1j * freq / 1e6)
+    assert measure.phase_deg(freq, pole, 20e3) == pytest.approx(-math.degrees(math.atan(0.02)), abs=1e-3)
+
+
+def test_phase_unwraps_past_minus_180_degrees():
+    freq = np.logspace(1, 7, 241)
+    three_poles = 1 / (1 + 1j * freq / 1e4) ** 3
+    assert measure.phase_deg(freq, three_poles, 1e6) == pytest.approx(-3 * math.degrees(math.atan(100)), abs=0.5)
+
+
+def test_phase_outside_the_sweep_fails():
+    freq = np.logspace(1, 4, 31)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.phase_deg(freq, np.ones(31, dtype=complex), 20e3)
+
+
+def test_phase_of_a_zero_value_fails():
+    freq = np.logspace(1, 5, 41)
+    values = np.ones(41, dtype=complex)
+    values[3] = 0
+    with pytest.raises(MeasureError, match="zero"):
+        measure.phase_deg(freq, values, 20e3)

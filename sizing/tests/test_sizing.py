@@ -631,7 +631,7 @@ def test_json_with_nan_is_refused(tmp_path):
 def test_resistor_string_runs_in_series():
     resistor = {"a": "n1", "b": "nz", "sub": "vss", "w": 0.35, "l": 16.0, "segments": 3}
     assert mi_ota.resistor_nodes("rz", resistor) == ["n1", "rz_1", "rz_2", "nz"]
-    design = {"ports": ["n1"], "devices": {}, "capacitors": {}, "stacks": {}, "resistors": {"rz": resistor}}
+    design = {"cell": "mi_ota", "ports": ["n1"], "devices": {}, "capacitors": {}, "stacks": {}, "resistors": {"rz": resistor}}
     lines = [line.split() for line in mi_ota.schematic(design).splitlines() if line.startswith("Xrz")]
     assert [line[1:4] for line in lines] == [["n1", "rz_1", "vss"], ["rz_1", "rz_2", "vss"], ["rz_2", "nz", "vss"]]
 

@@ -1,0 +1,215 @@
+# VD-DIBA bench helpers
+
+import numpy as np
+import pytest
+
+from benches import vd_diba
+from benches.mi_ota import BenchError
+
+FLAT = """* extracted vd_diba
+.subckt vd_diba vp vn z v w vcm ib1 ib2 vdd
++ vss
+X0 x rset_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=16.96
+X1 rset_2 rset_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=16.96
+X2 rset_2 z vss sky130_fd_pr__res_xhigh_po_0p35 l=16.96
+X3 xota1_n1 xota1_rz_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=17.18
+X4 xota1_gn vn sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+X5 xota1_gn x sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+X6 xota1_gn x sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+X7 xota1_rn2_1 xota1_rn2_1 x xota1_rn2_12 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+X8 x xota1_n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+X9 xota2_gn v sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+X10 xota2_gn w sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+X11 w xota2_rn2_1 xota2_rn2_1 xota2_rn2_12 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+X12 xota1_nz x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+C0 x xota1_gn 1.2f
+.ends vd_diba
+"""
+
+HIERARCHICAL = """* schematic
+.subckt vd_diba vp vn z v w vcm ib1 ib2 vdd vss
+Xota1 vp z vn x x ib1 vdd vss mi_ota
+Xota2 z vcm v w w ib2 vdd vss mi_ota
+Xrset_1 x rset_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=16.96
+Xrset_2 rset_1 z vss sky130_fd_pr__res_xhigh_po_0p35 l=16.96
+.ends vd_diba
+"""
+
+
+def lines_of(text):
+    return vd_diba.body(text.replace("\n+", " "))
+
+
+# Rset chain
+def test_rset_chain_follows_the_string_from_x_to_z_in_order():
+    chain = vd_diba.rset_chain(lines_of(FLAT))
+    assert [line.split()[0] for line in chain] == ["X0", "X1", "X2"]
+
+
+def test_rset_chain_with_a_branch_fails():
+    text = FLAT.replace("X3 xota1_n1 xota1_rz_1", "X3 rset_1 xota1_rz_1")
+    with pytest.raises(BenchError, match="2 segments leave net rset_1"):
+        vd_diba.rset_chain(lines_of(text))
+
+
+def test_rset_chain_with_a_gap_fails():
+    text = FLAT.replace("X2 rset_2 z", "X2 rset_3 z")
+    with pytest.raises(BenchError, match="0 segments leave net rset_2"):
+        vd_diba.rset_chain(lines_of(text))
+
+
+def test_netlist_without_resistors_fails():
+    text = "\n".join(line for line in FLAT.splitlines() if "res_xhigh_po" not in line)
+    with pytest.raises(BenchError, match="no res_xhigh_po"):
+        vd_diba.rset_chain(lines_of(text))
+
+
+def test_device_line_without_model_fails():
+    with pytest.raises(BenchError, match="no model"):
+        vd_diba.devices_of([".subckt vd_diba a", "X0 a", ".ends"])
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(BenchError, match="no subcircuit vd_diba"):
+        vd_diba.body("* nothing\n.end\n")
+
+
+# loop break
+def probe_text(tmp_path, text, input_net, output_net):
+    source = tmp_path / "cells.spice"
+    source.write_text(text)
+    return vd_diba.break_loop(source, tmp_path / "probe.spice", input_net, output_net).read_text()
+
+
+def test_flat_break_moves_the_cg_units_and_the_stack_end_of_ota1(tmp_path):
+    text = probe_text(tmp_path, FLAT, "vn", "x")
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+    assert lines["X5"].split()[1:3] == ["xota1_gn", "fb"]
+    assert lines["X6"].split()[1:3] == ["xota1_gn", "fb"]
+    assert lines["X7"].split()[1:5] == ["xota1_rn2_1", "xota1_rn2_1", "fb", "xota1_rn2_12"]
+
+    # the output device, Rset, the Miller capacitor and the parasitic stay on x
+    assert lines["X8"].split()[1] == "x"
+    assert lines["X0"].split()[1] == "x"
+    assert lines["X12"].split()[2] == "x"
+    assert "C0 x xota1_gn 1.2f" in text
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert header.split()[-3:] == ["vss", "x", "fb"]
+    assert ".ends vd_diba_probe" in text
+
+
+def test_flat_break_of_ota2_adds_only_fb(tmp_path):
+    text = probe_text(tmp_path, FLAT, "v", "w")
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+    assert lines["X10"].split()[1:3] == ["xota2_gn", "fb"]
+    assert lines["X11"].split()[1] == "fb"
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert header.split()[-2:] == ["vss", "fb"]
+
+
+def test_hierarchical_break_moves_the_inn2_pin(tmp_path):
+    text = probe_text(tmp_path, HIERARCHICAL, "vn", "x")
+    assert "Xota1 vp z vn fb x ib1 vdd vss mi_ota" in text
+    assert "Xota2 z vcm v w w ib2 vdd vss mi_ota" in text
+
+
+def test_break_with_no_feedback_element_fails(tmp_path):
+    with pytest.raises(BenchError, match="no feedback element"):
+        probe_text(tmp_path, HIERARCHICAL, "vn", "w")
+
+
+def test_break_with_two_gates_on_one_input_fails(tmp_path):
+    text = FLAT.replace("X9 xota2_gn v", "X9 xota2_gn vn")
+    with pytest.raises(BenchError, match="2 gate nets"):
+        probe_text(tmp_path, text, "vn", "x")
+
+
+def test_stack_end_needs_its_gate_on_its_own_diffusion():
+    assert vd_diba.stack_end(["a", "a", "x", "well"], "x")
+    assert not vd_diba.stack_end(["x", "n1", "vdd", "vdd"], "x")
+    assert not vd_diba.stack_end(["a", "a", "x", "vdd"], "x")
+    assert not vd_diba.stack_end(["a", "a", "b", "well"], "x")
+
+
+# sources and sampling
+def test_pins_put_each_port_on_its_net():
+    assert vd_diba.pins(v="cm") == "vp vn z cm w cm b1 b2 vdd 0"
+
+
+def test_unknown_port_fails():
+    with pytest.raises(BenchError, match="no port x"):
+        vd_diba.pins(x="cm")
+
+
+def test_triangle_peaks_at_quarter_periods():
+    text = vd_diba.triangle(0.075)
+    values = [float(value) for value in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[:4] == pytest.approx([0, 50e-6, 150e-6, 250e-6])
+    assert levels[:4] == pytest.approx([0, 0.075, -0.075, 0.075])
+    assert times[-1] == pytest.approx(2 / vd_diba.SWEEP_FREQUENCY) and levels[-1] == 0
+
+
+def test_last_period_runs_from_a_negative_peak_to_the_next():
+    time = np.linspace(0, 2 / vd_diba.SWEEP_FREQUENCY, 801)
+    kept, = vd_diba.last_period(time, time)
+    assert kept[0] == pytest.approx(150e-6) and kept[-1] == pytest.approx(350e-6)
+
+
+def test_last_period_of_a_short_run_fails():
+    with pytest.raises(BenchError, match="points in its last period"):
+        vd_diba.last_period(np.linspace(0, 100e-6, 50), np.zeros(50))
+
+
+def write_sweep(path, slope, step):
+    """A wrdata file of the gm bench whose current follows vd with a step between the halves."""
+    period = 1 / vd_diba.SWEEP_FREQUENCY
+    time = np.linspace(0, 2 * period, 801)
+    vd = np.interp(time, [0, period / 4, 3 * period / 4, 5 * period / 4, 7 * period / 4, 2 * period],
+                   [0, 0.15, -0.15, 0.15, -0.15, 0])
+    rising = np.mod(time + period / 4, period) < period / 2
+    current = slope * vd + np.where(rising, step, -step)
+    columns = [time, current, time, vd / 2, time, -vd / 2]
+    np.savetxt(path, np.column_stack(columns))
+
+
+@pytest.mark.parametrize("slope", [1.3e-6, -1.3e-6])
+def test_transfer_reads_the_slope_with_its_sign_and_the_halves_apart(tmp_path, slope):
+    path = tmp_path / "gm.txt"
+    write_sweep(path, slope, 1e-9)
+    line = vd_diba.transfer(path, ["iz", "vp", "vn"], lambda data: data["vp"] - data["vn"],
+                            lambda data: data["iz"])
+    assert line["slope"] == pytest.approx(slope, rel=1e-6)
+    assert line["step"] == pytest.approx(1e-9, rel=1e-3)
+    assert line["linearity"] < 1e-6
+
+
+def test_zout_that_gives_current_back_fails(monkeypatch):
+    monkeypatch.setattr(vd_diba, "run_deck", lambda *args, **kwargs: ({"sink": 1e-9, "charge": -1e-12}, None))
+    with pytest.raises(BenchError, match="not positive"):
+        vd_diba.bench_zout()
+
+
+def test_zout_reads_the_resistance_in_r0(monkeypatch, capsys):
+    # 1 pF at 1 kHz takes 2 pi 1e-9 A/V in quadrature
+    values = {"sink": -1 / 7.5e6, "charge": -2 * 3.141592653589793 * 1e-9}
+    monkeypatch.setattr(vd_diba, "run_deck", lambda *args, **kwargs: (values, None))
+    vd_diba.bench_zout()
+    out = capsys.readouterr().out
+    assert "zout_r0 = 10" in out
+    assert "z_capacitance_ff = 1000" in out
+
+
+def test_unknown_bench_is_a_usage_error():
+    assert vd_diba.main(["nothing"]) == 2
+    assert vd_diba.main([]) == 2
+
+
+def test_swing_puts_200_mvpp_between_the_inputs_and_120_mvpp_on_z():
+    amplitudes = {}
+    for line in vd_diba.swing_sources().splitlines():
+        name, amplitude = line.split()[0], float(line.split("sin(")[1].split()[1])
+        amplitudes[name] = amplitude
+    assert amplitudes["vvp"] - amplitudes["vvn"] == pytest.approx(0.1)
+    assert amplitudes["vvp"] == pytest.approx(-amplitudes["vvn"])
+    assert amplitudes["vz"] == pytest.approx(0.06)

@@ -1,0 +1,415 @@
+# VD-DIBA benches
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import measure, mi_ota
+from benches.mi_ota import BenchError, figure
+from sizing import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "build" / "vd_diba" / "vd_diba.json"
+TEMPLATE = "vd_diba.sp"
+R0 = 750e3
+SIMULATOR_C = 13.1e-12
+NEXT_INPUT_C = 0.5e-12
+LADDER_NODE_C = 17.5e-12
+SWING_INPUT = 0.2
+SWING_NODE = 0.06
+SWING_FREQUENCY = 5e3
+SWEEP = 0.150
+SWEEP_FREQUENCY = 5e3
+SWEEP_PERIODS = 2
+SWEEP_STEPS = 400
+SETTLE = 0.01
+ZOUT_FREQUENCY = 1e3
+EDGE_HZ = 20e3
+LOOP_SWEEP = "ac dec 40 10 100meg"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po\w*", re.I)
+
+
+def design():
+    try:
+        data = json.loads(DESIGN.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{DESIGN} is missing; run make first")
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{DESIGN} cannot be read: {error}")
+    for key in ("vcm", "ibias", "ports"):
+        if key not in data:
+            raise BenchError(f"{DESIGN} has no {key}")
+    return data
+
+
+def pins(**nets):
+    """Instance nets of vd_diba in port order, each port on its own bench net unless given."""
+    order = ["vp", "vn", "z", "v", "w", "vcm", "ib1", "ib2", "vdd", "vss"]
+    bench = {"vcm": "cm", "ib1": "b1", "ib2": "b2", "vss": "0"}
+    unknown = set(nets) - set(order)
+    if unknown:
+        raise BenchError(f"vd_diba has no port {', '.join(sorted(unknown))}")
+    return " ".join(nets.get(port, bench.get(port, port)) for port in order)
+
+
+def triangle(amplitude):
+    """PWL triangle of SWEEP_PERIODS periods that starts and ends at zero."""
+    period = 1 / SWEEP_FREQUENCY
+    points = [(0.0, 0.0)]
+    for index in range(SWEEP_PERIODS):
+        start = index * period
+        points += [(start + period / 4, amplitude), (start + 3 * period / 4, -amplitude)]
+    points.append((SWEEP_PERIODS * period, 0.0))
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def sweep_transient():
+    period = 1 / SWEEP_FREQUENCY
+    step = period / SWEEP_STEPS
+    return f"tran {step:.6g} {SWEEP_PERIODS * period:.6g} 0 {step:.6g}"
+
+
+def last_period(time, *series):
+    """Samples of the last full period of the triangle, from a negative peak to the next."""
+    period = 1 / SWEEP_FREQUENCY
+    start = (SWEEP_PERIODS - 1) * period - period / 4
+    keep = (time >= start - 1e-12) & (time <= start + period + 1e-12)
+    if np.count_nonzero(keep) < 20:
+        raise BenchError(f"the transient holds {np.count_nonzero(keep)} points in its last period")
+    return [values[keep] for values in series]
+
+
+def run_deck(name, sources, instance, analysis, cell="vd_diba", netlist=None):
+    setting = mi_ota.environment()
+    data = design()
+    folder = Path(setting["SIGNOFF_DIR"]) / name
+    values = {"header": setting["SIGNOFF_HEADER"], "netlist": netlist or setting["SIGNOFF_NETLIST"],
+              "vdd": setting["SIGNOFF_VDD"], "vcm": data["vcm"], "ibias": data["ibias"],
+              "sources": sources, "pins": instance, "cell": cell, "r0": R0, "c_sim": SIMULATOR_C,
+              "c_next": NEXT_INPUT_C}
+    nodeset = mi_ota.seeded(TEMPLATE, folder, values)
+    deck = mi_ota.fill(TEMPLATE, options=mi_ota.PASS_OPTIONS, nodeset=nodeset, analysis=analysis, **values)
+    return kit.run(deck, folder, name), folder
+
+
+# ---------------------------------------------------------------
+# Netlist reading
+# ---------------------------------------------------------------
+
+def body(text):
+    return mi_ota.subckt(text, "vd_diba")
+
+
+def devices_of(lines):
+    """Device lines of a subcircuit as (name, nets, model, index of the line)."""
+    found = []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if index == 0 or not fields or not fields[0].lower().startswith("x"):
+            continue
+        nets = []
+        for field in fields[1:]:
+            if "=" in field:
+                break
+            nets.append(field.lower())
+        if len(nets) < 2:
+            raise BenchError(f"device line {line!r} has no model")
+        model = nets.pop()
+        found.append((fields[0], nets, model, index))
+    return found
+
+
+def rset_chain(lines, start="x", end="z"):
+    """Lines of the res_xhigh_po segments that run from start to end, in order."""
+    resistors = [entry for entry in devices_of(lines) if RESISTOR.fullmatch(entry[2])]
+    if not resistors:
+        raise BenchError("the vd_diba netlist has no res_xhigh_po")
+    chain, used, net = [], set(), start
+    while net != end:
+        steps = [entry for entry in resistors if entry[0] not in used and net in entry[1][:2]]
+        if len(steps) != 1:
+            raise BenchError(f"Rset does not run as one string from {start} to {end}: "
+                             f"{len(steps)} segments leave net {net}")
+        name, nets, _, index = steps[0]
+        used.add(name)
+        chain.append(lines[index])
+        net = nets[1] if nets[0] == net else nets[0]
+        if len(chain) > len(resistors):
+            raise BenchError("Rset loops back on itself")
+    return chain
+
+
+def rset_ohm(chain, corner_header, vcm, folder, start="x", end="z"):
+    """Rset at the corner from its segments alone, across the sweep's range."""
+    deck = f"""* Rset of the vd_diba netlist
+.include {corner_header}
+{chr(10).join(chain)}
+vstart {start} 0 dc {vcm}
+vend {end} 0 dc {vcm}
+vvss vss 0 0
+.control
+set num_threads=1
+dc vstart {vcm - SWEEP:.6g} {vcm + SWEEP:.6g} {2 * SWEEP:.6g}
+let rset = (v({start})[1] - v({start})[0]) / (i(vstart)[0] - i(vstart)[1])
+print rset
+.endc
+.end
+"""
+    value = kit.require(kit.run(deck, folder, "rset"), "rset")[0]
+    if not value > 0:
+        raise BenchError(f"Rset reads {value:g} Ohm")
+    return value
+
+
+def gate_net(devices, input_net):
+    """The gate net that a multiple-input gate sums input_net onto, from its CG units."""
+    tops = {nets[0] for _, nets, model, _ in devices if model == MIM and len(nets) == 2 and nets[1] == input_net}
+    if len(tops) != 1:
+        raise BenchError(f"input {input_net} reaches {len(tops)} gate nets through MIM units, expected 1")
+    return tops.pop()
+
+
+def stack_end(nets, output_net):
+    """Tell whether a pfet is the end of a pseudo-resistor stack on output_net.
+
+    A stack device has its gate on its own inner diffusion and its bulk on the
+    stack's well, never on vdd.
+    """
+    drain, gate, source, bulk = nets[:4]
+    return output_net in (drain, source) and gate in (drain, source) and gate != output_net and bulk != "vdd"
+
+
+def break_loop(source, target, input_net, output_net, resistor=False):
+    """Copy of the netlist whose feedback from output_net onto its gate runs from a new port fb.
+
+    In a flat netlist the MIM units from output_net to the gate that also sums
+    input_net, and the end of the pseudo-resistor stack on output_net, move to fb.
+    In a hierarchical one the OTA's inn2 pin moves. With resistor, the end of
+    Rset on output_net moves too, so that the break cuts the path through z as
+    well. The copy's vd_diba_probe brings out fb, and output_net too where it
+    is not a port already.
+    """
+    text = re.sub(r"\n\+", " ", Path(source).read_text())
+    lines = body(text)
+    changed = list(lines)
+    moved = 0
+    entries = devices_of(lines)
+    instances = [entry for entry in entries if entry[2] in ("mi_ota", "mi_ota_gm")]
+    if instances:
+        for name, nets, model, index in instances:
+            if len(nets) > 3 and nets[2] == input_net and nets[3] == output_net:
+                fields = lines[index].split()
+                fields[4] = "fb"
+                changed[index] = " ".join(fields)
+                moved += 1
+    else:
+        gate = gate_net(entries, input_net)
+        for name, nets, model, index in entries:
+            fields = lines[index].split()
+            if model == MIM and nets == [gate, output_net]:
+                fields[2] = "fb"
+            elif model == "sky130_fd_pr__pfet_01v8_lvt" and len(nets) == 4 and stack_end(nets, output_net):
+                fields[1 + nets.index(output_net)] = "fb"
+            else:
+                continue
+            changed[index] = " ".join(fields)
+            moved += 1
+    if moved == 0:
+        raise BenchError(f"no feedback element runs from {output_net} to the gate that sums {input_net}")
+
+    # cut Rset from the output as well
+    if resistor:
+        first = rset_chain(lines, start=output_net)[0]
+        index = lines.index(first)
+        fields = lines[index].split()
+        fields[1 + [net.lower() for net in fields[1:3]].index(output_net)] = "fb"
+        changed[index] = " ".join(fields)
+        moved += 1
+
+    # rename the subcircuit and add its ports
+    header = changed[0].split()
+    ports = [port.lower() for port in header[2:]]
+    extra = ["fb"] if output_net in ports else [output_net, "fb"]
+    changed[0] = " ".join([header[0], "vd_diba_probe", *header[2:], *extra])
+    changed[-1] = ".ends vd_diba_probe"
+    probed = text.replace("\n".join(lines), "\n".join(changed))
+    if probed == text:
+        raise BenchError("the vd_diba subcircuit could not be replaced in the netlist copy")
+    Path(target).write_text(probed)
+    print(f"note: moved {moved} feedback elements from {output_net} to fb", flush=True)
+    return target
+
+
+# ---------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------
+
+def transfer(path, names, x_of, y_of):
+    """Fit of a transfer over the last period of the triangle, rising and falling halves apart.
+
+    Points within SETTLE of a turn of the triangle are left out, because the loop
+    is still settling there.
+    """
+    time, data = measure.read_wrdata(path, names, complex_data=False)
+    time, x, y = last_period(time, time, x_of(data), y_of(data))
+    period = 1 / SWEEP_FREQUENCY
+    phase = np.mod(time + period / 4, period / 2)
+    keep = (phase > SETTLE * period) & (phase < (0.5 - SETTLE) * period)
+    rising = np.mod(time + period / 4, period) < period / 2
+    direction = np.where(rising, 1.0, -1.0)
+    line = measure.transfer_line(x[keep], y[keep], SWEEP, direction[keep])
+    return line
+
+
+def bench_gm():
+    setting = mi_ota.environment()
+    half = SWEEP / 2
+    sources = (f"vvp vp cm dc 0 ac 0.5 {triangle(half)}\nvvn vn cm dc 0 ac 0.5 180 {triangle(-half)}\n"
+               f"vz z cm dc 0")
+    analysis = (f"op\n{sweep_transient()}\nwrdata gm.txt i(vz) v(vp) v(vn)\n"
+                f"ac dec 40 10 1meg\nwrdata gm_ac.txt i(vz)")
+    _, folder = run_deck("gm", sources, pins(v="cm"), analysis)
+    line = transfer(folder / "gm.txt", ["iz", "vp", "vn"], lambda data: data["vp"] - data["vn"],
+                    lambda data: data["iz"])
+    chain = rset_chain(body(Path(setting["SIGNOFF_NETLIST"]).read_text()))
+    rset = rset_ohm(chain, setting["SIGNOFF_HEADER"], design()["vcm"], folder)
+    print(f"note: gm {line['slope'] * 1e6:.4g} uS, Rset {rset / 1e3:.2f} kOhm from {len(chain)} segments",
+          flush=True)
+    figure("gm_us", line["slope"] * 1e6)
+    figure("rset_kohm", rset / 1e3)
+    figure("gm_rset", line["slope"] * rset)
+    figure("linearity_pct", line["linearity"] * 100)
+    figure("z_offset_na", line["offset"] * 1e9)
+
+    # read the phase lag at the edge
+    freq, data = measure.read_wrdata(folder / "gm_ac.txt", ["iz"], complex_data=True)
+    figure("lag_deg", -measure.phase_deg(freq, data["iz"], EDGE_HZ))
+
+
+def bench_difference():
+    half = SWEEP / 2
+    sources = (f"vvz z cm dc 0 ac 1 {triangle(half)}\nvvv v cm dc 0 {triangle(-half)}")
+    analysis = (f"op\n{sweep_transient()}\nwrdata difference.txt v(w) v(z) v(v) v(cm)\n"
+                f"ac dec 40 10 100meg\nwrdata gain.txt v(w) v(z)")
+    _, folder = run_deck("difference", sources, pins(vp="cm", vn="cm"), analysis)
+    line = transfer(folder / "difference.txt", ["w", "z", "v", "cm"], lambda data: data["z"] - data["v"],
+                    lambda data: data["w"] - data["cm"])
+    freq, data = measure.read_wrdata(folder / "gain.txt", ["w", "z"], complex_data=True)
+    figure("gain_error_pct", (line["slope"] - 1) * 100)
+    figure("difference_linearity_pct", line["linearity"] * 100)
+    figure("bandwidth_hz", measure.bandwidth_3db(freq, data["w"] / data["z"], 1e3))
+    figure("difference_lag_deg", -measure.phase_deg(freq, data["w"] / data["z"], EDGE_HZ))
+
+
+def bench_zout():
+    sources = "vz z cm dc 0 ac 1"
+    analysis = (f"op\nac lin 1 {ZOUT_FREQUENCY:g} {ZOUT_FREQUENCY:g}\nlet sink = real(i(vz))\n"
+                f"let charge = imag(i(vz))\nprint sink charge")
+    values, _ = run_deck("zout", sources, pins(vp="cm", vn="cm", v="cm"), analysis)
+    sink, charge = kit.require(values, "sink", "charge")
+    if not sink < 0:
+        raise BenchError(f"z takes {sink:.3g} A/V from the source that drives it, so its resistance is not positive")
+    resistance = -1 / sink
+    figure("zout_mohm", resistance / 1e6)
+    figure("zout_r0", resistance / R0)
+    figure("z_capacitance_ff", -charge / (2 * math.pi * ZOUT_FREQUENCY) * 1e15)
+
+
+def bench_supply():
+    data = design()
+    sources = "vz z cm dc 0"
+    analysis = f"op\nlet supply = -i(vdd) - {2 * data['ibias']}\nprint supply"
+    values, _ = run_deck("supply", sources, pins(vp="cm", vn="cm", v="cm"), analysis)
+    figure("current_ua", kit.require(values, "supply")[0] * 1e6)
+
+
+def loop_bench(name, input_net, output_net, extra, resistor, z_load):
+    setting = mi_ota.environment()
+    folder = Path(setting["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    probed = break_loop(setting["SIGNOFF_NETLIST"], folder / f"{name}.spice", input_net, output_net, resistor)
+    sources = f"{z_load}\nvinject fb {output_net} dc 0 ac 1\niinject 0 fb dc 0 ac 0"
+    analysis = (f"op\nset numdgt=15\n{LOOP_SWEEP}\nwrdata loop.txt v({output_net}) v(fb)\n"
+                f"alter @vinject[acmag]=0\nalter @iinject[acmag]=1\n"
+                f"{LOOP_SWEEP}\nwrdata inject.txt i(vinject) v({output_net}) v(fb)")
+    instance = pins(vp="cm", vn="cm", v="cm") + " " + " ".join(extra)
+    _, run_folder = run_deck(name, sources, instance, analysis, cell="vd_diba_probe", netlist=probed)
+    _, _, crossing = mi_ota.injection_crossing(run_folder / "loop.txt", run_folder / "inject.txt")
+    figure("unity_hz", crossing["unity_hz"])
+    figure("phase_margin_deg", crossing["phase_margin_deg"])
+
+
+def bench_loop_gm():
+    # break the transconductor's output before it splits into its CG feedback and Rset
+    # z sits on a ladder node (the first shunt capacitor with a termination),
+    # because through Rset and z the positive gate closes a second path.
+    print("note: OTA1 loop broken at x ahead of its CG feedback and Rset, voltage then current injection",
+          flush=True)
+    node = f"rnode z cm {R0:g}\ncnode z cm {LADDER_NODE_C:g}"
+    loop_bench("loop_gm", "vn", "x", ["x", "fb"], True, node)
+
+
+def bench_loop_difference():
+    # break the differencing loop at its feedback input
+    print("note: OTA2 loop broken between w and its CG feedback, voltage then current injection", flush=True)
+    loop_bench("loop_difference", "v", "w", ["fb"], False, "vz z cm dc 0")
+
+
+def swing_sources():
+    """v+ and v- in antiphase with SWING_INPUT peak to peak between them, and z in phase with v+."""
+    # each input carries half the differential amplitude, a quarter of the peak-to-peak
+    half = SWING_INPUT / 4
+    return (f"vvp vp cm dc 0 sin(0 {half:g} {SWING_FREQUENCY:g})\n"
+            f"vvn vn cm dc 0 sin(0 {-half:g} {SWING_FREQUENCY:g})\n"
+            f"vz z cm dc 0 sin(0 {SWING_NODE:g} {SWING_FREQUENCY:g})")
+
+
+def bench_swing():
+    # swing the inputs and z together
+    # x then carries the differential input on top of the node swing of z.
+    setting = mi_ota.environment()
+    devices = mi_ota.amplifying_devices(body(Path(setting["SIGNOFF_NETLIST"]).read_text()))
+    sources = swing_sources()
+    vectors = []
+    for name, model in devices:
+        inner = f"@m.xdut.{name}.m{model}"
+        vectors += [f"{inner}[vds]", f"{inner}[vdsat]"]
+    period = 1 / SWING_FREQUENCY
+    transient = f"tran {period / 200:.6g} {3 * period:.6g} {period:.6g} {period / 200:.6g}"
+    analysis = f"save {' '.join(vectors)}\n{transient}\nwrdata swing.txt {' '.join(vectors)}"
+    _, folder = run_deck("swing", sources, pins(v="cm"), analysis)
+    names = [f"{name}.{part}" for name, _ in devices for part in ("vds", "vdsat")]
+    time, data = measure.read_wrdata(folder / "swing.txt", names, complex_data=False)
+    # take the magnitude, because extraction may name either diffusion the drain
+    vds = {name: abs(data[f"{name}.vds"]) for name, _ in devices}
+    vdsat = {name: data[f"{name}.vdsat"] for name, _ in devices}
+    margin, device, when = measure.min_saturation_margin(time, vds, vdsat)
+    print(f"note: least margin in {device} at {when * 1e6:.1f} us of {len(devices)} devices", flush=True)
+    figure("sat_margin_mv", margin * 1e3)
+
+
+BENCHES = {"gm": bench_gm, "difference": bench_difference, "zout": bench_zout, "supply": bench_supply,
+           "loop_gm": bench_loop_gm, "loop_difference": bench_loop_difference, "swing": bench_swing}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: vd_diba.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except (BenchError, kit.SpiceError, kit.KitError, measure.MeasureError) as error:
+        print(f"vd_diba {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

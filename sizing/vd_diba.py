@@ -1,0 +1,196 @@
+# VD-DIBA sizing and schematic
+
+import argparse
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+from benches import measure
+
+from . import budget, devices, kit, mi_ota
+from .devices import SizingError
+
+PORTS = ["vp", "vn", "z", "v", "w", "vcm", "ib1", "ib2", "vdd", "vss"]
+MI_OTA_JSON = kit.ROOT / "build" / "mi_ota" / "mi_ota.json"
+RSET_SEGMENT_MAX = 20.0
+# the layout places two units of up to 6 um beside each gate array
+TILT_SIDES = [round(2.0 + 0.1 * step, 1) for step in range(41)]
+
+# Transconductor: v+ and z on the positive gate, v- and x on the negative gate,
+# so that the loop holds x - z at v+ - v- and Rset carries the difference into z.
+# Differencing unit: z and VCM on the positive gate, v and w on the negative gate.
+CONNECTIONS = {
+    "xota1": ("mi_ota_gm", ["vp", "z", "vn", "x", "x", "ib1", "vdd", "vss"]),
+    "xota2": ("mi_ota", ["z", "vcm", "v", "w", "w", "ib2", "vdd", "vss"]),
+}
+
+
+def log(message):
+    print(f"sizing vd_diba: {message}", flush=True)
+
+
+def read_mi_ota(path=MI_OTA_JSON):
+    try:
+        design = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path} is missing; size mi_ota first")
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path} cannot be read: {error}")
+    for key in ("cell", "ports", "vcm", "ibias", "currents", "pair", "devices", "capacitors"):
+        if key not in design:
+            raise SizingError(f"{path} has no {key}")
+    if design["cell"] != "mi_ota" or design["ports"] != mi_ota.PORTS:
+        raise SizingError(f"{path} holds cell {design['cell']!r} with ports {design['ports']}, "
+                          f"not mi_ota with {mi_ota.PORTS}")
+    return design
+
+
+def check_current(base, limit=budget.VD_DIBA_CURRENT_MAX):
+    """Tail and output currents of the two OTAs against the budget of one VD-DIBA."""
+    each = base["currents"]["tail"] + base["currents"]["output"]
+    if 2 * each > limit * (1 + 1e-9):
+        raise SizingError(f"two OTAs of {each * 1e9:.0f} nA take {2 * each * 1e9:.0f} nA, over the "
+                          f"{limit * 1e9:.0f} nA budget")
+    log(f"two OTAs of {each * 1e9:.0f} nA: {2 * each * 1e9:.0f} nA against {limit * 1e9:.0f} nA")
+    return 2 * each
+
+
+def rset_segments(length, longest=RSET_SEGMENT_MAX):
+    """Equal segments on the 0.01 um grid, none longer than longest, that add up to at least length."""
+    if not length > 0:
+        raise SizingError(f"Rset length {length} um must be positive")
+    segments = max(1, math.ceil(length / longest - 1e-9))
+    return segments, round(math.ceil(length / segments / 0.01 - 1e-9) * 0.01, 2)
+
+
+def size_rset(resistance=budget.R0):
+    length = devices.resistor_length(resistance)
+    segments, segment = rset_segments(length)
+    log(f"Rset {resistance / 1e3:.0f} kOhm at tt: {length:.2f} um of res_xhigh_po, {segments} segments of "
+        f"{segment} um")
+    return {"length": length, "segments": segments, "segment_l": segment}
+
+
+def gate_tilt(cg, extra, cgg):
+    """Weight of x over that of z on the transconductor's gates with the trim capacitors.
+
+    Each gate takes two extras: the negative gate one from v- and one from x,
+    the positive gate one from v+ and one to vss. Both gates then hold
+    2 CG + 2 extra + cgg, v+ and v- keep equal weights, and so do v- and x, so
+    gm stays 1/Rset while z weighs less than x.
+    """
+    return extra / (2 * cg + 2 * extra + cgg)
+
+
+def pick_tilt(capacitance, cg, cgg, target=budget.GATE_TILT, sides=TILT_SIDES):
+    """Smallest MIM side whose tilt reaches the target.
+
+    capacitance(side) gives a unit's value. The pair's cgg is the largest of the
+    corners, where the extra capacitors weigh least.
+    """
+    for side in sorted(sides):
+        tilt = gate_tilt(cg, capacitance(side), cgg)
+        if tilt >= target:
+            return {"side": side, "tilt": tilt}
+    raise SizingError(f"no MIM side up to {max(sides)} um tilts the gate by {target:.1%}")
+
+
+def size_tilt(base):
+    """Trim capacitors of the transconductor's gates."""
+    cg_entry = base["capacitors"]["cn2"]
+    cg = cg_entry["m"] * devices.mim_capacitance(cg_entry["side"], cg_entry["side"])
+    points = {corner: mi_ota.operating_point(base, corner) for corner in mi_ota.CORNERS}
+    corner = max(points, key=lambda name: points[name]["m2"]["cgg"])
+    cgg = points[corner]["m2"]["cgg"]
+    pick = pick_tilt(lambda side: devices.mim_capacitance(side, side), cg, cgg)
+    log(f"gate tilt: four {pick['side']} um MIM units give x {pick['tilt']:.2%} more weight than z "
+        f"(CG {cg * 1e15:.0f} fF, pair cgg {cgg * 1e15:.0f} fF at {corner})")
+    return pick
+
+
+def assemble_ota(base, tilt):
+    """mi_ota_gm: mi_ota with a trim capacitor from inp1, inn1 and inn2 onto their gates and one from gp to vss."""
+    ota = copy.deepcopy(base)
+    ota["cell"] = "mi_ota_gm"
+    unit = {"side": tilt["side"], "m": 1}
+    ota["capacitors"].update({
+        "cp1t": {"top": "gp", "bottom": "inp1", **unit},
+        "cpv": {"top": "gp", "bottom": "vss", **unit},
+        "cn1t": {"top": "gn", "bottom": "inn1", **unit},
+        "cn2t": {"top": "gn", "bottom": "inn2", **unit},
+    })
+    ota["tilt"] = tilt
+    return ota
+
+
+def assemble(base, rset, current):
+    return {
+        "cell": "vd_diba",
+        "ports": PORTS,
+        "vcm": base["vcm"],
+        "ibias": base["ibias"],
+        "current": current,
+        "instances": {name: {"cell": cell, "pins": dict(zip(mi_ota.PORTS, nets))}
+                      for name, (cell, nets) in CONNECTIONS.items()},
+        "resistors": {"rset": {"a": "x", "b": "z", "sub": "vss", "w": 0.35, "l": rset["segment_l"],
+                               "segments": rset["segments"]}},
+        "rset": rset,
+    }
+
+
+def schematic(design):
+    lines = ["* vd_diba, written by sizing/vd_diba.py", f".subckt vd_diba {' '.join(design['ports'])}"]
+
+    # the two OTAs
+    for name, instance in design["instances"].items():
+        nets = " ".join(instance["pins"][port] for port in mi_ota.PORTS)
+        lines.append(f"X{name[1:]} {nets} {instance['cell']}")
+
+    # Rset segments from x to z
+    for name, resistor in design["resistors"].items():
+        nets = mi_ota.resistor_nodes(name, resistor)
+        for index in range(len(nets) - 1):
+            lines.append(f"X{name}_{index + 1} {nets[index]} {nets[index + 1]} {resistor['sub']} "
+                         f"{mi_ota.RESISTOR} l={resistor['l']:g}")
+    lines.append(".ends vd_diba")
+    return "\n".join(lines) + "\n"
+
+
+def ota_schematic(ota):
+    return mi_ota.schematic(ota, writer="sizing/vd_diba.py")
+
+
+def size(base):
+    current = check_current(base)
+
+    # check the pair's headroom at the shared VCM
+    tails = mi_ota.check_tail(base["pair"], base["currents"]["tail"] / 2, base["vcm"])
+    ota = assemble_ota(base, size_tilt(base))
+    design = assemble(base, size_rset(), current)
+    design["headroom"] = {"tail_ss_cold": tails["ss_cold"], "tail_sf_cold": tails["sf_cold"]}
+    return ota, design
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the VD-DIBA")
+    parser.add_argument("out", type=Path, help="folder for vd_diba.spice and vd_diba.json")
+    parser.add_argument("--mi-ota", type=Path, default=MI_OTA_JSON, help="sizing of mi_ota")
+    options = parser.parse_args(argv)
+    try:
+        ota, design = size(read_mi_ota(options.mi_ota))
+    except (SizingError, kit.KitError, kit.SpiceError, measure.MeasureError) as error:
+        print(f"sizing vd_diba: {error}", file=sys.stderr)
+        return 1
+    options.out.mkdir(parents=True, exist_ok=True)
+    (options.out / "mi_ota_gm.spice").write_text(ota_schematic(ota))
+    (options.out / "mi_ota_gm.json").write_text(json.dumps(ota, indent=1) + "\n")
+    (options.out / "vd_diba.spice").write_text(schematic(design))
+    (options.out / "vd_diba.json").write_text(json.dumps(design, indent=1) + "\n")
+    log(f"wrote the mi_ota_gm and vd_diba schematics and json in {options.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

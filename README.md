@@ -2,7 +2,7 @@
 
 agate-ladder is a 4th-order elliptic lowpass ladder filter with no inductors, for the baseband of a microwatt wake-up receiver, together with the Tcl library of Magic layout primitives that it is built from. It is designed on SKY130 with nfet_01v8_lvt and pfet_01v8_lvt devices, cap_mim_m3_1 capacitors and res_xhigh_po resistors, and it runs from 1.2 V. Each inductor of the ladder is a floating simulated inductor of two VD-DIBAs and one grounded capacitor, and each VD-DIBA is made of two multiple-input OTAs.
 
-The first cell, the multiple-input OTA (mi_ota), is built from sizing to layout and signed off. Nine small test cells of the primitive library are signed off with it, so that the sign-off run judges the primitives' DRC and LVS. The other cells, the faults, the views and the studies of the specification are not built yet, and each of them stands as a row in signoff/pending.
+Three blocks are built from sizing to layout and signed off: the multiple-input OTA (mi_ota), the VD-DIBA (vd_diba, with its transconductor mi_ota_gm) and the bias reference (bias). Nine small test cells of the primitive library are signed off with them, so that the sign-off run judges the primitives' DRC and LVS. The other cells, the faults, the views and the studies of the specification are not built yet, and each of them stands as a row in signoff/pending, together with the figures that are not met yet.
 
 ## Set-up and use
 
@@ -34,10 +34,10 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that 
 | --- | --- |
 | sizing/ | Python sizing of every device from the budgets and the kit's models, and the schematic writer |
 | layout/primitives/ | the Magic primitive library (mirror, common-centroid pair, capacitor array, pseudo-resistor, guard ring), its tests and the scripts of its test cells |
-| layout/cells/ | one Magic script for each cell |
+| layout/cells/ | one Magic script for each cell, and ota.tcl, the library that draws an OTA from its sizing |
 | benches/ | ngspice decks of the benches, their scripts and the measurement library |
 | signoff/ | ladder.toml, the locked ladder.limits.toml, and pending |
-| doc/ | the design review, the floorplan and cell notes |
+| doc/ | the design review, the floorplan and a note for each cell (mi_ota, vd_diba, bias) |
 | tests/cases/ | own test inputs: the schematics of the primitive test cells and the measurement library's fixture deck |
 
 The specification's limits and corners are locked in signoff/ladder.limits.toml, which is a copy of the project's lock and must not be edited. The project's own rows for each cell are in signoff/ladder.toml.
