@@ -177,8 +177,8 @@ Findings
      - The swing bench drives z and the inputs together.
      - ``vd_diba_sat_margin``; the crossing runs (``unbuilt:review:R8``).
    * - V5
-     - z carries about 0.74 pF (OTA1's own term and two CG inputs), about 5% of a
-       simulator capacitor.
+     - z carries 0.8 to 1.2 pF on the extracted netlist (OTA1's own term and two
+       CG inputs), 5 to 9% of a simulator capacitor.
      - low
      - The ladder sizing subtracts the measured capacitance from the capacitors
        on z nodes.

@@ -262,9 +262,11 @@ row's limit. Mismatch rows are drawn at tt with ten fixed seeds.
      - 11,387 um2 (95.58 x 119.13 um)
      -
 
-The z output capacitance reads about 0.74 pF at tt on the schematic
-(``z_capacitance_ff``), which the ladder sizing must take from the capacitors on
-z nodes.
+The z output capacitance (``z_capacitance_ff`` of vd_diba_zout, no row) reads
+0.83 pF at tt and from 0.82 pF (ff_hot) to 1.18 pF (fs_hot) over the corners in
+the same run, against 0.74 pF at tt on the schematic. It is the two CG inputs on
+z and the part of OTA1 that falls with its gain, and the ladder sizing must take
+it from the capacitors on z nodes.
 
 The two differencing rows are not met and stand in signoff/pending. OTA2 is the
 mi_ota as signed off, whose Miller capacitor was sized for the 1 pF load of its

@@ -15,7 +15,7 @@ from .devices import SizingError
 PORTS = ["vp", "vn", "z", "v", "w", "vcm", "ib1", "ib2", "vdd", "vss"]
 MI_OTA_JSON = kit.ROOT / "build" / "mi_ota" / "mi_ota.json"
 RSET_SEGMENT_MAX = 20.0
-# the layout places two units of up to 6 um beside each gate array
+# Stop at 6 um, the largest unit of which the layout fits two beside a gate array
 TILT_SIDES = [round(2.0 + 0.1 * step, 1) for step in range(41)]
 
 # Transconductor: v+ and z on the positive gate, v- and x on the negative gate,
