@@ -273,10 +273,14 @@ mi_ota as signed off, whose Miller capacitor was sized for the 1 pF load of its
 own benches. With a simulator's load on w, 750 kOhm to a large capacitor and the
 0.5 pF of the next input, its loop keeps 76 to 93 degrees of margin, and its unity
 frequency stays near 1 MHz, so w lags Vz - Vv by 1.45 to 1.72 degrees at 20 kHz.
-The mi_ota loop model, run with a 0.6 pF load, puts the lag near 0.8 degrees and
-the margin at 65 degrees or more with a Miller capacitor of 9 um against 11.1 um.
-That is not done here, because the mi_ota rows at 1 pF would then fail in the
-same cell, so the differencing unit needs an OTA of its own.
+The mi_ota loop model was run with a 0.6 pF load and a Miller capacitor of 9 to
+11.1 um. With 9 um it gives a lag of 0.77 to 0.84 degrees and a margin of 62 to
+82 degrees. For the present 11.1 um, though, the model reads the lag 0.3 to 0.46
+degrees under and the margin 6 to 7 degrees over the extracted netlist, so 9 um
+would give about 1.1 to 1.3 degrees at about 55 degrees of margin, which meets
+neither row with room. A faster differencing unit therefore needs more current
+in its own OTA, or a second stage that the mi_ota does not have, and the rows
+stay open until then.
 
 The saturation margin is least in the copy m3 of the mirror of OTA1 at fs_hot
 and in the tail source mt of OTA1 at ss_cold, the same devices that bound the
