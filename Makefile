@@ -56,7 +56,8 @@ build/bias/bias.spice build/bias/bias.json &: sizing/bias.py sizing/mi_ota.py si
 		sizing/budget.py signoff/ladder.limits.toml | $(VENV)/ready
 	$(PYTHON) -m sizing.bias build/bias
 
-build/bias/bias.gds: build/bias/bias.json layout/cells/bias.tcl layout/primitives/primitives.tcl
+build/bias/bias.gds: build/bias/bias.json layout/cells/bias.tcl layout/cells/ota.tcl \
+		layout/primitives/primitives.tcl
 	cd build/bias && $(MAGIC) $(CURDIR)/layout/cells/bias.tcl < /dev/null
 
 build/primitives/%.gds: layout/primitives/tests/cells/%.tcl layout/primitives/tests/cells/cell.tcl \

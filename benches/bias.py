@@ -1,16 +1,13 @@
 # Bias reference benches
 
-import json
-import math
-import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import mi_ota  # noqa: E402
+from benches.mi_ota import BenchError, figure  # noqa: E402
 from sizing import bias, kit  # noqa: E402
-from sizing.devices import SizingError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "build" / "bias" / "bias.json"
@@ -28,20 +25,9 @@ DIP_EDGE = 1e-6
 DIP_HOLD = 20e-6
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"environment lacks {', '.join(missing)}")
-    setting = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(setting[name]).is_file():
-            raise BenchError(f"{name} names {setting[name]}, which is missing")
-        setting[name] = str(Path(setting[name]).resolve())
+    # take vdd as a number, because the transients ramp and dip it
+    setting = mi_ota.environment(["SIGNOFF_CORNER"])
     try:
         setting["vdd"] = float(setting["SIGNOFF_VDD"])
     except ValueError:
@@ -50,16 +36,7 @@ def environment():
 
 
 def design(path=DESIGN):
-    try:
-        data = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path} is missing; run make first")
-    except json.JSONDecodeError as error:
-        raise BenchError(f"{path} cannot be read: {error}")
-    for key in ("codes", "load", "current"):
-        if key not in data:
-            raise BenchError(f"{path} has no {key}")
-    return data
+    return mi_ota.read_design(path, ("codes", "load", "current"))
 
 
 def corner_code(data, corner):
@@ -73,23 +50,14 @@ def corner_code(data, corner):
     return code
 
 
-def subckt(text, name="bias"):
-    """Lines of one subcircuit, with continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    found = re.findall(rf"^\.subckt\s+{name}\b.*?^\.ends\b.*?$", joined, re.M | re.S | re.I)
-    if len(found) != 1:
-        raise BenchError(f"the netlist holds {len(found)} subcircuits {name}, not one")
-    return found[0].splitlines()
+def subckt(text):
+    return mi_ota.subckt(text, "bias")
 
 
 def startup_devices(lines, net=bias.KICK):
     """MOS devices with the kick net on a terminal: the start-up pull-down and its clear device."""
     found = []
-    for line in lines:
-        fields = line.split()
-        if not fields or not fields[0].lower().startswith("x"):
-            continue
-        model = next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
+    for fields, model in mi_ota.device_fields(lines):
         if model != NFET or len(fields) < 6:
             continue
         if net in (field.lower() for field in fields[1:4]):
@@ -115,12 +83,6 @@ def branch_probe(names):
     """Save lines and the sum of the drain currents of the start-up devices."""
     vectors = [f"@m.xdut.{name}.m{NFET}[id]" for name in names]
     return "save all " + " ".join(vectors), " + ".join(f"abs({vector})" for vector in vectors)
-
-
-def figure(name, value):
-    if not math.isfinite(value):
-        raise BenchError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def prepare():
@@ -272,15 +234,7 @@ BENCHES = {"supply": bench_supply, "startup_fast": bench_startup_fast, "startup_
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: bias.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[argv[0]]()
-    except (BenchError, SizingError, kit.SpiceError, kit.KitError) as error:
-        print(f"bias {argv[0]}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return mi_ota.dispatch(argv, BENCHES, "bias")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 # Multiple-input OTA benches
 
-import json
 import math
 import os
 import re
@@ -13,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure
 from sizing import kit
+from sizing.devices import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "build" / "mi_ota" / "mi_ota.json"
@@ -31,8 +31,9 @@ class BenchError(RuntimeError):
     pass
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+def environment(extra=()):
+    """Settings of the sign-off run, with the variables in extra also required."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", *extra]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"environment lacks {', '.join(missing)}")
@@ -44,26 +45,30 @@ def environment():
     return setting
 
 
+def read_design(path, keys):
+    return kit.read_json(path, keys, BenchError, "run make first")
+
+
 def design():
-    try:
-        data = json.loads(DESIGN.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{DESIGN} is missing; run make first")
-    except json.JSONDecodeError as error:
-        raise BenchError(f"{DESIGN} cannot be read: {error}")
-    for key in ("vcm", "ibias", "stacks"):
-        if key not in data:
-            raise BenchError(f"{DESIGN} has no {key}")
-    return data
+    return read_design(DESIGN, ("vcm", "ibias", "stacks"))
 
 
 def subckt(text, name):
-    """Lines of one subcircuit, with continuation lines joined."""
+    """Lines of the one subcircuit name, with continuation lines joined."""
     joined = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b.*?$", joined, re.M | re.S | re.I)
-    if not match:
-        raise BenchError(f"the netlist has no subcircuit {name}")
-    return match.group(0).splitlines()
+    found = re.findall(rf"^\.subckt\s+{name}\b.*?^\.ends\b.*?$", joined, re.M | re.S | re.I)
+    if len(found) != 1:
+        amount = f"{len(found)} subcircuits" if found else "no subcircuit"
+        raise BenchError(f"the netlist holds {amount} {name}, not one")
+    return found[0].splitlines()
+
+
+def device_fields(lines):
+    """Fields and kit model of every device line of a subcircuit."""
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            yield fields, next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
 
 
 def amplifying_devices(lines):
@@ -74,11 +79,7 @@ def amplifying_devices(lines):
     their diffusions, which extraction may name either drain or source.
     """
     found = []
-    for line in lines:
-        fields = line.split()
-        if not fields or not fields[0].lower().startswith("x"):
-            continue
-        model = next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
+    for fields, model in device_fields(lines):
         if model not in ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"):
             continue
         drain, gate, source, bulk = (field.lower() for field in fields[1:5])
@@ -238,27 +239,36 @@ def bench_supply():
     figure("current_ua", current * 1e6)
 
 
-def swing_transient():
-    period = 1 / SWING_FREQUENCY
+def swing_transient(frequency=SWING_FREQUENCY):
+    period = 1 / frequency
     return f"tran {period / 200:.6g} {SWING_PERIODS * period:.6g} {period:.6g} {period / 200:.6g}"
+
+
+def swing_analysis(devices, transient):
+    """Transient that writes vds and vdsat of every device of xdut to swing.txt."""
+    vectors = []
+    for name, model in devices:
+        inner = f"@m.xdut.{name}.m{model}"
+        vectors += [f"{inner}[vds]", f"{inner}[vdsat]"]
+    return f"save {' '.join(vectors)}\n{transient}\nwrdata swing.txt {' '.join(vectors)}"
+
+
+def least_margin(path, devices):
+    """Least saturation margin in the swing run, with its device and time."""
+    names = [f"{name}.{part}" for name, _ in devices for part in ("vds", "vdsat")]
+    time, data = measure.read_wrdata(path, names, complex_data=False)
+    # take the magnitude, because extraction may name either diffusion the drain
+    vds = {name: abs(data[f"{name}.vds"]) for name, _ in devices}
+    vdsat = {name: data[f"{name}.vdsat"] for name, _ in devices}
+    return measure.min_saturation_margin(time, vds, vdsat)
 
 
 def bench_swing(offset=0.0):
     setting = environment()
     devices = amplifying_devices(subckt(Path(setting["SIGNOFF_NETLIST"]).read_text(), "mi_ota"))
-    vectors = []
-    for name, model in devices:
-        inner = f"@m.xdut.{name}.m{model}"
-        vectors += [f"{inner}[vds]", f"{inner}[vdsat]"]
-    saves = "save " + " ".join(vectors)
-    analysis = f"{saves}\n{swing_transient()}\nwrdata swing.txt {' '.join(vectors)}"
+    analysis = swing_analysis(devices, swing_transient())
     _, folder = run_deck("mi_ota_follower.sp", "swing", analysis, offset=offset)
-    names = [f"{name}.{part}" for name, _ in devices for part in ("vds", "vdsat")]
-    time, data = measure.read_wrdata(folder / "swing.txt", names, complex_data=False)
-    # take the magnitude, because extraction may name either diffusion the drain
-    vds = {name: abs(data[f"{name}.vds"]) for name, _ in devices}
-    vdsat = {name: data[f"{name}.vdsat"] for name, _ in devices}
-    margin, device, when = measure.min_saturation_margin(time, vds, vdsat)
+    margin, device, when = least_margin(folder / "swing.txt", devices)
     print(f"note: least margin in {device} at {when * 1e6:.1f} us", flush=True)
     figure("sat_margin_mv", margin * 1e3)
 
@@ -317,16 +327,21 @@ BENCHES = {"loop": bench_loop, "follower": bench_follower, "supply": bench_suppl
            "gate": bench_gate}
 
 
-def main(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: mi_ota.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+def dispatch(argv, benches, cell):
+    """Run the bench that argv names from a cell's table of benches and give the exit status."""
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: {cell}.py {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[0]]()
-    except (BenchError, kit.SpiceError, kit.KitError, measure.MeasureError) as error:
-        print(f"mi_ota {argv[0]}: {error}", file=sys.stderr)
+        benches[argv[0]]()
+    except (BenchError, SizingError, kit.SpiceError, kit.KitError, measure.MeasureError) as error:
+        print(f"{cell} {argv[0]}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    return dispatch(argv, BENCHES, "mi_ota")
 
 
 if __name__ == "__main__":

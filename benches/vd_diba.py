@@ -1,6 +1,5 @@
 # VD-DIBA benches
 
-import json
 import math
 import re
 import sys
@@ -37,16 +36,7 @@ RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po\w*", re.I)
 
 
 def design():
-    try:
-        data = json.loads(DESIGN.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{DESIGN} is missing; run make first")
-    except json.JSONDecodeError as error:
-        raise BenchError(f"{DESIGN} cannot be read: {error}")
-    for key in ("vcm", "ibias", "ports"):
-        if key not in data:
-            raise BenchError(f"{DESIGN} has no {key}")
-    return data
+    return mi_ota.read_design(DESIGN, ("vcm", "ibias", "ports"))
 
 
 def pins(**nets):
@@ -376,21 +366,9 @@ def bench_swing():
     # x then carries the differential input on top of the node swing of z.
     setting = mi_ota.environment()
     devices = mi_ota.amplifying_devices(body(Path(setting["SIGNOFF_NETLIST"]).read_text()))
-    sources = swing_sources()
-    vectors = []
-    for name, model in devices:
-        inner = f"@m.xdut.{name}.m{model}"
-        vectors += [f"{inner}[vds]", f"{inner}[vdsat]"]
-    period = 1 / SWING_FREQUENCY
-    transient = f"tran {period / 200:.6g} {3 * period:.6g} {period:.6g} {period / 200:.6g}"
-    analysis = f"save {' '.join(vectors)}\n{transient}\nwrdata swing.txt {' '.join(vectors)}"
-    _, folder = run_deck("swing", sources, pins(v="cm"), analysis)
-    names = [f"{name}.{part}" for name, _ in devices for part in ("vds", "vdsat")]
-    time, data = measure.read_wrdata(folder / "swing.txt", names, complex_data=False)
-    # take the magnitude, because extraction may name either diffusion the drain
-    vds = {name: abs(data[f"{name}.vds"]) for name, _ in devices}
-    vdsat = {name: data[f"{name}.vdsat"] for name, _ in devices}
-    margin, device, when = measure.min_saturation_margin(time, vds, vdsat)
+    analysis = mi_ota.swing_analysis(devices, mi_ota.swing_transient(SWING_FREQUENCY))
+    _, folder = run_deck("swing", swing_sources(), pins(v="cm"), analysis)
+    margin, device, when = mi_ota.least_margin(folder / "swing.txt", devices)
     print(f"note: least margin in {device} at {when * 1e6:.1f} us of {len(devices)} devices", flush=True)
     figure("sat_margin_mv", margin * 1e3)
 
@@ -400,15 +378,7 @@ BENCHES = {"gm": bench_gm, "difference": bench_difference, "zout": bench_zout, "
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: vd_diba.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[argv[0]]()
-    except (BenchError, kit.SpiceError, kit.KitError, measure.MeasureError) as error:
-        print(f"vd_diba {argv[0]}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return mi_ota.dispatch(argv, BENCHES, "vd_diba")
 
 
 if __name__ == "__main__":

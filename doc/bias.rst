@@ -176,7 +176,7 @@ Layout
 ------
 
 ``layout/cells/bias.tcl`` builds build/bias/bias.gds from bias.json with the
-primitive library. The cell is 155.3 x 26.4 um (4,093 um2).
+primitive library and the drawing helpers of ``layout/cells/ota.tcl``. The cell is 155.3 x 26.4 um (4,093 um2).
 
 - The core's diode m3, the copy m4 and the nine outputs form one interdigitated
   PMOS mirror row in an n-tap ring. m3 is at the centre and m4 next to it. Each

@@ -1,7 +1,6 @@
 # Bias reference sizing and schematic
 
 import argparse
-import json
 import math
 import sys
 import tempfile
@@ -16,7 +15,6 @@ PORTS = ["vdd", "vss", "rsrc", *TAPS, *OUTPUTS]
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 NFET = devices.MODEL["nfet"]
 PFET = devices.MODEL["pfet"]
-RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
 # fixed geometry choices
@@ -363,21 +361,13 @@ def assemble(nmos, pmos, ratio, segments, side, nominal, codes):
 def schematic(design):
     lines = ["* bias, written by sizing/bias.py", f".subckt bias {' '.join(design['ports'])}"]
 
-    # transistors
-    for name, device in design["devices"].items():
-        model = devices.MODEL[device["kind"]]
-        lines.append(f"X{name} {device['d']} {device['g']} {device['s']} {device['b']} {model} "
-                     f"w={device['w']:g} l={device['l']:g} m={device['m']}")
-
-    # start-up capacitor, top plate first
-    for name, cap in design["capacitors"].items():
-        lines.append(f"X{name} {cap['top']} {cap['bottom']} {CAPACITOR} w={cap['side']:g} l={cap['side']:g} "
-                     f"m={cap['m']}")
+    # transistors and the start-up capacitor
+    lines += mi_ota.device_lines(design)
 
     # tapped resistor string
     resistor = design["resistor"]
     for segment in resistor["segments"]:
-        lines.append(f"X{segment['name']} {segment['a']} {segment['b']} {resistor['sub']} {RESISTOR} "
+        lines.append(f"X{segment['name']} {segment['a']} {segment['b']} {resistor['sub']} {mi_ota.RESISTOR} "
                      f"l={segment['l']:g}")
     lines.append(".ends bias")
     return "\n".join(lines) + "\n"
@@ -562,10 +552,8 @@ def main(argv=None):
     except (SizingError, kit.KitError, kit.SpiceError) as error:
         print(f"sizing bias: {error}", file=sys.stderr)
         return 1
-    options.out.mkdir(parents=True, exist_ok=True)
-    (options.out / "bias.spice").write_text(schematic(design))
-    (options.out / "bias.json").write_text(json.dumps(design, indent=1) + "\n")
-    log(f"wrote {options.out / 'bias.spice'} and {options.out / 'bias.json'}")
+    spice, data = kit.write_views(options.out, "bias", schematic(design), design)
+    log(f"wrote {spice} and {data}")
     return 0
 
 

@@ -1,5 +1,6 @@
 # Kit models and corners for sizing runs
 
+import json
 import os
 import re
 import subprocess
@@ -53,6 +54,34 @@ def corners(limits=LIMITS):
     if "tt" not in table:
         raise KitError(f"limits file {limits} has no tt corner")
     return table
+
+
+def read_json(path, keys, error, hint):
+    """Data of a json file, which must hold every one of keys.
+
+    A fault raises error, and a missing file names hint as its remedy.
+    """
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path} is missing; {hint}")
+    except json.JSONDecodeError as problem:
+        raise error(f"{path} cannot be read: {problem}")
+    for key in keys:
+        if key not in data:
+            raise error(f"{path} has no {key}")
+    return data
+
+
+def write_views(folder, cell, netlist, design):
+    """Write the schematic and the sizing of a cell into folder and give both paths."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = folder / f"{cell}.spice"
+    sizing = folder / f"{cell}.json"
+    schematic.write_text(netlist)
+    sizing.write_text(json.dumps(design, indent=1) + "\n")
+    return schematic, sizing
 
 
 def header(corner, kit=KIT, limits=LIMITS):

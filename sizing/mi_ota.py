@@ -1,7 +1,6 @@
 # Multiple-input OTA sizing and schematic
 
 import argparse
-import json
 import math
 import os
 import sys
@@ -540,27 +539,36 @@ def resistor_nodes(name, resistor):
     return [resistor["a"]] + [f"{name}_{index}" for index in range(1, count)] + [resistor["b"]]
 
 
-def schematic(design, writer="sizing/mi_ota.py"):
-    cell = design["cell"]
-    lines = [f"* {cell}, written by {writer}", f".subckt {cell} {' '.join(design['ports'])}"]
-
-    # transistors
+def device_lines(design):
+    """Schematic lines of the transistors, then of the capacitors with the top plate first."""
+    lines = []
     for name, device in design["devices"].items():
         model = devices.MODEL[device["kind"]]
         lines.append(f"X{name} {device['d']} {device['g']} {device['s']} {device['b']} {model} "
                      f"w={device['w']:g} l={device['l']:g} m={device['m']}")
-
-    # capacitors, top plate first
     for name, cap in design["capacitors"].items():
         lines.append(f"X{name} {cap['top']} {cap['bottom']} sky130_fd_pr__cap_mim_m3_1 "
                      f"w={cap['side']:g} l={cap['side']:g} m={cap['m']}")
+    return lines
+
+
+def string_lines(name, resistor):
+    """Schematic lines of the segments of a resistor string from end a to end b."""
+    nets = resistor_nodes(name, resistor)
+    return [f"X{name}_{index + 1} {nets[index]} {nets[index + 1]} {resistor['sub']} {RESISTOR} "
+            f"l={resistor['l']:g}" for index in range(len(nets) - 1)]
+
+
+def schematic(design, writer="sizing/mi_ota.py"):
+    cell = design["cell"]
+    lines = [f"* {cell}, written by {writer}", f".subckt {cell} {' '.join(design['ports'])}"]
+
+    # transistors and capacitors
+    lines += device_lines(design)
 
     # resistor strings
     for name, resistor in design["resistors"].items():
-        nets = resistor_nodes(name, resistor)
-        for index in range(len(nets) - 1):
-            lines.append(f"X{name}_{index + 1} {nets[index]} {nets[index + 1]} {resistor['sub']} {RESISTOR} "
-                         f"l={resistor['l']:g}")
+        lines += string_lines(name, resistor)
 
     # pseudo-resistor stacks
     for name, stack in design["stacks"].items():
@@ -584,10 +592,8 @@ def main(argv=None):
     except (SizingError, kit.KitError, kit.SpiceError, measure.MeasureError) as error:
         print(f"sizing mi_ota: {error}", file=sys.stderr)
         return 1
-    options.out.mkdir(parents=True, exist_ok=True)
-    (options.out / "mi_ota.spice").write_text(schematic(design))
-    (options.out / "mi_ota.json").write_text(json.dumps(design, indent=1) + "\n")
-    log(f"wrote {options.out / 'mi_ota.spice'} and {options.out / 'mi_ota.json'}")
+    spice, data = kit.write_views(options.out, "mi_ota", schematic(design), design)
+    log(f"wrote {spice} and {data}")
     return 0
 
 

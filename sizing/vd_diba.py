@@ -2,7 +2,6 @@
 
 import argparse
 import copy
-import json
 import math
 import sys
 from pathlib import Path
@@ -32,15 +31,8 @@ def log(message):
 
 
 def read_mi_ota(path=MI_OTA_JSON):
-    try:
-        design = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path} is missing; size mi_ota first")
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path} cannot be read: {error}")
-    for key in ("cell", "ports", "vcm", "ibias", "currents", "pair", "devices", "capacitors"):
-        if key not in design:
-            raise SizingError(f"{path} has no {key}")
+    keys = ("cell", "ports", "vcm", "ibias", "currents", "pair", "devices", "capacitors")
+    design = kit.read_json(path, keys, SizingError, "size mi_ota first")
     if design["cell"] != "mi_ota" or design["ports"] != mi_ota.PORTS:
         raise SizingError(f"{path} holds cell {design['cell']!r} with ports {design['ports']}, "
                           f"not mi_ota with {mi_ota.PORTS}")
@@ -150,10 +142,7 @@ def schematic(design):
 
     # Rset segments from x to z
     for name, resistor in design["resistors"].items():
-        nets = mi_ota.resistor_nodes(name, resistor)
-        for index in range(len(nets) - 1):
-            lines.append(f"X{name}_{index + 1} {nets[index]} {nets[index + 1]} {resistor['sub']} "
-                         f"{mi_ota.RESISTOR} l={resistor['l']:g}")
+        lines += mi_ota.string_lines(name, resistor)
     lines.append(".ends vd_diba")
     return "\n".join(lines) + "\n"
 
@@ -183,11 +172,8 @@ def main(argv=None):
     except (SizingError, kit.KitError, kit.SpiceError, measure.MeasureError) as error:
         print(f"sizing vd_diba: {error}", file=sys.stderr)
         return 1
-    options.out.mkdir(parents=True, exist_ok=True)
-    (options.out / "mi_ota_gm.spice").write_text(ota_schematic(ota))
-    (options.out / "mi_ota_gm.json").write_text(json.dumps(ota, indent=1) + "\n")
-    (options.out / "vd_diba.spice").write_text(schematic(design))
-    (options.out / "vd_diba.json").write_text(json.dumps(design, indent=1) + "\n")
+    kit.write_views(options.out, "mi_ota_gm", ota_schematic(ota), ota)
+    kit.write_views(options.out, "vd_diba", schematic(design), design)
     log(f"wrote the mi_ota_gm and vd_diba schematics and json in {options.out}")
     return 0
 

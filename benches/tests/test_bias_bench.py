@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches import bias as bench  # noqa: E402
+from benches.tests.bench_output import figures  # noqa: E402
 from sizing import bias, devices, kit  # noqa: E402
 
 DESIGN = ROOT / "build" / "bias" / "bias.json"
@@ -188,21 +189,6 @@ def run_bench(name, header, netlist, folder, corner):
     if result.returncode != 0:
         pytest.fail(f"the {name} bench exited {result.returncode}: {result.stderr.strip()[-400:]}")
     return figures(result.stdout)
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("note:"):
-            continue
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
-            pytest.fail(f"unparsed bench line {line!r}")
-        try:
-            found[match.group(1)] = float(match.group(2))
-        except ValueError:
-            pytest.fail(f"bench line {line!r} is not a number")
-    return found
 
 
 def test_unparsed_bench_line_fails():

@@ -3,7 +3,6 @@
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from benches.tests.bench_output import figures  # noqa: E402
 from sizing import devices, kit  # noqa: E402
 
 DESIGN = ROOT / "build" / "mi_ota" / "mi_ota.json"
@@ -65,24 +65,6 @@ def check_difference(name, bench, calculated, tolerance):
 
 def check_separate(name, bench, calculated):
     assert f"{bench:.6g}" != f"{calculated:.6g}", f"{name}: the second calculation repeats the bench figure"
-
-
-def figures(text, names):
-    found = {}
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("note:"):
-            continue
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
-            pytest.fail(f"unparsed bench line {line!r}")
-        try:
-            found[match.group(1)] = float(match.group(2))
-        except ValueError:
-            pytest.fail(f"bench line {line!r} is not a number")
-    missing = [name for name in names if name not in found]
-    if missing:
-        pytest.fail(f"the bench printed no {', '.join(missing)}")
-    return found
 
 
 # bench and operating point runs

@@ -49,7 +49,7 @@ proc ota::magicLayer {layer} {
     return [dict get {met1 metal1 met2 metal2 met3 metal3 met4 metal4} $layer]
 }
 
-# Paint a metal rectangle and record it for the track search
+# Paint a metal rectangle, record it for the track search and give it back
 proc ota::wire {net layer x1 y1 x2 y2} {
     lassign [lsort -real [list $x1 $x2]] x1 x2
     lassign [lsort -real [list $y1 $y2]] y1 y2
@@ -57,7 +57,9 @@ proc ota::wire {net layer x1 y1 x2 y2} {
         clear $net $layer $x1 $y1 $x2 $y2 [dict get $::ota::checked $layer]
     }
     paintBox [magicLayer $layer] $x1 $y1 $x2 $y2
-    lappend ::ota::shapes [list $net $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+    set rect [list $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+    lappend ::ota::shapes [list $net {*}$rect]
+    return $rect
 }
 
 # Refuse a rectangle that comes nearer than space to metal of another net
@@ -166,9 +168,8 @@ proc ota::riser {net x ys} {
     return [list met1 [expr {$x - 0.13}] [expr {$low - 0.16}] [expr {$x + 0.13}] [expr {$high + 0.16}]]
 }
 
-# Reach every rectangle from a riser at x and draw the riser through them all
-proc ota::trunk {net x rects} {
-    set ys {}
+# Reach every rectangle from a riser at x and draw the riser through them all and through ys
+proc ota::trunk {net x rects {ys {}}} {
     foreach rect $rects {
         lappend ys [reach $net $rect $x]
     }
@@ -262,6 +263,25 @@ proc ota::apart {first second} {
     return 1
 }
 
+# Create a cell and make it the edit cell
+proc ota::editCell {name} {
+    variable cell
+    set cell $name
+    cellname create $name
+    load $name
+    select top cell
+    edit
+}
+
+# Read a sizing file
+proc ota::readSizing {path} {
+    set file [open $path]
+    set design [json::json2dict [read $file]]
+    close $file
+    progress "read $path"
+    return $design
+}
+
 # Draw a primitive in a scratch cell to learn its size
 proc ota::measure {command args} {
     variable cell
@@ -310,18 +330,25 @@ proc ota::segmentContacts {instance} {
     return $contacts
 }
 
+# Draw a kit resistor segment at x y, leave it selected and give its width and height
+# Equal segments share one cell, and Magic refuses a cell on an exact copy
+# of itself, so two segments must not be drawn at one place.
+proc ota::resistor {name l x y} {
+    set corner [list [format %.3fum $x] [format %.3fum $y]]
+    box values {*}$corner {*}$corner
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 $name l $l guard 0
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    return [list [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+}
+
 # Place a kit resistor as upright segments from x at the generator's pitch, tops at top
 # The result gives the met1 contacts of every segment as {bottom top}, the
 # pitch and the size of a segment.
 proc ota::segments {prefix count l x top} {
     set contacts {}
     for {set i 1} {$i <= $count} {incr i} {
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 ${prefix}_$i l $l guard 0
-        select cell ${prefix}_$i
-        lassign [select bbox] x1 y1 x2 y2
-        set width [expr {($x2 - $x1) / 200.0}]
-        set height [expr {($y2 - $y1) / 200.0}]
+        lassign [resistor ${prefix}_$i $l 0 0] width height
 
         # Step the segments at the generator's own pitch for nx resistors
         set pitch [expr {$width + 0.48}]
@@ -342,9 +369,11 @@ proc ota::nodes {prefix count a b} {
     return [lappend nodes $b]
 }
 
-# Join resistor segments in series at alternate ends and record their contacts
+# Join resistor segments in series at alternate ends, record their contacts and give the joins
 # The first two segments are joined at firstJoin (top or bottom), so the
-# first node sits at the other end of the first segment.
+# first node sits at the other end of the first segment. Segments of two
+# lengths differ in height, so at the top the lower contact climbs to the
+# higher one first.
 proc ota::series {contacts nodes firstJoin} {
     set first [expr {$firstJoin eq "top" ? 1 : 0}]
     set i 0
@@ -354,16 +383,25 @@ proc ota::series {contacts nodes firstJoin} {
         keep [lindex $nodes $i] [list [lindex $pair [expr {1 - $end}]]]
         incr i
     }
+    set joins {}
     for {set i 1} {$i < [llength $contacts]} {incr i} {
+        set net [lindex $nodes $i]
         set end [expr {$i % 2 ? $first : 1 - $first}]
         lassign [lindex $contacts [expr {$i - 1}] $end] layer x1 y1 x2 y2
         lassign [lindex $contacts $i $end] layer a1 b1 a2 b2
         if {$end} {
-            wire [lindex $nodes $i] met1 $x1 [expr {$y2 - 0.3}] $a2 $y2
+            if {$y2 < $b2} {
+                wire $net met1 $x1 $y1 $x2 $b2
+            } elseif {$b2 < $y2} {
+                wire $net met1 $a1 $b1 $a2 $y2
+            }
+            set high [expr {max($y2, $b2)}]
+            lappend joins [wire $net met1 $x1 [expr {$high - 0.3}] $a2 $high]
         } else {
-            wire [lindex $nodes $i] met1 $x1 $y1 $a2 [expr {$y1 + 0.3}]
+            lappend joins [wire $net met1 $x1 $y1 $a2 [expr {$y1 + 0.3}]]
         }
     }
+    return $joins
 }
 
 # Read an entry of the sizing and check the nets that the floorplan routes
@@ -386,10 +424,15 @@ proc ota::same {first second keys} {
     return 1
 }
 
-proc ota::portLabel {name rect} {
+# Name a net on metal
+proc ota::netLabel {name rect} {
     lassign $rect layer x1 y1 x2 y2
     paintBox [magicLayer $layer] $x1 $y1 $x2 $y2
     label $name c [magicLayer $layer]
+}
+
+proc ota::portLabel {name rect} {
+    netLabel $name $rect
     port make
 }
 
@@ -411,10 +454,7 @@ proc ota::build {path} {
     set keepouts {}
 
     # Read the sizing
-    set file [open $path]
-    set design [json::json2dict [read $file]]
-    close $file
-    progress "read $path"
+    set design [readSizing $path]
 
     set mb [entry $design devices mb {d ibias g ibias s vss b vss}]
     set mt [entry $design devices mt {d tail g ibias s vss b vss}]
@@ -1018,11 +1058,6 @@ proc ota::refresh {} {
 
 # Draw a cell from its sizing as the edit cell
 proc ota::draw {name path} {
-    variable cell
-    set cell $name
-    cellname create $name
-    load $name
-    select top cell
-    edit
+    editCell $name
     return [build $path]
 }
