@@ -99,8 +99,9 @@ from 0.77 to 1.23 and the offset current out of z from -71 to +115 nA, because t
 copy depends on the match of small output devices whose gates set the OTA's
 1 MHz loop and so cannot be made large. The present connection needs no copy:
 over the same samples on the extracted netlist gm Rset and the z offset stay
-within the rows below. Both versions were reviewed before layout, and doc/design_review.rst
-records the findings (V1 to V5).
+within the rows below. The written plan of each version, with the specification,
+was read by a reviewer before its layout was drawn, and doc/design_review.rst
+records the findings that concern this cell (V1 to V6).
 
 Benches
 -------
