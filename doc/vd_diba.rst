@@ -101,7 +101,7 @@ copy depends on the match of small output devices whose gates set the OTA's
 over the same samples on the extracted netlist gm Rset and the z offset stay
 within the rows below. The written plan of each version, with the specification,
 was read by a reviewer before its layout was drawn, and doc/design_review.rst
-records the findings that concern this cell (V1 to V6).
+records the findings that concern this cell (V1 to V5).
 
 Benches
 -------
