@@ -1,8 +1,14 @@
 # Bench output for the tests
 
+import os
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
 
 
 def figures(text, names=()):
@@ -22,3 +28,16 @@ def figures(text, names=()):
     if missing:
         pytest.fail(f"the bench printed no {', '.join(missing)}")
     return found
+
+
+def run_script(script, name, settings, timeout):
+    """Printed output of one bench of a bench script, run with the SIGNOFF_ settings on one thread."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1", **settings)
+    try:
+        result = subprocess.run([sys.executable, script, name], cwd=ROOT, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"the {name} bench ran over {timeout} s")
+    if result.returncode != 0:
+        pytest.fail(f"the {name} bench exited {result.returncode}: {result.stderr.strip()[-400:]}")
+    return result.stdout

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches import bias as bench  # noqa: E402
-from benches.tests.bench_output import figures  # noqa: E402
+from benches.tests.bench_output import figures, run_script  # noqa: E402
 from sizing import bias, devices, kit  # noqa: E402
 
 DESIGN = ROOT / "build" / "bias" / "bias.json"
@@ -179,16 +179,9 @@ def test_unknown_bench_is_refused(monkeypatch, capsys, argv):
 # runs of the bench
 def run_bench(name, header, netlist, folder, corner):
     print(f"running the {name} bench at {corner} on {netlist.name}", flush=True)
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2", SIGNOFF_CORNER=corner, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([sys.executable, "benches/bias.py", name], cwd=ROOT, env=environment,
-                                capture_output=True, text=True, timeout=900)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"the {name} bench ran over 900 s")
-    if result.returncode != 0:
-        pytest.fail(f"the {name} bench exited {result.returncode}: {result.stderr.strip()[-400:]}")
-    return figures(result.stdout)
+    settings = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+                "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": corner}
+    return figures(run_script("benches/bias.py", name, settings, 900))
 
 
 def test_unparsed_bench_line_fails():

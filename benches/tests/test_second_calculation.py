@@ -2,8 +2,6 @@
 
 import json
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.tests.bench_output import figures  # noqa: E402
+from benches.tests.bench_output import figures, run_script  # noqa: E402
 from sizing import devices, kit  # noqa: E402
 
 DESIGN = ROOT / "build" / "mi_ota" / "mi_ota.json"
@@ -70,16 +68,9 @@ def check_separate(name, bench, calculated):
 # bench and operating point runs
 def run_bench(name, header, folder):
     print(f"running the {name} bench", flush=True)
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(NETLIST),
-                       SIGNOFF_DIR=str(folder / name), SIGNOFF_VDD=str(VDD), OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([sys.executable, "benches/mi_ota.py", name], cwd=ROOT, env=environment,
-                                capture_output=True, text=True, timeout=1800)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"the {name} bench ran over 1800 s")
-    if result.returncode != 0:
-        pytest.fail(f"the {name} bench exited {result.returncode}: {result.stderr.strip()[-400:]}")
-    return result.stdout
+    settings = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(NETLIST), "SIGNOFF_DIR": str(folder / name),
+                "SIGNOFF_VDD": str(VDD)}
+    return run_script("benches/mi_ota.py", name, settings, 1800)
 
 
 def device_prints(design):

@@ -1,6 +1,5 @@
 # Second calculation of the VD-DIBA transconductance
 
-import os
 import re
 import subprocess
 import sys
@@ -11,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from benches.tests.bench_output import run_script  # noqa: E402
 from sizing import kit  # noqa: E402
 
 LAYOUT = ROOT / "build" / "vd_diba" / "vd_diba.gds"
@@ -55,13 +55,10 @@ def bench(extracted, tmp_path_factory):
     header = folder / "tt.spice"
     header.write_text(kit.header("tt"))
     print("running the gm bench on the extracted vd_diba at tt", flush=True)
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(extracted),
-                       SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD), OMP_NUM_THREADS="1")
-    result = subprocess.run([sys.executable, "benches/vd_diba.py", "gm"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=1800)
-    if result.returncode != 0:
-        pytest.fail(f"the gm bench exited {result.returncode}: {result.stderr.strip()[-400:]}")
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    settings = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(extracted), "SIGNOFF_DIR": str(folder),
+                "SIGNOFF_VDD": str(VDD)}
+    output = run_script("benches/vd_diba.py", "gm", settings, 1800)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", output, re.M))
     for name in ("gm_us", "rset_kohm", "gm_rset"):
         if name not in figures:
             pytest.fail(f"the gm bench printed no {name}")
