@@ -306,8 +306,8 @@ Results
 
 The figures below are from ``signoff run signoff/ladder.toml`` on the extracted
 netlist, first in a copy of the project whose configuration held only the bias
-cell and then in the whole project's run of the results in doc/vd_diba.rst, which
-gave the same values to the digits shown. DRC, LVS and extraction passed, and
+cell and then in the whole project's sign-off run at e256776, which gave the
+same values to the digits shown. DRC, LVS and extraction passed, and
 every row of the bias cell was met.
 
 .. list-table::

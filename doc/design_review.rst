@@ -49,7 +49,7 @@ Findings
      - R0 raised to 750 kOhm, MIM placed over other blocks, and dummy rings only
        where a ratio needs them. The area budget uses the pitch of the project's
        own capacitor array.
-     - ``mi_ota.area_um2`` of the sign-off run, recorded in doc/floorplan.rst;
+     - ``mi_ota.area_um2`` of the sign-off run, recorded in the floorplan note;
        the filter's area rows (``unbuilt:review:R3``).
    * - R4
      - ngspice applies no temperature coefficient to the res_xhigh_po body, so
@@ -213,10 +213,10 @@ unity-gain follower with the 200 mVpp, 5 kHz input of the swing bench.
 
 For S1, the swing bench runs at 1.14 V and 1.26 V in the row
 ``mi_ota_sat_margin_supply_ends``. On the first mi_ota it read 62 mV at sf_cold
-and 1.14 V (the input pair device m1). After the resizing recorded in
-doc/mi_ota.rst, the sign-off run on the extracted netlist reads at least 103.5 mV
-at every corner and both supply ends, and the phase margin row at the supply ends
-reads at least 62.5 degrees. The case holds, and the rows carry it.
+and 1.14 V (the input pair device m1). After the resizing recorded in the
+multiple-input OTA note, the sign-off run on the extracted netlist reads at least
+103.5 mV at every corner and both supply ends, and the phase margin row at the
+supply ends reads at least 62.5 degrees. The case holds, and the rows carry it.
 
 For S2, the bench mi_ota_swing_low centres the input and its sine 100 mV under
 VCM. ``signoff sim signoff/ladder.toml mi_ota_swing_low`` on the extracted netlist
@@ -224,3 +224,24 @@ gives a least margin of 69.7 mV at ss_cold, 72.1 mV at fs_hot and 127.7 mV at tt
 against 110.4, 104.1 and 168.9 mV with the input at VCM. The case holds, and it is
 left for the VCM pin, the input level of the datasheet and the filter's distortion
 bench, none of which exist yet.
+
+The copy stage that was not built
+---------------------------------
+
+The plan gave OTA1 its positive gate on VCM, Rset from x to VCM and a second
+class-AB output stage that copies the Rset current to z, as the VD-DIBA
+inductance simulator paper does in Section 2.2. That stage was sized and
+simulated on the schematic first. Its output stages ran at 192 nA with NMOS
+cascodes on VCM. It met its rows at every corner, with gm Rset from 0.99 to 1.02
+and a z output resistance of 35 to 52 R0.
+
+Over ten mismatch samples at tt, however, gm Rset ranged from 0.77 to 1.23 and
+the offset current out of z from -71 to +115 nA. The copy depends on the match of
+small output devices. Their gates set the OTA's 1 MHz loop, so they cannot be
+made large. This is finding V1.
+
+The connection that was built sums z on OTA1's positive gate and needs no copy.
+With equal gate weights its z output resistance read from 426 to 3,306 R0 over
+ten samples on the schematic, close to a change of sign (finding V2), which the
+trim capacitors move away from. The written plan of each version was read with
+the specification by a reviewer before its layout was drawn.

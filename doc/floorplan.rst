@@ -57,11 +57,11 @@ Cells
    * - mi_ota
      - 5,323
      - at most about 6,300
-     - ``mi_ota.area_um2`` of the sign-off run by .ci/run in a clean clone, the run of the results in doc/mi_ota.rst
+     - ``mi_ota.area_um2`` of the sign-off run by .ci/run in a clean clone, the run of the results in the multiple-input OTA note
    * - mi_ota_gm
      - 5,323
      - at most about 6,300, as mi_ota
-     - ``mi_ota_gm.area_um2`` of the sign-off run of the results in doc/vd_diba.rst
+     - ``mi_ota_gm.area_um2`` of the sign-off run at e256776
    * - vd_diba
      - 11,387
      - at most about 12,600 for two OTAs, and Rset within the plan's 13,000 um2

@@ -6,9 +6,9 @@ an NMOS input pair with a PMOS mirror load, followed by a Miller-compensated
 class-AB output stage. Each gate of the pair is a multiple-input gate: it sums two
 inputs through equal MIM capacitors CG, and its DC level is set by one
 pseudo-resistor stack from each input. In the VD-DIBA the two OTAs close their
-loops through these sums, for example the differencing unit sums z with VCM on
-its positive gate and v with its own output on its negative gate (see
-doc/vd_diba.rst).
+loops through these sums. For example, the differencing unit sums z with VCM on
+its positive gate and v with its own output on its negative gate (see the VD-DIBA
+note).
 
 Ports
 -----
