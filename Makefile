@@ -25,7 +25,8 @@ all: sizing layout
 
 sizing: build/mi_ota/mi_ota.spice build/vd_diba/vd_diba.spice build/bias/bias.spice
 
-layout: build/mi_ota/mi_ota.gds build/vd_diba/vd_diba.gds build/bias/bias.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds)
+layout: build/mi_ota/mi_ota.gds build/vd_diba/mi_ota_gm.gds build/vd_diba/vd_diba.gds build/bias/bias.gds \
+	$(PRIMITIVE_CELLS:%=build/primitives/%.gds)
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv --system-site-packages $(VENV)
@@ -44,26 +45,26 @@ $(VD_DIBA_SIZING) &: sizing/vd_diba.py sizing/mi_ota.py sizing/devices.py \
 		| $(VENV)/ready
 	$(PYTHON) -m sizing.vd_diba build/vd_diba
 
-build/vd_diba/vd_diba.gds build/vd_diba/mi_ota_gm.gds &: $(VD_DIBA_SIZING) build/mi_ota/mi_ota.json \
-		layout/cells/vd_diba.tcl layout/cells/ota.tcl layout/primitives/primitives.tcl
-	cd build/vd_diba && $(MAGIC) $(CURDIR)/layout/cells/vd_diba.tcl < /dev/null
-
-build/mi_ota/mi_ota.gds: build/mi_ota/mi_ota.json layout/cells/mi_ota.tcl layout/cells/ota.tcl \
-		layout/primitives/primitives.tcl
-	cd build/mi_ota && $(MAGIC) $(CURDIR)/layout/cells/mi_ota.tcl < /dev/null
-
 build/bias/bias.spice build/bias/bias.json &: sizing/bias.py sizing/mi_ota.py sizing/devices.py sizing/kit.py \
 		sizing/budget.py signoff/ladder.limits.toml | $(VENV)/ready
 	$(PYTHON) -m sizing.bias build/bias
 
-build/bias/bias.gds: build/bias/bias.json layout/cells/bias.tcl layout/cells/ota.tcl \
-		layout/primitives/primitives.tcl
-	cd build/bias && $(MAGIC) $(CURDIR)/layout/cells/bias.tcl < /dev/null
+# Every cell is drawn by the runner, which takes the cell's own sizing first and
+# then the sizings of the cells that it places. A primitive test cell takes its
+# script as its sizing.
+LAYOUT_SCRIPTS = $(wildcard layout/kit/*.tcl layout/cells/*.tcl) layout/primitives/primitives.tcl \
+	layout/primitives/tests/cells/cell.tcl
 
-build/primitives/%.gds: layout/primitives/tests/cells/%.tcl layout/primitives/tests/cells/cell.tcl \
-		layout/primitives/primitives.tcl
-	mkdir -p build/primitives
-	cd build/primitives && $(MAGIC) $(CURDIR)/$< < /dev/null
+build/%.gds: $(LAYOUT_SCRIPTS)
+	mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/cells/build.tcl $(*F) $(CURDIR)/$@ \
+		$(addprefix $(CURDIR)/,$(filter-out $(LAYOUT_SCRIPTS),$^)) < /dev/null
+
+build/mi_ota/mi_ota.gds: build/mi_ota/mi_ota.json
+build/vd_diba/mi_ota_gm.gds: build/vd_diba/mi_ota_gm.json
+build/vd_diba/vd_diba.gds: build/vd_diba/vd_diba.json build/mi_ota/mi_ota.json build/vd_diba/mi_ota_gm.json
+build/bias/bias.gds: build/bias/bias.json
+$(PRIMITIVE_CELLS:%=build/primitives/%.gds): build/primitives/%.gds: layout/primitives/tests/cells/%.tcl
 
 test: test-python test-layout
 

@@ -1,8 +1,6 @@
-# bias layout
+# Bias floorplan
 
-source [file join [file dirname [file normalize [info script]]] ota.tcl]
-
-set buildDir [file join $ota::repo build bias]
+source [file join [file dirname [file dirname [file normalize [info script]]]] kit kit.tcl]
 
 namespace eval bias {
     # Bbox margin of a primitive inside a ring of the default width and clearance
@@ -10,35 +8,30 @@ namespace eval bias {
     variable pitch 0.46
 }
 
-# ---------------------------------------------------------------
-# Cell
-# ---------------------------------------------------------------
-
-proc bias::build {} {
-    global buildDir
+# Draw the bias cell from its sizing and give its bbox, ports, shapes and parts
+proc bias::build {name design {children {}}} {
     variable ringMargin
     variable pitch
+    kit::begin $name {met3 met4}
 
-    # Read the sizing
-    set design [ota::readSizing [file join $buildDir bias.json]]
-
-    set m1 [ota::entry $design devices m1 {d ng g ng s vss b vss}]
-    set m2 [ota::entry $design devices m2 {d pd g ng s rsrc b vss}]
-    set mkick [ota::entry $design devices mkick {d pd g kick s vss b vss}]
-    set mclear [ota::entry $design devices mclear {d kick g ng s vss b vss}]
-    set m3 [ota::entry $design devices m3 {d pd g pd s vdd b vdd}]
-    set m4 [ota::entry $design devices m4 {d ng g pd s vdd b vdd}]
+    # Check the entries of the sizing
+    set m1 [kit::entry $design devices m1 {d ng g ng s vss b vss}]
+    set m2 [kit::entry $design devices m2 {d pd g ng s rsrc b vss}]
+    set mkick [kit::entry $design devices mkick {d pd g kick s vss b vss}]
+    set mclear [kit::entry $design devices mclear {d kick g ng s vss b vss}]
+    set m3 [kit::entry $design devices m3 {d pd g pd s vdd b vdd}]
+    set m4 [kit::entry $design devices m4 {d ng g pd s vdd b vdd}]
     set outputs {}
     for {set i 1} {$i <= 9} {incr i} {
-        lappend outputs [ota::entry $design devices mo$i [list d out$i g pd s vdd b vdd]]
+        lappend outputs [kit::entry $design devices mo$i [list d out$i g pd s vdd b vdd]]
     }
     foreach {first second} [list $m1 $m2 $mkick $mclear] {
-        if {![ota::same $first $second {w l}]} {
+        if {![kit::same $first $second {w l}]} {
             error "devices that are drawn together must have the same w and l"
         }
     }
     foreach device [concat [list $m4] $outputs] {
-        if {![ota::same $m3 $device {w l m}]} {
+        if {![kit::same $m3 $device {w l m}]} {
             error "every device of the PMOS row must match the diode m3"
         }
     }
@@ -49,7 +42,7 @@ proc bias::build {} {
     if {[dict get $m2 m] % 4 || [dict get $m1 m] != 2 || $half < 2} {
         error "m2 must split into two rows of an even finger count beside a two-finger m1"
     }
-    set cap [ota::entry $design capacitors ckick {top kick bottom vdd}]
+    set cap [kit::entry $design capacitors ckick {top kick bottom vdd}]
     if {[dict get $cap m] != 1} {
         error "the kick capacitor must be a single unit"
     }
@@ -78,16 +71,16 @@ proc bias::build {} {
     set startOptions [list ladder::cc_pair -type nfet -w [dict get $mkick w] -l [dict get $mkick l] \
         -fingers [dict get $mkick m]]
     set capOptions [list ladder::cap_array -units {ckick 1} -w [dict get $cap side]]
-    set pmosBox [dict get [ota::measure {*}$pmosOptions] bbox]
-    set rowBox [dict get [ota::measure {*}$m2Options] bbox]
-    set m1Box [dict get [ota::measure {*}$m1Options] bbox]
-    set startBox [dict get [ota::measure {*}$startOptions] bbox]
-    set capSize [ota::measure {*}$capOptions]
+    set pmosBox [dict get [kit::measure {*}$pmosOptions] bbox]
+    set rowBox [dict get [kit::measure {*}$m2Options] bbox]
+    set m1Box [dict get [kit::measure {*}$m1Options] bbox]
+    set startBox [dict get [kit::measure {*}$startOptions] bbox]
+    set capSize [kit::measure {*}$capOptions]
     set capBox [dict get $capSize bbox]
-    if {abs([ota::width $rowBox] - [ota::width $m1Box]) > 0.001} {
-        error "the m1 row ([ota::width $m1Box] um) must be as wide as an m2 row ([ota::width $rowBox] um)"
+    if {abs([kit::width $rowBox] - [kit::width $m1Box]) > 0.001} {
+        error "the m1 row ([kit::width $m1Box] um) must be as wide as an m2 row ([kit::width $rowBox] um)"
     }
-    ota::progress "measured the blocks, PMOS row [format %.2f [ota::width $pmosBox]] um, NMOS rows [format %.2f [ota::width $rowBox]] um"
+    kit::progress "measured the blocks, PMOS row [format %.2f [kit::width $pmosBox]] um, NMOS rows [format %.2f [kit::width $rowBox]] um"
 
     # Draw the string segments to learn their heights
     # Every segment is drawn by the kit's generator and stepped at its own
@@ -97,12 +90,12 @@ proc bias::build {} {
     set index 0
     foreach segment $segments {
         incr index
-        lappend segmentBoxes [ota::resistor [dict get $segment name] [dict get $segment l] \
+        lappend segmentBoxes [kit::resistor [dict get $segment name] [dict get $segment l] \
             [expr {-10.0 * $index}] -100]
         select clear
     }
     set segmentW [lindex $segmentBoxes 0 0]
-    set segmentPitch [expr {$segmentW + 0.48}]
+    set segmentPitch [expr {$segmentW + [kit::rule res_space]}]
     set segmentTop [::tcl::mathfunc::max {*}[lmap size $segmentBoxes {lindex $size 1}]]
     set stringW [expr {([llength $segments] - 1) * $segmentPitch + $segmentW}]
 
@@ -122,18 +115,18 @@ proc bias::build {} {
     set xPdLeft 0.45
     set xNgLeft [expr {$xPdLeft + $pitch}]
     set xRsrcLeft [expr {$xNgLeft + $pitch}]
-    set ringLeft [ota::snap [expr {$xRsrcLeft + 0.55}]]
+    set ringLeft [kit::snap [expr {$xRsrcLeft + 0.55}]]
     set rowGap 1.0
     set nmosX [expr {$ringLeft + $ptap}]
-    set nmosRight [expr {$nmosX + 3 * [ota::width $rowBox] + 2 * $rowGap + $ptap}]
-    set xRsrcRight [ota::snap [expr {$nmosRight + 0.55}]]
+    set nmosRight [expr {$nmosX + 3 * [kit::width $rowBox] + 2 * $rowGap + $ptap}]
+    set xRsrcRight [kit::snap [expr {$nmosRight + 0.55}]]
     set xNgRight [expr {$xRsrcRight + $pitch}]
     set xPdRight [expr {$xNgRight + $pitch}]
-    set startX [ota::snap [expr {$xPdRight + 0.55 + $ptap}]]
-    set startRight [expr {$startX + [ota::width $startBox] + $ptap}]
-    set xKick [ota::snap [expr {$startRight + 0.55}]]
-    set capX [ota::snap [expr {$xKick + 0.5}]]
-    set stringRing [ota::snap [expr {$capX + [ota::width $capBox] + 1.2}]]
+    set startX [kit::snap [expr {$xPdRight + 0.55 + $ptap}]]
+    set startRight [expr {$startX + [kit::width $startBox] + $ptap}]
+    set xKick [kit::snap [expr {$startRight + 0.55}]]
+    set capX [kit::snap [expr {$xKick + 0.5}]]
+    set stringRing [kit::snap [expr {$capX + [kit::width $capBox] + 1.2}]]
     set stringX [expr {$stringRing + $stringMargin}]
 
     # Set the heights: everything below the PMOS ring sits on a vss rail
@@ -141,11 +134,11 @@ proc bias::build {} {
     set railY 0.3
     set lowY 0.6
     set lowTop [expr {$lowY + $segmentTop + 2 * $stringMargin}]
-    set nmosY [ota::snap [expr {$lowTop - $ptap - [ota::height $rowBox]}]]
-    set startY [ota::snap [expr {$lowY + $ptap}]]
-    set capY [ota::snap [expr {$lowY + 1.0}]]
-    set pmosY [ota::snap [expr {$lowTop + 0.3 + $ntap}]]
-    set pmosX [ota::snap [expr {$ringLeft + $ntap}]]
+    set nmosY [kit::snap [expr {$lowTop - $ptap - [kit::height $rowBox]}]]
+    set startY [kit::snap [expr {$lowY + $ptap}]]
+    set capY [kit::snap [expr {$lowY + 1.0}]]
+    set pmosY [kit::snap [expr {$lowTop + 0.3 + $ntap}]]
+    set pmosX [kit::snap [expr {$ringLeft + $ntap}]]
 
     # ---------------------------------------------------------------
     # Devices
@@ -157,13 +150,13 @@ proc bias::build {} {
 
     # Draw m2 in two rows either side of m1, common-centroid in x
     set m2a [{*}$m2Options -origin [list $nmosX $nmosY]]
-    set x [ota::snap [expr {$nmosX + [ota::width $rowBox] + $rowGap}]]
+    set x [kit::snap [expr {$nmosX + [kit::width $rowBox] + $rowGap}]]
     set m1Row [{*}$m1Options -origin [list $x $nmosY]]
-    set x [ota::snap [expr {$x + [ota::width $rowBox] + $rowGap}]]
+    set x [kit::snap [expr {$x + [kit::width $rowBox] + $rowGap}]]
     set m2b [{*}$m2Options -origin [list $x $nmosY]]
     set nmosRing [ladder::guard_ring -type ptap \
         -box [ladder::Union [list [dict get $m2a bbox] [dict get $m2b bbox]]]]
-    ota::progress "drew the PMOS row and the NMOS rows m2 m1 m2, m1 offset [dict get $m1Row offsets m1] um in its row"
+    kit::progress "drew the PMOS row and the NMOS rows m2 m1 m2, m1 offset [dict get $m1Row offsets m1] um in its row"
 
     # Draw the start-up pair: a is mkick, b is mclear
     set start [{*}$startOptions -origin [list $startX $startY]]
@@ -177,84 +170,87 @@ proc bias::build {} {
     set index 0
     foreach segment $segments {
         set name [dict get $segment name]
-        set x [ota::snap [expr {$stringX + $index * $segmentPitch}]]
+        set x [kit::snap [expr {$stringX + $index * $segmentPitch}]]
         select cell $name
         move to [format %.3fum $x] [format %.3fum [expr {$lowY + $stringMargin}]]
         select clear
-        lappend contacts [ota::segmentContacts $name]
+        lappend contacts [kit::segmentContacts $name]
         incr index
     }
     set stringBox [list $stringX [expr {$lowY + $stringMargin}] [expr {$stringX + $stringW}] \
         [expr {$lowY + $stringMargin + $segmentTop}]]
     set resistorRing [ladder::guard_ring -type ptap -box $stringBox -clearance $stringClearance]
-    ota::progress "placed [llength $segments] string segments of [format %.3f $segmentW] um at [format %.2f $segmentPitch] um pitch"
+    kit::progress "placed [llength $segments] string segments of [format %.3f $segmentW] um at [format %.2f $segmentPitch] um pitch"
 
     # ---------------------------------------------------------------
     # Routing
     # ---------------------------------------------------------------
 
+    set padX [lindex [kit::pad via1 met2] 0]
+    set padY [lindex [kit::pad via1 met1] 1]
+
     # Tie the PMOS sources to their ring
-    set xVdd [ota::centreX [lindex [dict get $pmosRing terminals ring] 3]]
-    ota::reach vdd [ota::firstOf $pmos source] $xVdd
+    set xVdd [kit::centreX [lindex [dict get $pmosRing terminals ring] 3]]
+    kit::reach vdd [kit::firstOf $pmos source] $xVdd
 
     # Join the NMOS gate tracks across the row gaps
-    set gateLeft [ota::firstOf $m2a gate]
-    set gateRight [ota::firstOf $m2b gate]
-    set gateY [ota::centreY $gateLeft]
-    ota::hwire ng $gateY [lindex $gateLeft 3] [lindex $gateRight 1]
+    set gateLeft [kit::firstOf $m2a gate]
+    set gateRight [kit::firstOf $m2b gate]
+    set gateY [kit::centreY $gateLeft]
+    kit::hwire ng $gateY [lindex $gateLeft 3] [lindex $gateRight 1]
 
     # Strap m1 as a diode in the left gap
-    set xStrap [ota::snap [expr {[lindex [dict get $m2a bbox] 2] + $rowGap / 2.0}]]
-    set y [ota::reach ng [ota::firstOf $m1Row drain.m1] $xStrap]
-    ota::via1 ng $xStrap $gateY
-    ota::vwire ng $xStrap [expr {$gateY - 0.16}] [expr {$y + 0.16}]
+    set xStrap [kit::snap [expr {[lindex [dict get $m2a bbox] 2] + $rowGap / 2.0}]]
+    set y [kit::reach ng [kit::firstOf $m1Row drain.m1] $xStrap]
+    kit::via1 ng $xStrap $gateY
+    kit::vwire ng $xStrap [expr {$gateY - $padY}] [expr {$y + $padY}]
 
     # Tie the m1 source to the ring top in the right gap
-    set xTie [ota::snap [expr {[lindex [dict get $m1Row bbox] 2] + $rowGap / 2.0}]]
-    set y [ota::reach vss [ota::firstOf $m1Row source] $xTie]
+    set xTie [kit::snap [expr {[lindex [dict get $m1Row bbox] 2] + $rowGap / 2.0}]]
+    set y [kit::reach vss [kit::firstOf $m1Row source] $xTie]
     set ringTop [lindex [dict get $nmosRing terminals ring] 1]
-    ota::vwire vss $xTie [expr {$y - 0.16}] [expr {[lindex $ringTop 2] + 0.1}]
+    kit::vwire vss $xTie [expr {$y - $padY}] [expr {[lindex $ringTop 2] + 0.1}]
 
     # Tie the start-up sources to the left side of their ring
-    set xStartVss [ota::centreX [lindex [dict get $startRing terminals ring] 2]]
-    ota::reach vss [ota::firstOf $start source] $xStartVss
+    set xStartVss [kit::centreX [lindex [dict get $startRing terminals ring] 2]]
+    kit::reach vss [kit::firstOf $start source] $xStartVss
 
     # Route pd, ng and rsrc up the left channel
-    set pdLeft [ota::trunk pd $xPdLeft [list [ota::firstOf $m2a drain.m2] [ota::firstOf $pmos gate] \
-        [ota::firstOf $pmos drain.m3]]]
-    set ngLeft [ota::trunk ng $xNgLeft [list [ota::firstOf $m2a gate] [ota::firstOf $pmos drain.m4]]]
-    set joinY [ota::snap [expr {[lindex [dict get $nmosRing bbox] 1] - 0.45}]]
-    set rsrcLeft [ota::trunk rsrc $xRsrcLeft [list [ota::firstOf $m2a source]] [list $joinY]]
+    set pdLeft [kit::trunk pd $xPdLeft [list [kit::firstOf $m2a drain.m2] [kit::firstOf $pmos gate] \
+        [kit::firstOf $pmos drain.m3]]]
+    set ngLeft [kit::trunk ng $xNgLeft [list [kit::firstOf $m2a gate] [kit::firstOf $pmos drain.m4]]]
+    set joinY [kit::snap [expr {[lindex [dict get $nmosRing bbox] 1] - 0.45}]]
+    set rsrcLeft [kit::trunk rsrc $xRsrcLeft [list [kit::firstOf $m2a source]] [list $joinY]]
 
     # Route the right halves in the second channel
     set pmosRingBottom [lindex [dict get $pmosRing terminals ring] 0]
-    set topY [ota::snap [expr {[lindex $pmosRingBottom 2] - 0.14 - 0.16}]]
-    ota::trunk rsrc $xRsrcRight [list [ota::firstOf $m2b source]] [list $joinY]
-    ota::trunk ng $xNgRight [list [ota::firstOf $m2b gate] [ota::firstOf $start gate.b]]
-    ota::trunk pd $xPdRight [list [ota::firstOf $m2b drain.m2] [ota::firstOf $start drain.a]] [list $topY]
+    set topY [kit::snap [expr {[lindex $pmosRingBottom 2] - [kit::rule met1_space] - [lindex [kit::pad via1 met1] 1]}]]
+    kit::trunk rsrc $xRsrcRight [list [kit::firstOf $m2b source]] [list $joinY]
+    kit::trunk ng $xNgRight [list [kit::firstOf $m2b gate] [kit::firstOf $start gate.b]]
+    kit::trunk pd $xPdRight [list [kit::firstOf $m2b drain.m2] [kit::firstOf $start drain.a]] [list $topY]
 
     # Join rsrc under the NMOS ring
-    ota::hwire rsrc $joinY [expr {$xRsrcLeft - 0.16}] [expr {$xRsrcRight + 0.16}]
-    ota::via1 rsrc $xRsrcLeft $joinY
-    ota::via1 rsrc $xRsrcRight $joinY
+    kit::hwire rsrc $joinY [expr {$xRsrcLeft - $padX}] [expr {$xRsrcRight + $padX}]
+    kit::via1 rsrc $xRsrcLeft $joinY
+    kit::via1 rsrc $xRsrcRight $joinY
 
     # Climb from the pd riser through the PMOS ring onto the gate track
-    set gateTrack [ota::firstOf $pmos gate]
-    ota::via1 pd $xPdRight $topY
-    ota::wire pd met2 [expr {$xPdRight - 0.15}] $topY [expr {$xPdRight + 0.15}] [lindex $gateTrack 4]
+    set gateTrack [kit::firstOf $pmos gate]
+    kit::via1 pd $xPdRight $topY
+    kit::wire pd met2 [expr {$xPdRight - 0.15}] $topY [expr {$xPdRight + 0.15}] [lindex $gateTrack 4]
 
     # Route kick from the pair to the capacitor top
     set capTop [lindex [dict get $capArray terminals top] 1]
-    set kickRiser [ota::trunk kick $xKick [list [ota::firstOf $start gate.a] [ota::firstOf $start drain.b]]]
-    set y [ota::centreY [ota::firstOf $start gate.a]]
+    set kickRiser [kit::trunk kick $xKick [list [kit::firstOf $start gate.a] [kit::firstOf $start drain.b]]]
+    set y [kit::centreY [kit::firstOf $start gate.a]]
     if {$y - 0.15 < [lindex $capTop 2] || $y + 0.15 > [lindex $capTop 4]} {
         error "the capacitor top pad does not reach the height of the kick gate track"
     }
-    ota::hwire kick $y $xKick [lindex $capTop 3]
+    kit::hwire kick $y $xKick [lindex $capTop 3]
 
     # Tie the capacitor bottom to the PMOS ring
     set bus [lindex [dict get $capArray terminals bottom.ckick] 0]
-    ota::wire vdd met1 [lindex $bus 1] [lindex $bus 2] [lindex $bus 3] [expr {[lindex $pmosRingBottom 2] + 0.1}]
+    kit::wire vdd met1 [lindex $bus 1] [lindex $bus 2] [lindex $bus 3] [expr {[lindex $pmosRingBottom 2] + 0.1}]
 
     # Join the string segments at alternate ends, the first pair at the top
     # The nodes are those of the sizing, so each tap is labelled on the join
@@ -263,38 +259,38 @@ proc bias::build {} {
     foreach segment $segments {
         lappend nodes [dict get $segment b]
     }
-    set ends [ota::series $contacts $nodes top]
+    set ends [kit::series $contacts $nodes top]
     lappend ends [lindex $contacts end [expr {[llength $segments] % 2}]]
 
     # Tie the bottom of the string to its ring
     set first [lindex $contacts 0 0]
     set ringBottom [lindex [dict get $resistorRing terminals ring] 0]
-    ota::wire vss met1 [lindex $first 1] [expr {[lindex $ringBottom 4] - 0.1}] [lindex $first 3] [lindex $first 4]
+    kit::wire vss met1 [lindex $first 1] [expr {[lindex $ringBottom 4] - 0.1}] [lindex $first 3] [lindex $first 4]
 
     # Run the vss rail under the lower blocks and drop the NMOS ring onto it
-    set xDrop [ota::snap [expr {$nmosX + 1.0}]]
+    set xDrop [kit::snap [expr {$nmosX + 1.0}]]
     set nmosBottom [lindex [dict get $nmosRing terminals ring] 0]
-    set railRight [ota::centreX [lindex [dict get $resistorRing terminals ring] 2]]
-    ota::hwire vss $railY [expr {$xDrop - 0.16}] [expr {$railRight + 0.16}]
-    ota::via1 vss $xDrop $railY
-    ota::vwire vss $xDrop [expr {$railY - 0.16}] [expr {[lindex $nmosBottom 2] + 0.1}]
+    set railRight [kit::centreX [lindex [dict get $resistorRing terminals ring] 2]]
+    kit::hwire vss $railY [expr {$xDrop - $padX}] [expr {$railRight + $padX}]
+    kit::via1 vss $xDrop $railY
+    kit::vwire vss $xDrop [expr {$railY - $padY}] [expr {[lindex $nmosBottom 2] + 0.1}]
     foreach ring [list $startRing $resistorRing] {
         set side [lindex [dict get $ring terminals ring] 2]
-        ota::via1 vss [ota::centreX $side] $railY
-        ota::wire vss met1 [lindex $side 1] [expr {$railY - 0.16}] [lindex $side 3] [lindex $side 2]
+        kit::via1 vss [kit::centreX $side] $railY
+        kit::wire vss met1 [lindex $side 1] [expr {$railY - $padY}] [lindex $side 3] [lindex $side 2]
     }
-    ota::progress "routed the cell"
+    kit::progress "routed the cell"
 
     # ---------------------------------------------------------------
     # Ports
     # ---------------------------------------------------------------
 
     # Bring the outputs out of the PMOS ring on their tracks
-    set outRight [ota::snap [expr {[lindex [dict get $pmosRing bbox] 2] + 0.3}]]
+    set outRight [kit::snap [expr {[lindex [dict get $pmosRing bbox] 2] + 0.3}]]
     for {set i 1} {$i <= 9} {incr i} {
-        set track [ota::firstOf $pmos drain.mo$i]
+        set track [kit::firstOf $pmos drain.mo$i]
         lassign $track layer x1 y1 x2 y2
-        ota::portLabel out$i [ota::wire out$i met2 $x2 $y1 $outRight $y2]
+        kit::portLabel out$i [kit::wire out$i met2 $x2 $y1 $outRight $y2]
     }
 
     # Label the taps on their joins and the supplies on their rings
@@ -302,27 +298,19 @@ proc bias::build {} {
     foreach segment $segments {
         set net [dict get $segment b]
         if {[string match rtap* $net]} {
-            ota::portLabel $net [lindex $ends $index]
+            kit::portLabel $net [lindex $ends $index]
         }
         incr index
     }
-    ota::portLabel rsrc $rsrcLeft
-    ota::portLabel vdd [lindex [dict get $pmosRing terminals ring] 3]
-    ota::portLabel vss [lindex [dict get $nmosRing terminals ring] 2]
+    kit::portLabel rsrc $rsrcLeft
+    kit::portLabel vdd [lindex [dict get $pmosRing terminals ring] 3]
+    kit::portLabel vss [lindex [dict get $nmosRing terminals ring] 2]
 
     # Name the inner nets that the benches reach in the extracted netlist
-    ota::netLabel pd $pdLeft
-    ota::netLabel ng $ngLeft
-    ota::netLabel kick $kickRiser
-}
+    kit::netLabel pd $pdLeft
+    kit::netLabel ng $ngLeft
+    kit::netLabel kick $kickRiser
 
-if {[catch {
-    ota::editCell bias
-    bias::build
-    ota::finish [file join $buildDir bias.gds]
-} message options]} {
-    puts stderr "bias: $message"
-    puts stderr [dict get $options -errorinfo]
-    exit 1
+    return [kit::result parts [dict create pmos $pmos m2a $m2a m1 $m1Row m2b $m2b start $start cap $capArray \
+        pmosRing $pmosRing nmosRing $nmosRing startRing $startRing resistorRing $resistorRing]]
 }
-exit 0

@@ -1,8 +1,6 @@
 # Minimum NMOS mirror test cell
 
-source [file join [file dirname [file normalize [info script]]] cell.tcl]
-
-primcell::build prim_mirror_nmin {
+proc primcell::draw::prim_mirror_nmin {} {
     set mirror [ladder::mirror -type nfet -w 0.42 -l 0.35 -devices {a 2} -dummies 0]
 
     # Place a second mirror at the side spacing in the same ring
@@ -13,7 +11,9 @@ primcell::build prim_mirror_nmin {
     set ring [ladder::guard_ring -type ptap -box $box -width 0.29 -clearance 0.3]
 
     # Label the terminals
-    primcell::pins $mirror {gate g source s drain.a d}
-    primcell::pins $neighbour {gate g2 source s2 drain.b d2}
-    primcell::pin vss [primcell::first $ring ring]
+    kit::pins $mirror {gate g source s drain.a d}
+    kit::pins $neighbour {gate g2 source s2 drain.b d2}
+    kit::pin vss [kit::firstOf $ring ring]
+
+    return [dict create mirror $mirror neighbour $neighbour ring $ring]
 }
