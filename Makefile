@@ -74,6 +74,13 @@ test-python: build/mi_ota/mi_ota.json build/bias/bias.json build/bias/bias.gds b
 test-layout:
 	$(MAGIC) layout/primitives/tests/run.tcl < /dev/null
 
+# Build tests of the cells, from the sizing
+.PHONY: test-cells
+test-layout: test-cells
+
+test-cells: build/mi_ota/mi_ota.json build/vd_diba/vd_diba.json build/vd_diba/mi_ota_gm.json
+	$(MAGIC) layout/cells/tests/run.tcl < /dev/null
+
 signoff: all
 	signoff run signoff/ladder.toml
 
