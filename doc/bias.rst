@@ -175,8 +175,9 @@ The output drift sets the PMOS length, and with it the width of the cell.
 Layout
 ------
 
-``layout/cells/bias.tcl`` builds build/bias/bias.gds from bias.json with the
-primitive library and the drawing helpers of ``layout/cells/ota.tcl``. The cell is 155.3 x 26.4 um (4,093 um2).
+The proc ``bias::build`` in ``layout/cells/bias.tcl`` draws the cell from
+bias.json with the primitive library and the layout kit (``layout/kit``), and
+the cell runner writes build/bias/bias.gds. The cell is 155.3 x 26.4 um (4,093 um2).
 
 - The core's diode m3, the copy m4 and the nine outputs form one interdigitated
   PMOS mirror row in an n-tap ring. m3 is at the centre and m4 next to it. Each

@@ -13,7 +13,7 @@ make signoff
 make test
 ```
 
-`make signoff` creates a Python environment in build/venv, runs the sizing, which writes the schematics and the parameter files into build/, builds every layout from its Magic script, and runs `signoff run signoff/ladder.toml`. `make` alone builds the views without the sign-off run.
+`make signoff` creates a Python environment in build/venv, runs the sizing, which writes the schematics and the parameter files into build/, builds every layout with the cell runner (layout/cells/build.tcl), and runs `signoff run signoff/ladder.toml`. `make` alone builds the views without the sign-off run.
 
 The project needs these tools on the machine:
 
@@ -34,7 +34,8 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that 
 | --- | --- |
 | sizing/ | Python sizing of every device from the budgets and the kit's models, and the schematic writer |
 | layout/primitives/ | the Magic primitive library (mirror, common-centroid pair, capacitor array, pseudo-resistor, guard ring), its tests and the scripts of its test cells |
-| layout/cells/ | one Magic script for each cell, and ota.tcl, the library that draws an OTA from its sizing |
+| layout/kit/ | the layout kit that every cell uses: rule values, drawing helpers, each cell's shape registry, placement and the route planner |
+| layout/cells/ | the floorplan proc of each cell (ota.tcl draws mi_ota and mi_ota_gm), build.tcl, the runner that builds any cell, and the cell build tests |
 | benches/ | ngspice decks of the benches, their scripts and the measurement library |
 | signoff/ | ladder.toml, the locked ladder.limits.toml, and pending |
 | doc/ | the design review, the floorplan and a note for each cell (mi_ota, vd_diba, bias) |
