@@ -33,14 +33,14 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 build/mi_ota/mi_ota.spice build/mi_ota/mi_ota.json &: sizing/mi_ota.py sizing/devices.py sizing/kit.py sizing/budget.py \
-		benches/measure.py signoff/ladder.limits.toml | $(VENV)/ready
+		sizing/measure.py signoff/ladder.limits.toml | $(VENV)/ready
 	$(PYTHON) -m sizing.mi_ota build/mi_ota
 
 VD_DIBA_SIZING = build/vd_diba/vd_diba.spice build/vd_diba/vd_diba.json \
 	build/vd_diba/mi_ota_gm.spice build/vd_diba/mi_ota_gm.json
 
 $(VD_DIBA_SIZING) &: sizing/vd_diba.py sizing/mi_ota.py sizing/devices.py \
-		sizing/kit.py sizing/budget.py benches/measure.py build/mi_ota/mi_ota.json signoff/ladder.limits.toml \
+		sizing/kit.py sizing/budget.py sizing/measure.py build/mi_ota/mi_ota.json signoff/ladder.limits.toml \
 		| $(VENV)/ready
 	$(PYTHON) -m sizing.vd_diba build/vd_diba
 
@@ -53,7 +53,7 @@ build/mi_ota/mi_ota.gds: build/mi_ota/mi_ota.json layout/cells/mi_ota.tcl layout
 	cd build/mi_ota && $(MAGIC) $(CURDIR)/layout/cells/mi_ota.tcl < /dev/null
 
 build/bias/bias.spice build/bias/bias.json &: sizing/bias.py sizing/mi_ota.py sizing/devices.py sizing/kit.py \
-		sizing/budget.py signoff/ladder.limits.toml | $(VENV)/ready
+		sizing/budget.py sizing/measure.py signoff/ladder.limits.toml | $(VENV)/ready
 	$(PYTHON) -m sizing.bias build/bias
 
 build/bias/bias.gds: build/bias/bias.json layout/cells/bias.tcl layout/cells/ota.tcl \

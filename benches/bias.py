@@ -5,8 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import mi_ota  # noqa: E402
-from benches.mi_ota import BenchError, figure  # noqa: E402
+from benches import bench  # noqa: E402
+from benches.bench import BenchError, figure  # noqa: E402
 from sizing import bias, kit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +27,7 @@ DIP_HOLD = 20e-6
 
 def environment():
     # take vdd as a number, because the transients ramp and dip it
-    setting = mi_ota.environment(["SIGNOFF_CORNER"])
+    setting = bench.environment(["SIGNOFF_CORNER"])
     try:
         setting["vdd"] = float(setting["SIGNOFF_VDD"])
     except ValueError:
@@ -36,7 +36,7 @@ def environment():
 
 
 def design(path=DESIGN):
-    return mi_ota.read_design(path, ("codes", "load", "current"))
+    return bench.read_design(path, ("codes", "load", "current"))
 
 
 def corner_code(data, corner):
@@ -51,13 +51,13 @@ def corner_code(data, corner):
 
 
 def subckt(text):
-    return mi_ota.subckt(text, "bias")
+    return bench.subckt(text, "bias")
 
 
 def startup_devices(lines, net=bias.KICK):
     """MOS devices with the kick net on a terminal: the start-up pull-down and its clear device."""
     found = []
-    for fields, model in mi_ota.device_fields(lines):
+    for fields, model in bench.device_fields(lines):
         if model != NFET or len(fields) < 6:
             continue
         if net in (field.lower() for field in fields[1:4]):
@@ -234,7 +234,7 @@ BENCHES = {"supply": bench_supply, "startup_fast": bench_startup_fast, "startup_
 
 
 def main(argv):
-    return mi_ota.dispatch(argv, BENCHES, "bias")
+    return bench.dispatch(argv, BENCHES, "bias")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 * mi_ota multiple-input gates driven by a test current, with the OTA unbiased
-.include {header}
+{header}
 .include {netlist}
 {options}
 vdd vdd 0 {vdd}
@@ -11,8 +11,8 @@ vinn1 inn1 cm dc 0
 vinn2 inn2 cm dc 0
 itest 0 {gate} dc 0 ac 1
 xdut inp1 inp2 inn1 inn2 out bias vdd 0 gp gn mi_ota_probe
-rload out cm 750k
-cload out 0 1p
+rload out cm {r0}
+cload out 0 {load_c}
 {nodeset}
 .control
 set num_threads=1

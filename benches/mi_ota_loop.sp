@@ -1,5 +1,5 @@
 * mi_ota loop gain, broken at the feedback input
-.include {header}
+{header}
 .include {netlist}
 {options}
 vdd vdd 0 {vdd}
@@ -8,8 +8,8 @@ ibias vdd bias {ibias}
 xdut cm cm cm fb out bias vdd 0 mi_ota
 vinject fb out dc 0 ac 1
 iinject 0 fb dc 0 ac 0
-rload out cm 750k
-cload out 0 1p
+rload out cm {r0}
+cload out 0 {load_c}
 {nodeset}
 .control
 set num_threads=1

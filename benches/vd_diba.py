@@ -9,16 +9,16 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import measure, mi_ota
-from benches.mi_ota import BenchError, figure
-from sizing import kit
+from benches import bench  # noqa: E402
+from benches.bench import BenchError, figure  # noqa: E402
+from sizing import budget, kit, measure  # noqa: E402
+from sizing.devices import MODEL  # noqa: E402
+from sizing.vd_diba import PORTS  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "build" / "vd_diba" / "vd_diba.json"
 TEMPLATE = "vd_diba.sp"
-R0 = 750e3
 SIMULATOR_C = 13.1e-12
-NEXT_INPUT_C = 0.5e-12
 LADDER_NODE_C = 17.5e-12
 SWING_INPUT = 0.2
 SWING_NODE = 0.06
@@ -29,24 +29,26 @@ SWEEP_PERIODS = 2
 SWEEP_STEPS = 400
 SETTLE = 0.01
 ZOUT_FREQUENCY = 1e3
-EDGE_HZ = 20e3
 LOOP_SWEEP = "ac dec 40 10 100meg"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po\w*", re.I)
 
 
-def design():
-    return mi_ota.read_design(DESIGN, ("vcm", "ibias", "ports"))
+def design(path=DESIGN):
+    data = bench.read_design(path, ("vcm", "ibias", "ports"))
+    if data["ports"] != PORTS:
+        raise BenchError(f"{path} gives the ports {' '.join(map(str, data['ports']))}, not those of the sizing "
+                         f"({' '.join(PORTS)}); run make first")
+    return data
 
 
 def pins(**nets):
     """Instance nets of vd_diba in port order, each port on its own bench net unless given."""
-    order = ["vp", "vn", "z", "v", "w", "vcm", "ib1", "ib2", "vdd", "vss"]
-    bench = {"vcm": "cm", "ib1": "b1", "ib2": "b2", "vss": "0"}
-    unknown = set(nets) - set(order)
+    fixed = {"vcm": "cm", "ib1": "b1", "ib2": "b2", "vss": "0"}
+    unknown = set(nets) - set(PORTS)
     if unknown:
         raise BenchError(f"vd_diba has no port {', '.join(sorted(unknown))}")
-    return " ".join(nets.get(port, bench.get(port, port)) for port in order)
+    return " ".join(nets.get(port, fixed.get(port, port)) for port in PORTS)
 
 
 def triangle(amplitude):
@@ -77,16 +79,13 @@ def last_period(time, *series):
 
 
 def run_deck(name, sources, instance, analysis, cell="vd_diba", netlist=None):
-    setting = mi_ota.environment()
-    data = design()
-    folder = Path(setting["SIGNOFF_DIR"]) / name
-    values = {"header": setting["SIGNOFF_HEADER"], "netlist": netlist or setting["SIGNOFF_NETLIST"],
-              "vdd": setting["SIGNOFF_VDD"], "vcm": data["vcm"], "ibias": data["ibias"],
-              "sources": sources, "pins": instance, "cell": cell, "r0": R0, "c_sim": SIMULATOR_C,
-              "c_next": NEXT_INPUT_C}
-    nodeset = mi_ota.seeded(TEMPLATE, folder, values)
-    deck = mi_ota.fill(TEMPLATE, options=mi_ota.PASS_OPTIONS, nodeset=nodeset, analysis=analysis, **values)
-    return kit.run(deck, folder, name), folder
+    """Run the cell's deck with the load of a lossless simulator and the next input on w."""
+    setting = bench.environment()
+    values = bench.common_values(setting, design())
+    values.update(sources=sources, pins=instance, cell=cell, r0=budget.R0, c_sim=SIMULATOR_C, c_next=budget.CG)
+    if netlist:
+        values["netlist"] = netlist
+    return bench.run_deck(bench.template(TEMPLATE), Path(setting["SIGNOFF_DIR"]) / name, name, analysis, values)
 
 
 # ---------------------------------------------------------------
@@ -94,7 +93,7 @@ def run_deck(name, sources, instance, analysis, cell="vd_diba", netlist=None):
 # ---------------------------------------------------------------
 
 def body(text):
-    return mi_ota.subckt(text, "vd_diba")
+    return bench.subckt(text, "vd_diba")
 
 
 def devices_of(lines):
@@ -205,7 +204,7 @@ def break_loop(source, target, input_net, output_net, resistor=False):
             fields = lines[index].split()
             if model == MIM and nets == [gate, output_net]:
                 fields[2] = "fb"
-            elif model == "sky130_fd_pr__pfet_01v8_lvt" and len(nets) == 4 and stack_end(nets, output_net):
+            elif model == MODEL["pfet"] and len(nets) == 4 and stack_end(nets, output_net):
                 fields[1 + nets.index(output_net)] = "fb"
             else:
                 continue
@@ -259,7 +258,7 @@ def transfer(path, names, x_of, y_of):
 
 
 def bench_gm():
-    setting = mi_ota.environment()
+    setting = bench.environment()
     half = SWEEP / 2
     sources = (f"vvp vp cm dc 0 ac 0.5 {triangle(half)}\nvvn vn cm dc 0 ac 0.5 180 {triangle(-half)}\n"
                f"vz z cm dc 0")
@@ -280,7 +279,7 @@ def bench_gm():
 
     # read the phase lag at the edge
     freq, data = measure.read_wrdata(folder / "gm_ac.txt", ["iz"], complex_data=True)
-    figure("lag_deg", -measure.phase_deg(freq, data["iz"], EDGE_HZ))
+    figure("lag_deg", -measure.phase_deg(freq, data["iz"], budget.EDGE_HZ))
 
 
 def bench_difference():
@@ -295,7 +294,7 @@ def bench_difference():
     figure("gain_error_pct", (line["slope"] - 1) * 100)
     figure("difference_linearity_pct", line["linearity"] * 100)
     figure("bandwidth_hz", measure.bandwidth_3db(freq, data["w"] / data["z"], 1e3))
-    figure("difference_lag_deg", -measure.phase_deg(freq, data["w"] / data["z"], EDGE_HZ))
+    figure("difference_lag_deg", -measure.phase_deg(freq, data["w"] / data["z"], budget.EDGE_HZ))
 
 
 def bench_zout():
@@ -308,7 +307,7 @@ def bench_zout():
         raise BenchError(f"z takes {sink:.3g} A/V from the source that drives it, so its resistance is not positive")
     resistance = -1 / sink
     figure("zout_mohm", resistance / 1e6)
-    figure("zout_r0", resistance / R0)
+    figure("zout_r0", resistance / budget.R0)
     figure("z_capacitance_ff", -charge / (2 * math.pi * ZOUT_FREQUENCY) * 1e15)
 
 
@@ -321,7 +320,7 @@ def bench_supply():
 
 
 def loop_bench(name, input_net, output_net, extra, resistor, z_load):
-    setting = mi_ota.environment()
+    setting = bench.environment()
     folder = Path(setting["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     probed = break_loop(setting["SIGNOFF_NETLIST"], folder / f"{name}.spice", input_net, output_net, resistor)
@@ -331,7 +330,7 @@ def loop_bench(name, input_net, output_net, extra, resistor, z_load):
                 f"{LOOP_SWEEP}\nwrdata inject.txt i(vinject) v({output_net}) v(fb)")
     instance = pins(vp="cm", vn="cm", v="cm") + " " + " ".join(extra)
     _, run_folder = run_deck(name, sources, instance, analysis, cell="vd_diba_probe", netlist=probed)
-    _, _, crossing = mi_ota.injection_crossing(run_folder / "loop.txt", run_folder / "inject.txt")
+    _, _, crossing = bench.injection_crossing(run_folder / "loop.txt", run_folder / "inject.txt")
     figure("unity_hz", crossing["unity_hz"])
     figure("phase_margin_deg", crossing["phase_margin_deg"])
 
@@ -342,7 +341,7 @@ def bench_loop_gm():
     # because through Rset and z the positive gate closes a second path.
     print("note: OTA1 loop broken at x ahead of its CG feedback and Rset, voltage then current injection",
           flush=True)
-    node = f"rnode z cm {R0:g}\ncnode z cm {LADDER_NODE_C:g}"
+    node = f"rnode z cm {budget.R0:g}\ncnode z cm {LADDER_NODE_C:g}"
     loop_bench("loop_gm", "vn", "x", ["x", "fb"], True, node)
 
 
@@ -364,11 +363,11 @@ def swing_sources():
 def bench_swing():
     # swing the inputs and z together
     # x then carries the differential input on top of the node swing of z.
-    setting = mi_ota.environment()
-    devices = mi_ota.amplifying_devices(body(Path(setting["SIGNOFF_NETLIST"]).read_text()))
-    analysis = mi_ota.swing_analysis(devices, mi_ota.swing_transient(SWING_FREQUENCY))
+    setting = bench.environment()
+    devices = bench.amplifying_devices(body(Path(setting["SIGNOFF_NETLIST"]).read_text()))
+    analysis = bench.swing_analysis(devices, bench.swing_transient(SWING_FREQUENCY))
     _, folder = run_deck("swing", swing_sources(), pins(v="cm"), analysis)
-    margin, device, when = mi_ota.least_margin(folder / "swing.txt", devices)
+    margin, device, when = bench.least_margin(folder / "swing.txt", devices)
     print(f"note: least margin in {device} at {when * 1e6:.1f} us of {len(devices)} devices", flush=True)
     figure("sat_margin_mv", margin * 1e3)
 
@@ -378,7 +377,7 @@ BENCHES = {"gm": bench_gm, "difference": bench_difference, "zout": bench_zout, "
 
 
 def main(argv):
-    return mi_ota.dispatch(argv, BENCHES, "vd_diba")
+    return bench.dispatch(argv, BENCHES, "vd_diba")
 
 
 if __name__ == "__main__":

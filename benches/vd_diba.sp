@@ -1,5 +1,5 @@
 * vd_diba bench with the load of a lossless simulator on w
-.include {header}
+{header}
 .include {netlist}
 {options}
 vdd vdd 0 {vdd}

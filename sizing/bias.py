@@ -12,7 +12,6 @@ from .devices import SizingError
 OUTPUTS = [f"out{index}" for index in range(1, 10)]
 TAPS = [f"rtap{code}" for code in range(len(budget.TRIM_FACTORS))]
 PORTS = ["vdd", "vss", "rsrc", *TAPS, *OUTPUTS]
-CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 NFET = devices.MODEL["nfet"]
 PFET = devices.MODEL["pfet"]
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
@@ -67,8 +66,9 @@ def nearest_code(need, factors=budget.TRIM_FACTORS):
     return distances.index(min(distances))
 
 
-def nominal_codes(corners=CORNERS, length=20.0, side=10.0):
+def nominal_codes(corners=None, length=20.0, side=10.0):
     """Code of each corner from its res_xhigh_po and cap_mim_m3_1 over tt: the factor nearest 1/(r c)."""
+    corners = corners or list(kit.corners())
     resistance = devices.resistance(length, "tt")
     capacitance = devices.mim_capacitance(side, side, "tt")
     table = {}
@@ -135,11 +135,12 @@ print high
     return first / second - 1
 
 
-def shortest_length(drift, lengths=PMOS_LENGTHS, corners=CORNERS):
+def shortest_length(drift, lengths=PMOS_LENGTHS, corners=None):
     """Shortest PMOS length whose output drift stays under OUTPUT_DRIFT_MAX at every corner.
 
     drift(length, corner) gives the relative change.
     """
+    corners = corners or list(kit.corners())
     for length in sorted(lengths):
         changes = {corner: drift(length, corner) for corner in corners}
         worst = max(changes, key=lambda corner: abs(changes[corner]))
@@ -277,7 +278,7 @@ def segment_lengths(plan, ohm_per_um, ohm_ends, maximum=SEGMENT_MAX, grid=0.01):
 
 
 def resistance_line(corner="tt"):
-    """Ohm per um and the ends' resistance of a 0.35 um res_xhigh_po, from two lengths."""
+    """Ohm per um and the ends' resistance of a res_xhigh_po, from two lengths."""
     short, long = devices.resistance(5.0, corner), devices.resistance(50.0, corner)
     slope = (long - short) / 45.0
     return slope, short - 5.0 * slope
@@ -308,11 +309,12 @@ print share
     return kit.require(kit.run(deck), "share")[0]
 
 
-def smallest_side(share, sides=CAPACITOR_SIDES, corners=CORNERS):
+def smallest_side(share, sides=CAPACITOR_SIDES, corners=None):
     """Smallest MIM side whose least coupling over the corners reaches COUPLING_MIN.
 
     share(side, corner) gives the coupling.
     """
+    corners = corners or list(kit.corners())
     for side in sorted(sides):
         shares = {corner: share(side, corner) for corner in corners}
         worst = min(shares, key=shares.get)
@@ -352,7 +354,7 @@ def assemble(nmos, pmos, ratio, segments, side, nominal, codes):
         "codes": {corner: entry["code"] for corner, entry in codes.items()},
         "devices": transistors,
         "capacitors": {"ckick": {"top": KICK, "bottom": "vdd", "side": side, "m": 1}},
-        "resistor": {"sub": "vss", "w": 0.35, "nominal_ohm": nominal, "segments": segments},
+        "resistor": {"sub": "vss", "w": devices.RESISTOR_W, "nominal_ohm": nominal, "segments": segments},
         "load": load_device(),
         "nets": {"pull": PULL, "gate": GATE, "kick": KICK},
     }
@@ -367,7 +369,7 @@ def schematic(design):
     # tapped resistor string
     resistor = design["resistor"]
     for segment in resistor["segments"]:
-        lines.append(f"X{segment['name']} {segment['a']} {segment['b']} {resistor['sub']} {mi_ota.RESISTOR} "
+        lines.append(f"X{segment['name']} {segment['a']} {segment['b']} {resistor['sub']} {devices.RESISTOR} "
                      f"l={segment['l']:g}")
     lines.append(".ends bias")
     return "\n".join(lines) + "\n"
@@ -526,7 +528,7 @@ def size():
 
     # check every corner at its code
     checks = {}
-    for corner in CORNERS:
+    for corner in kit.corners():
         entry = operating_point(design, corner, codes[corner]["code"])
         outputs = entry["outputs"].values()
         checks[corner] = {"supply": entry["supply"], "least": min(outputs), "greatest": max(outputs),

@@ -6,6 +6,9 @@ from . import kit
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 MODEL = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
+RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+RESISTOR_W = 0.35
+RESISTOR_SEGMENT_MAX = 20.0
 L_MIN = 0.35
 W_MIN = 0.42
 OPTIONS = ".option gmin=1e-12 itl1=3000"
@@ -164,11 +167,11 @@ def mim_side_for(capacitance, grid=0.1):
     return round(max(2.0, math.ceil(high / grid - 1e-9) * grid), 3)
 
 
-def resistance(length, corner="tt", width=0.35):
+def resistance(length, corner="tt"):
     deck = f"""* xhigh_po resistor
 {kit.header(corner)}
 va a 0 dc 0.1
-xr a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={length}
+xr a 0 0 {RESISTOR} l={length}
 .control
 set num_threads=1
 op
@@ -180,8 +183,16 @@ print r
     return kit.require(kit.run(deck), "r")[0]
 
 
+def string_segments(length, longest=RESISTOR_SEGMENT_MAX):
+    """Equal segments on the 0.01 um grid, none longer than longest, that add up to at least length."""
+    if not length > 0:
+        raise SizingError(f"resistor length {length} um must be positive")
+    segments = max(1, math.ceil(length / longest - 1e-9))
+    return segments, round(math.ceil(length / segments / 0.01 - 1e-9) * 0.01, 2)
+
+
 def resistor_length(target, grid=0.01, corner="tt"):
-    """Body length of a 0.35 um res_xhigh_po for a resistance at a corner, from two points of its line."""
+    """Body length of a res_xhigh_po for a resistance at a corner, from two points of its line."""
     if not target > 0:
         raise SizingError(f"resistance {target} Ohm must be positive")
     short, long = resistance(5.0, corner), resistance(50.0, corner)

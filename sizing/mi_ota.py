@@ -10,15 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure
-
-from . import budget, devices, kit
+from . import budget, devices, kit, measure
 from .devices import SizingError
 
 PORTS = ["inp1", "inp2", "inn1", "inn2", "out", "ibias", "vdd", "vss"]
 STACKS = {"rp1": ("inp1", "gp"), "rp2": ("inp2", "gp"), "rn1": ("inn1", "gn"), "rn2": ("inn2", "gn")}
 PFET = devices.MODEL["pfet"]
-CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 
 # fixed geometry choices
 NMOS_UNIT = {"w": 0.5, "l": 1.0}
@@ -30,8 +27,6 @@ MIRROR_FINGERS = 4
 OUTPUT_UNIT = {"w": 1.0, "l": 2.0}
 OUTPUT_FINGERS = range(4, 13)
 PSEUDO = {"w": 0.42, "l": 20.0}
-RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
-RESISTOR_SEGMENT_MAX = 20.0
 CEILING_WIDTH = 80.0
 FINGER_WIDTHS = (0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0)
 VCM_GRID = (0.55, 0.80, 0.005)
@@ -133,24 +128,32 @@ def amplifying(design):
             if device["g"] not in (device["d"], device["s"])]
 
 
-def follower_deck(title, corner, vdd, vcm, netlist, source, control):
-    """The unity-gain follower of the benches around the schematic, with its own control lines."""
-    return f"""* mi_ota follower {title}
-{kit.header(corner)}.include {netlist}
-.option itl1=3000
+# Unity-gain follower of the sizing and of the benches
+FOLLOWER = """* mi_ota unity-gain follower through its own multiple-input summing
+{header}
+.include {netlist}
+{options}
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
-ibias vdd bias {budget.BIAS_INPUT}
+ibias vdd bias {ibias}
 vin in cm {source}
 xdut in cm cm out out bias vdd 0 mi_ota
-rload out cm {budget.R0}
-cload out 0 {budget.LOAD_C}
+rload out cm {r0}
+cload out 0 {load_c}
+{nodeset}
 .control
 set num_threads=1
-{control}
+{analysis}
 .endc
 .end
 """
+
+
+def follower_deck(corner, vdd, vcm, netlist, source, control):
+    """The follower around the schematic at a corner, with its own control lines."""
+    return FOLLOWER.format(header=kit.header(corner).rstrip("\n"), netlist=netlist, options=".option itl1=3000",
+                           vdd=vdd, vcm=vcm, ibias=budget.BIAS_INPUT, source=source, r0=budget.R0,
+                           load_c=budget.LOAD_C, nodeset="", analysis=control)
 
 
 def swing_deck(corner, vdd, vcm, design, netlist):
@@ -167,8 +170,8 @@ def swing_deck(corner, vdd, vcm, design, netlist):
     control = (f"save {saves}\n"
                f"tran {period / 100:.6g} {2 * period:.6g} {period:.6g} {period / 100:.6g}\n"
                f"{measures}\nprint {names}")
-    return follower_deck("with the signal at the input", corner, vdd, vcm, netlist,
-                         f"dc 0 sin(0 {budget.SIGNAL_PEAK} {SIGNAL_FREQUENCY})", control)
+    return follower_deck(corner, vdd, vcm, netlist, f"dc 0 sin(0 {budget.SIGNAL_PEAK} {SIGNAL_FREQUENCY})",
+                         control)
 
 
 def swing_margins(design, cases):
@@ -277,7 +280,7 @@ def operating_point(design, corner, vdd=budget.VDD):
         netlist = Path(scratch) / "mi_ota.spice"
         netlist.write_text(schematic(design))
         control = "op\n" + "\n".join(lines) + f"\nprint {printed}"
-        deck = follower_deck("at its operating point", corner, vdd, design["vcm"], netlist, "dc 0", control)
+        deck = follower_deck(corner, vdd, design["vcm"], netlist, "dc 0", control)
         values = kit.run(deck, Path(scratch), "op")
     return {name: {part: abs(kit.require(values, f"{name}_{part}")[0]) for part in ("gm", "cgg")}
             for name in names}
@@ -413,8 +416,7 @@ def size_compensation(corner_table):
                           f"over {margin_floor:.1f} degrees and its bandwidth over {bandwidth_floor / 1e6:.2f} MHz")
 
     # split Rz into segments that fit beside the Miller capacitor
-    segments = math.ceil(best["zero_length"] / RESISTOR_SEGMENT_MAX)
-    segment = round(math.ceil(best["zero_length"] / segments / 0.01 - 1e-9) * 0.01, 2)
+    segments, segment = devices.string_segments(best["zero_length"])
     worst_margin = min(best["model"], key=lambda corner: best["model"][corner]["phase_margin_deg"])
     worst_bandwidth = min(best["model"], key=lambda corner: best["model"][corner]["bandwidth_hz"])
     log(f"output pole {best['pole_hz'] / 1e6:.2f} MHz at {best['pole_corner']}; Miller capacitor "
@@ -473,7 +475,7 @@ def assemble(currents, pair, mirror, output_fingers, vcm, pseudo, cg_side, compe
                for name, ends in STACKS.items()},
             "rab": {"a": "ibias", "b": "ng", "pairs": 1, "w": pseudo["w"], "l": pseudo["l"]},
         },
-        "resistors": {"rz": {"a": "n1", "b": "nz", "sub": "vss", "w": 0.35,
+        "resistors": {"rz": {"a": "n1", "b": "nz", "sub": "vss", "w": devices.RESISTOR_W,
                              "l": compensation["zero_segment_l"], "segments": compensation["zero_segments"]}},
         "pseudo": pseudo,
         "compensation": compensation,
@@ -493,7 +495,8 @@ def size():
     pseudo = size_pseudo(cg_side)
 
     # choose the output PMOS and VCM on the swing margins at the supply ends
-    ends = [(corner, vdd) for corner in CORNERS for vdd in (budget.VDD_LOW, budget.VDD_HIGH)]
+    corners = list(kit.corners())
+    ends = [(corner, vdd) for corner in corners for vdd in (budget.VDD_LOW, budget.VDD_HIGH)]
 
     def evaluate(count):
         design = assemble(currents, pair, mirror, count, 0.0, pseudo, cg_side, PLACEHOLDER)
@@ -504,13 +507,13 @@ def size():
 
     # size the loop on its model
     biased = assemble(currents, pair, mirror, point["fingers"], point["vcm"], pseudo, cg_side, PLACEHOLDER)
-    corner_table = {corner: corner_parameters(biased, corner) for corner in CORNERS}
+    corner_table = {corner: corner_parameters(biased, corner) for corner in corners}
     compensation = size_compensation(corner_table)
 
     design = assemble(currents, pair, mirror, point["fingers"], point["vcm"], pseudo, cg_side, compensation)
 
     # run the swing at the chosen VCM
-    checked = swing_margins(design, [(corner, vdd, point["vcm"]) for corner in CORNERS
+    checked = swing_margins(design, [(corner, vdd, point["vcm"]) for corner in corners
                                      for vdd in (budget.VDD_LOW, budget.VDD, budget.VDD_HIGH)])
     case = min(checked, key=lambda key: min(checked[key].values()))
     device = min(checked[case], key=checked[case].get)
@@ -555,7 +558,7 @@ def device_lines(design):
 def string_lines(name, resistor):
     """Schematic lines of the segments of a resistor string from end a to end b."""
     nets = resistor_nodes(name, resistor)
-    return [f"X{name}_{index + 1} {nets[index]} {nets[index + 1]} {resistor['sub']} {RESISTOR} "
+    return [f"X{name}_{index + 1} {nets[index]} {nets[index + 1]} {resistor['sub']} {devices.RESISTOR} "
             f"l={resistor['l']:g}" for index in range(len(nets) - 1)]
 
 

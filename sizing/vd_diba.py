@@ -2,18 +2,14 @@
 
 import argparse
 import copy
-import math
 import sys
 from pathlib import Path
 
-from benches import measure
-
-from . import budget, devices, kit, mi_ota
+from . import budget, devices, kit, measure, mi_ota
 from .devices import SizingError
 
 PORTS = ["vp", "vn", "z", "v", "w", "vcm", "ib1", "ib2", "vdd", "vss"]
 MI_OTA_JSON = kit.ROOT / "build" / "mi_ota" / "mi_ota.json"
-RSET_SEGMENT_MAX = 20.0
 # Stop at 6 um, the largest unit of which the layout fits two beside a gate array
 TILT_SIDES = [round(2.0 + 0.1 * step, 1) for step in range(41)]
 
@@ -49,17 +45,9 @@ def check_current(base, limit=budget.VD_DIBA_CURRENT_MAX):
     return 2 * each
 
 
-def rset_segments(length, longest=RSET_SEGMENT_MAX):
-    """Equal segments on the 0.01 um grid, none longer than longest, that add up to at least length."""
-    if not length > 0:
-        raise SizingError(f"Rset length {length} um must be positive")
-    segments = max(1, math.ceil(length / longest - 1e-9))
-    return segments, round(math.ceil(length / segments / 0.01 - 1e-9) * 0.01, 2)
-
-
 def size_rset(resistance=budget.R0):
     length = devices.resistor_length(resistance)
-    segments, segment = rset_segments(length)
+    segments, segment = devices.string_segments(length)
     log(f"Rset {resistance / 1e3:.0f} kOhm at tt: {length:.2f} um of res_xhigh_po, {segments} segments of "
         f"{segment} um")
     return {"length": length, "segments": segments, "segment_l": segment}
@@ -93,7 +81,7 @@ def size_tilt(base):
     """Trim capacitors of the transconductor's gates."""
     cg_entry = base["capacitors"]["cn2"]
     cg = cg_entry["m"] * devices.mim_capacitance(cg_entry["side"], cg_entry["side"])
-    points = {corner: mi_ota.operating_point(base, corner) for corner in mi_ota.CORNERS}
+    points = {corner: mi_ota.operating_point(base, corner) for corner in kit.corners()}
     corner = max(points, key=lambda name: points[name]["m2"]["cgg"])
     cgg = points[corner]["m2"]["cgg"]
     pick = pick_tilt(lambda side: devices.mim_capacitance(side, side), cg, cgg)
@@ -126,7 +114,7 @@ def assemble(base, rset, current):
         "current": current,
         "instances": {name: {"cell": cell, "pins": dict(zip(mi_ota.PORTS, nets))}
                       for name, (cell, nets) in CONNECTIONS.items()},
-        "resistors": {"rset": {"a": "x", "b": "z", "sub": "vss", "w": 0.35, "l": rset["segment_l"],
+        "resistors": {"rset": {"a": "x", "b": "z", "sub": "vss", "w": devices.RESISTOR_W, "l": rset["segment_l"],
                                "segments": rset["segments"]}},
         "rset": rset,
     }

@@ -21,7 +21,7 @@ from sizing import bias, devices, kit  # noqa: E402
 DESIGN = ROOT / "build" / "bias" / "bias.json"
 SCHEMATIC = ROOT / "build" / "bias" / "bias.spice"
 LAYOUT = ROOT / "build" / "bias" / "bias.gds"
-RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+RESISTOR = devices.RESISTOR
 
 NETLIST = """* extracted
 .subckt bias vdd vss rsrc rtap0 rtap1 rtap2 rtap3 rtap4 rtap5 rtap6 rtap7 out1 out2 out3 out4 out5 out6 out7 out8

@@ -1,43 +1,15 @@
 # Multiple-input OTA bench helpers
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import measure, mi_ota
+from benches import bench, mi_ota
+from sizing import measure
 
-NETLIST = """* extracted
-.subckt mi_ota inp1 inp2 inn1 inn2 out ibias vdd
-+ vss
-X0 n1 gp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
-X1 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
-X2 a_1# a_1# inp1 a_2# sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-X4 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
-X5 vdd nd nd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
-X6 tail tail tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
-X7 tail gp n1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
-X3 gn gp sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-.ends mi_ota
-"""
-
-
-def test_devices_with_rail_bulk_are_kept_and_diodes_dropped():
-    lines = mi_ota.subckt(NETLIST, "mi_ota")
-    assert mi_ota.amplifying_devices(lines) == [("x0", "sky130_fd_pr__nfet_01v8_lvt"),
-                                                ("x1", "sky130_fd_pr__pfet_01v8_lvt"),
-                                                ("x7", "sky130_fd_pr__nfet_01v8_lvt")]
-
-
-def test_netlist_without_rail_devices_fails():
-    lines = mi_ota.subckt(NETLIST.replace(" vss sky130", " a_3# sky130").replace("out n1 vdd vdd", "out n1 vdd a_3#").replace("gp n1 vss", "gp n1 a_3#"), "mi_ota")
-    with pytest.raises(mi_ota.BenchError, match="no MOS device"):
-        mi_ota.amplifying_devices(lines)
-
-
-def test_missing_subcircuit_fails():
-    with pytest.raises(mi_ota.BenchError, match="no subcircuit mi_ota"):
-        mi_ota.subckt("* empty\n.end\n", "mi_ota")
+NETLIST = (Path(__file__).resolve().parents[2] / "tests" / "cases" / "benches" / "mi_ota_extracted.spice").read_text()
 
 
 def test_probe_brings_out_both_gates(tmp_path):
@@ -53,26 +25,15 @@ def test_probe_brings_out_both_gates(tmp_path):
 def test_probe_without_gate_net_fails(tmp_path):
     source = tmp_path / "cells.spice"
     source.write_text(NETLIST.replace("gn gp", "x9 x8").replace(" gp ", " g1 "))
-    with pytest.raises(mi_ota.BenchError, match="no net g"):
+    with pytest.raises(bench.BenchError, match="no net g"):
         mi_ota.probe_netlist(source, tmp_path / "probe.spice")
 
 
 def test_probe_of_garbled_netlist_fails(tmp_path):
     source = tmp_path / "cells.spice"
     source.write_text("X0 a b c d sky130_fd_pr__nfet_01v8_lvt\n")
-    with pytest.raises(mi_ota.BenchError, match="exactly one mi_ota"):
+    with pytest.raises(bench.BenchError, match="exactly one mi_ota"):
         mi_ota.probe_netlist(source, tmp_path / "probe.spice")
-
-
-def test_missing_environment_fails(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(mi_ota.BenchError, match="SIGNOFF_HEADER"):
-        mi_ota.environment()
-
-
-def test_template_with_unfilled_field_fails():
-    with pytest.raises(mi_ota.BenchError, match="no value for"):
-        mi_ota.fill("mi_ota_loop.sp", header="h", netlist="n")
 
 
 @pytest.mark.parametrize("argv", [["noise"], [], ["loop", "gate"], ["Loop"]],
@@ -161,13 +122,13 @@ def test_loop_figures_different_sweeps_fail(tmp_path):
     other = tmp_path / "other"
     other.mkdir()
     _, current_path = injection_files(other, two_pole(FREQ * 1.001, 1e6), freq=FREQ * 1.001)
-    with pytest.raises(mi_ota.BenchError, match="different sweeps"):
+    with pytest.raises(bench.BenchError, match="different sweeps"):
         mi_ota.loop_figures(voltage_path, current_path)
 
 
 def test_loop_figures_break_still_driven_fail(tmp_path):
     paths = injection_files(tmp_path, two_pole(FREQ, 1e6), break_volts=1.0)
-    with pytest.raises(mi_ota.BenchError, match="the break carries 1 V"):
+    with pytest.raises(bench.BenchError, match="the break carries 1 V"):
         mi_ota.loop_figures(*paths)
 
 
@@ -185,20 +146,20 @@ SHORT_FREQ = FREQ[FREQ <= 1e5]
 def test_loop_with_three_crossings_is_refused():
     loop = notched(FREQ)
     assert measure.loop_crossing(FREQ, loop)["crossings"] == 3
-    with pytest.raises(mi_ota.BenchError, match="crosses unity 3 times"):
-        mi_ota.loop_margin(FREQ, loop, "loop gain")
+    with pytest.raises(bench.BenchError, match="crosses unity 3 times"):
+        bench.loop_margin(FREQ, loop, "loop gain")
 
 
 def test_loop_with_two_crossings_is_refused():
     loop = notched(SHORT_FREQ)
     assert measure.loop_crossing(SHORT_FREQ, loop)["crossings"] == 2
-    with pytest.raises(mi_ota.BenchError, match="the loop gain crosses unity 2 times"):
-        mi_ota.loop_margin(SHORT_FREQ, loop, "loop gain")
+    with pytest.raises(bench.BenchError, match="the loop gain crosses unity 2 times"):
+        bench.loop_margin(SHORT_FREQ, loop, "loop gain")
 
 
 def test_loop_with_one_crossing_passes():
     loop = two_pole(FREQ, 1e6)
-    crossing = mi_ota.loop_margin(FREQ, loop, "loop gain")
+    crossing = bench.loop_margin(FREQ, loop, "loop gain")
     assert crossing == measure.loop_crossing(FREQ, loop)
     assert crossing["crossings"] == 1
     assert 0 < crossing["phase_margin_deg"] < 180
@@ -206,20 +167,20 @@ def test_loop_with_one_crossing_passes():
 
 def test_loop_figures_with_three_crossings_are_refused(tmp_path):
     paths = injection_files(tmp_path, notched(FREQ))
-    with pytest.raises(mi_ota.BenchError, match="crosses unity 3 times"):
+    with pytest.raises(bench.BenchError, match="crosses unity 3 times"):
         mi_ota.loop_figures(*paths)
 
 
 def test_loop_figures_with_two_crossings_are_refused(tmp_path):
     paths = injection_files(tmp_path, notched(SHORT_FREQ), freq=SHORT_FREQ)
-    with pytest.raises(mi_ota.BenchError, match="crosses unity 2 times"):
+    with pytest.raises(bench.BenchError, match="crosses unity 2 times"):
         mi_ota.loop_figures(*paths)
 
 
 def test_follower_with_two_crossings_is_refused(tmp_path):
     loop = notched(SHORT_FREQ)
     path = write_wrdata(tmp_path / "follower.txt", SHORT_FREQ, [loop / (1 + loop), np.ones(SHORT_FREQ.size)])
-    with pytest.raises(mi_ota.BenchError, match="follower loop gain crosses unity 2 times"):
+    with pytest.raises(bench.BenchError, match="follower loop gain crosses unity 2 times"):
         mi_ota.follower_margin(path)
 
 
@@ -269,10 +230,10 @@ def test_loop_first_point_either_side_of_unity(first, passes):
     freq = np.array([1.0, 10.0, 100.0])
     loop = np.array([first, 0.5, 0.1])
     if passes:
-        assert mi_ota.loop_margin(freq, loop, "loop gain")["unity_hz"] < 1 + 1e-6
+        assert bench.loop_margin(freq, loop, "loop gain")["unity_hz"] < 1 + 1e-6
     else:
         with pytest.raises(measure.MeasureError, match="expected above 1"):
-            mi_ota.loop_margin(freq, loop, "loop gain")
+            bench.loop_margin(freq, loop, "loop gain")
 
 
 def test_follower_margin_matches_the_open_loop(tmp_path):
@@ -294,3 +255,31 @@ def test_follower_margin_unity_closed_gain_fails(tmp_path):
 def test_follower_margin_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="cannot be read"):
         mi_ota.follower_margin(tmp_path / "follower.txt")
+
+
+# follower source
+@pytest.mark.parametrize("offset, line", [(0, "vin in cm dc 0 ac 1 sin(0 0.1 5000.0)"),
+                                          (-0.1, "vin in cm dc -0.1 ac 1 sin(-0.1 0.1 5000.0)")])
+def test_follower_input_sits_at_its_offset_from_vcm(monkeypatch, tmp_path, offset, line):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* file\n")
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": "run",
+                "SIGNOFF_VDD": "1.2"}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, str(tmp_path / value) if value != "1.2" else value)
+    design = tmp_path / "mi_ota.json"
+    design.write_text('{"vcm": 0.665, "ibias": 4.8e-08, "stacks": {}}')
+    monkeypatch.setattr(mi_ota, "DESIGN", design)
+
+    # record the decks in place of ngspice
+    decks = []
+
+    def run(deck, folder=None, name="deck"):
+        decks.append(deck)
+        return {"v(out)": 0.665}
+
+    monkeypatch.setattr(mi_ota.kit, "run", run)
+    mi_ota.run_deck(mi_ota.FOLLOWER, "swing", "op", offset=offset)
+    assert len(decks) == 2
+    assert all(line in deck.splitlines() for deck in decks)
+    assert "rload out cm 750000.0" in decks[1].splitlines()

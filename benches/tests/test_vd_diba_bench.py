@@ -1,10 +1,13 @@
 # VD-DIBA bench helpers
 
+import json
+
 import numpy as np
 import pytest
 
 from benches import vd_diba
-from benches.mi_ota import BenchError
+from benches.bench import BenchError
+from sizing import vd_diba as sizing
 
 FLAT = """* extracted vd_diba
 .subckt vd_diba vp vn z v w vcm ib1 ib2 vdd
@@ -136,9 +139,26 @@ def test_pins_put_each_port_on_its_net():
     assert vd_diba.pins(v="cm") == "vp vn z cm w cm b1 b2 vdd 0"
 
 
+def test_pins_follow_the_port_order_of_the_sizing(monkeypatch):
+    monkeypatch.setattr(vd_diba, "PORTS", ["vss", *sizing.PORTS[:-1]])
+    assert vd_diba.pins(v="cm") == "0 vp vn z cm w cm b1 b2 vdd"
+
+
 def test_unknown_port_fails():
     with pytest.raises(BenchError, match="no port x"):
         vd_diba.pins(x="cm")
+
+
+@pytest.mark.parametrize("ports, passes", [(sizing.PORTS, True), (sizing.PORTS[::-1], False),
+                                           (sizing.PORTS[:-1], False)], ids=["same", "reversed", "short"])
+def test_design_must_hold_the_ports_of_the_sizing(tmp_path, ports, passes):
+    path = tmp_path / "vd_diba.json"
+    path.write_text(json.dumps({"vcm": 0.665, "ibias": 4.8e-08, "ports": ports}))
+    if passes:
+        assert vd_diba.design(path)["ports"] == sizing.PORTS
+    else:
+        with pytest.raises(BenchError, match="not those of the sizing"):
+            vd_diba.design(path)
 
 
 def test_triangle_peaks_at_quarter_periods():

@@ -101,6 +101,23 @@ def test_nonpositive_resistance_fails():
         devices.resistor_length(0.0)
 
 
+# resistor strings
+@pytest.mark.parametrize("length, segments, segment", [
+    (20.0, 1, 20.0),
+    (20.01, 2, 10.01),
+    (101.72, 6, 16.96),
+    (0.5, 1, 0.5),
+])
+def test_string_segments_stay_under_the_longest(length, segments, segment):
+    assert devices.string_segments(length) == (segments, segment)
+
+
+@pytest.mark.parametrize("length", [0.0, -1.0])
+def test_string_of_no_length_fails(length):
+    with pytest.raises(SizingError, match="must be positive"):
+        devices.string_segments(length)
+
+
 # finger choice against the weak-inversion ceiling
 def ceiling_diode(ratio_at):
     def diode(kind, w, l, current, corner, vdd=1.2):
@@ -403,7 +420,7 @@ def test_compensation_meets_both_floors_on_a_plain_loop():
     for entry in result["model"].values():
         assert entry["phase_margin_deg"] >= budget.PHASE_MARGIN_MIN + budget.PHASE_MARGIN_ALLOWANCE
         assert entry["bandwidth_hz"] >= budget.BANDWIDTH_MIN * budget.BANDWIDTH_ALLOWANCE
-    assert result["zero_segment_l"] <= mi_ota.RESISTOR_SEGMENT_MAX
+    assert result["zero_segment_l"] <= devices.RESISTOR_SEGMENT_MAX
 
 
 def test_compensation_with_a_slow_first_stage_fails():

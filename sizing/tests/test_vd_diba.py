@@ -12,23 +12,6 @@ BASE = {"cell": "mi_ota", "ports": mi_ota.PORTS, "vcm": 0.665, "ibias": 48e-9,
         "devices": {}, "capacitors": {}}
 
 
-# Rset segments
-@pytest.mark.parametrize("length, segments, segment", [
-    (20.0, 1, 20.0),
-    (20.01, 2, 10.01),
-    (101.72, 6, 16.96),
-    (0.5, 1, 0.5),
-])
-def test_rset_segments_stay_under_the_longest(length, segments, segment):
-    assert vd_diba.rset_segments(length) == (segments, segment)
-
-
-@pytest.mark.parametrize("length", [0.0, -1.0])
-def test_rset_of_no_length_fails(length):
-    with pytest.raises(SizingError, match="must be positive"):
-        vd_diba.rset_segments(length)
-
-
 # current budget
 def test_two_otas_at_the_budget_pass():
     base = dict(BASE, currents={"tail": 0.4e-6, "output": 0.6e-6})

@@ -1,4 +1,4 @@
-"""Bench result measurements"""
+# Measurements of simulated sweeps
 
 import math
 from collections.abc import Mapping

@@ -1,22 +1,20 @@
-"""Measurement library tests"""
+# Measurement library tests
 
 import math
 import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from sizing import measure
+from sizing.measure import MeasureError
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "measure"
-sys.path.insert(0, str(ROOT))
-
-from benches import measure  # noqa: E402
-from benches.measure import MeasureError  # noqa: E402
 
 # The fixture deck gen.sp places the RC pole here
 FIXTURE_POLE_HZ = 1.0 / (2 * math.pi * 1e3 * 159.155e-9)
