@@ -13,6 +13,7 @@ LIMITS = ROOT / "signoff" / "ladder.limits.toml"
 KIT = "sky130A"
 
 RES_CAP_FILES = {"nom": "typical", "high": "high", "low": "low"}
+RUN_SECONDS = 1800
 
 
 class KitError(RuntimeError):
@@ -119,14 +120,15 @@ def header(corner, kit=KIT, limits=LIMITS):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder=None, name="deck"):
+def run(deck, folder=None, name="deck", limit=RUN_SECONDS):
     """Run one ngspice deck in batch mode on one thread; return its printed values.
 
     With a folder the deck and its log stay there, else a temporary folder is used.
+    A run that takes longer than limit seconds fails.
     """
     if folder is None:
         with tempfile.TemporaryDirectory() as scratch:
-            return run(deck, Path(scratch), name)
+            return run(deck, Path(scratch), name, limit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -134,11 +136,11 @@ def run(deck, folder=None, name="deck"):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", path.name], capture_output=True,
-                                text=True, cwd=folder, env=environment, timeout=1800)
+                                text=True, cwd=folder, env=environment, timeout=limit)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH")
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice ran over 1800 s on {path}")
+        raise SpiceError(f"ngspice ran over {limit:g} s on {path}")
     text = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(text)
     if result.returncode != 0:

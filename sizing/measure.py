@@ -158,8 +158,8 @@ def read_wrdata(path, names, complex_data):
         column = data[:, index * width]
         if not np.array_equal(column, scale):
             row = int(np.flatnonzero(column != scale)[0])
-            _fail(f"{path}:{row + 1}: scale column of {name} reads {column[row]:g}, "
-                  f"the first scale column reads {scale[row]:g}")
+            _fail(f"{path}:{row + 1}: scale column of {name} reads {float(column[row])!r}, "
+                  f"the first scale column reads {float(scale[row])!r}")
 
     # split the vectors
     vectors = {}

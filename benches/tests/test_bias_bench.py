@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -247,7 +246,9 @@ def extracted(tmp_path_factory):
         pytest.fail(f"{LAYOUT} is missing; run make layout first")
     folder = tmp_path_factory.mktemp("extract")
     (folder / "extract.tcl").write_text(EXTRACT.format(gds=LAYOUT))
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    rcfile = kit.pdk_root() / kit.KIT / "libs.tech" / "magic" / f"{kit.KIT}.magicrc"
+    if not rcfile.is_file():
+        pytest.fail(f"{rcfile} is missing, so the layout cannot be extracted")
     print("extracting build/bias/bias.gds with Magic", flush=True)
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"], cwd=folder,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)

@@ -201,6 +201,16 @@ def write_lines(path, lines):
     return path
 
 
+def with_fields(lines, changes):
+    """Copy of the wrdata lines with the field at each (row, column) of changes replaced."""
+    lines = list(lines)
+    for (row, column), value in changes.items():
+        fields = lines[row].split()
+        fields[column] = value
+        lines[row] = " ".join(fields)
+    return lines
+
+
 def test_read_wrdata_missing_file_raises(tmp_path):
     with pytest.raises(MeasureError, match="cannot be read"):
         measure.read_wrdata(tmp_path / "absent.txt", ["v(out)"], complex_data=False)
@@ -236,23 +246,14 @@ def test_read_wrdata_last_row_truncated_raises(tmp_path, ac_lines):
         measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
 
 
-def test_read_wrdata_non_numeric_field_raises(tmp_path, ac_lines):
-    lines = list(ac_lines)
-    fields = lines[7].split()
-    fields[2] = "-1.2589x-03"
-    lines[7] = " ".join(fields)
-    path = write_lines(tmp_path / "garbled.txt", lines)
-    with pytest.raises(MeasureError, match=r":8: field '-1.2589x-03' is not a number"):
-        measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
-
-
-def test_read_wrdata_nan_field_raises(tmp_path, ac_lines):
-    lines = list(ac_lines)
-    fields = lines[3].split()
-    fields[1] = "nan"
-    lines[3] = " ".join(fields)
-    path = write_lines(tmp_path / "nan.txt", lines)
-    with pytest.raises(MeasureError, match="not a finite number"):
+@pytest.mark.parametrize("changes, message", [
+    ({(7, 2): "-1.2589x-03"}, r":8: field '-1.2589x-03' is not a number"),
+    ({(3, 1): "nan"}, "not a finite number"),
+    ({(20, 3): "1.00000001e+02"}, r":21: scale column of v\(in\)"),
+], ids=["non_numeric", "nan", "mismatched_scale"])
+def test_read_wrdata_bad_field_raises(tmp_path, ac_lines, changes, message):
+    path = write_lines(tmp_path / "garbled.txt", with_fields(ac_lines, changes))
+    with pytest.raises(MeasureError, match=message):
         measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
 
 
@@ -271,13 +272,12 @@ def test_read_wrdata_blank_line_inside_data_raises(tmp_path, ac_lines):
         measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
 
 
-def test_read_wrdata_mismatched_scale_columns_raise(tmp_path, ac_lines):
-    lines = list(ac_lines)
-    fields = lines[20].split()
-    fields[3] = "1.00000001e+02"
-    lines[20] = " ".join(fields)
-    path = write_lines(tmp_path / "scale.txt", lines)
-    with pytest.raises(MeasureError, match=r":21: scale column of v\(in\)"):
+def test_read_wrdata_scale_wrong_on_two_rows_names_the_first(tmp_path, ac_lines):
+    changes = {(40, 3): "2.5e+04", (20, 3): "1.00000001e+02"}
+    path = write_lines(tmp_path / "scale.txt", with_fields(ac_lines, changes))
+    first = float(ac_lines[20].split()[0])
+    message = f"{path}:21: scale column of v(in) reads 100.000001, the first scale column reads {first!r}"
+    with pytest.raises(MeasureError, match="^" + re.escape(message) + "$"):
         measure.read_wrdata(path, ["v(out)", "v(in)"], complex_data=True)
 
 
@@ -447,6 +447,33 @@ def test_loop_crossing_one_pole_loop_gives_its_closed_form():
     assert result["unity_hz"] == pytest.approx(unity, rel=1e-5)
     assert result["phase_margin_deg"] == pytest.approx(180 - math.degrees(math.atan(math.sqrt(9999))), abs=1e-3)
     assert result["crossings"] == 1
+
+
+def test_loop_crossing_first_point_under_unity_in_real_part_passes():
+    # from 20 kHz the first point of 100/(1 + jf/1 kHz) is near 0.25 - 5j
+    freq = np.geomspace(20e3, 1e7, 2001)
+    loop = 100 / (1 + 1j * freq / 1e3)
+    assert 0 < loop[0].real < 1 < abs(loop[0])
+    result = measure.loop_crossing(freq, loop)
+    unity = 1e3 * math.sqrt(9999)
+    margin = 90 + math.degrees(math.atan(1 / math.sqrt(9999)))
+    print(f"unity {result['unity_hz']:.9g} Hz against {unity:.9g} Hz, margin "
+          f"{result['phase_margin_deg']:.7f} deg against {margin:.7f} deg", flush=True)
+    assert result["unity_hz"] == pytest.approx(unity, rel=1e-9)
+    assert result["phase_margin_deg"] == pytest.approx(margin, abs=1e-6)
+    assert result["crossings"] == 1
+
+
+@pytest.mark.parametrize("real, passes", [(1e-9, True), (0.0, False), (-1e-9, False)],
+                         ids=["just_positive", "zero", "just_negative"])
+def test_loop_crossing_first_point_either_side_of_the_imaginary_axis(real, passes):
+    freq = np.array([1.0, 10.0, 100.0])
+    loop = np.array([real - 5j, 0.5 - 0.5j, 0.1 - 0.01j])
+    if passes:
+        assert measure.loop_crossing(freq, loop)["crossings"] == 1
+    else:
+        with pytest.raises(MeasureError, match="expected positive real"):
+            measure.loop_crossing(freq, loop)
 
 
 def test_loop_crossing_single_crossing_reports_one():
@@ -1052,6 +1079,14 @@ def test_transfer_line_sweep_just_short_of_either_end_fails(end):
     x, _ = triangle_sweep()
     x = np.where(np.sign(x) == np.sign(end), np.clip(np.abs(x), 0, abs(end)) * np.sign(end), x)
     with pytest.raises(MeasureError, match="short of"):
+        measure.transfer_line(x, x, 0.15)
+
+
+@pytest.mark.parametrize("low, high", [(-0.15, 0.1424), (-0.1424, 0.15)], ids=["top_short", "bottom_short"])
+def test_transfer_line_short_sweep_names_both_ends(low, high):
+    x = np.linspace(low, high, 101)
+    message = f"transfer_line: x runs from {low:g} to {high:g}, short of plus and minus 0.15"
+    with pytest.raises(MeasureError, match="^" + re.escape(message) + "$"):
         measure.transfer_line(x, x, 0.15)
 
 

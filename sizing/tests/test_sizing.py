@@ -3,6 +3,7 @@
 import json
 import math
 import re
+import subprocess
 
 import pytest
 
@@ -480,6 +481,27 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 def test_sound_deck_runs_with_ngspice_on_path(tmp_path):
     assert kit.run(SOUND_DECK, tmp_path) == {"r": pytest.approx(1000.0, rel=1e-9)}
+
+
+# run time limit
+def timed_out(limits):
+    # stand in for subprocess.run with a run that times out, noting the limit it was given
+    def run(command, **options):
+        limits.append(options["timeout"])
+        raise subprocess.TimeoutExpired(command, options["timeout"])
+    return run
+
+
+@pytest.mark.parametrize("options, limit", [({}, 1800), ({"limit": 5}, 5), ({"limit": 0.5}, 0.5)],
+                         ids=["default", "five", "half"])
+@pytest.mark.parametrize("folder", [True, False], ids=["own_folder", "scratch_folder"])
+def test_run_over_its_time_limit_fails(tmp_path, monkeypatch, options, limit, folder):
+    limits = []
+    monkeypatch.setattr(kit.subprocess, "run", timed_out(limits))
+    where = tmp_path if folder else None
+    with pytest.raises(kit.SpiceError, match=rf"^ngspice ran over {limit:g} s on \S+slow\.sp$"):
+        kit.run(SOUND_DECK, where, "slow", **options)
+    assert limits == [limit]
 
 
 def test_missing_printed_value_fails():

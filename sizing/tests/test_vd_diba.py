@@ -72,9 +72,25 @@ def test_transconductor_sums_z_and_drives_rset_into_z(netlist):
     assert all(fields[3] == "vss" and fields[-1] == "l=16.96" for fields in resistors)
 
 
+def multiplied(netlist):
+    """Instance lines of the netlist that carry an m= multiplier, and the count of instances read."""
+    instances = [line for line in netlist.splitlines() if line[:1].lower() == "x"]
+    found = [line for line in instances if any(field.lower().startswith("m=") for field in line.split()[1:])]
+    return found, len(instances)
+
+
 def test_schematic_repeats_instances_rather_than_multiplying(netlist):
-    assert not any(" m=" in line for line in netlist.splitlines() if "mi_ota" in line.split()[-1:])
+    found, count = multiplied(netlist)
+    assert found == []
+    assert count == 8
     assert netlist.splitlines()[1] == ".subckt vd_diba " + " ".join(vd_diba.PORTS)
+
+
+@pytest.mark.parametrize("name", ["Xota1", "Xota2", "Xrset_3"])
+def test_a_multiplied_instance_is_caught(netlist, name):
+    lines = [line + " m=2" if line.split()[:1] == [name] else line for line in netlist.splitlines()]
+    found, _ = multiplied("\n".join(lines))
+    assert [line.split()[0] for line in found] == [name]
 
 
 def test_budget_is_the_plan_sum_of_both_otas():
