@@ -3,6 +3,7 @@
 import json
 import math
 import re
+import subprocess
 
 import pytest
 
@@ -99,6 +100,23 @@ def test_resistor_length_gives_its_resistance():
 def test_nonpositive_resistance_fails():
     with pytest.raises(SizingError, match="must be positive"):
         devices.resistor_length(0.0)
+
+
+# resistor strings
+@pytest.mark.parametrize("length, segments, segment", [
+    (20.0, 1, 20.0),
+    (20.01, 2, 10.01),
+    (101.72, 6, 16.96),
+    (0.5, 1, 0.5),
+])
+def test_string_segments_stay_under_the_longest(length, segments, segment):
+    assert devices.string_segments(length) == (segments, segment)
+
+
+@pytest.mark.parametrize("length", [0.0, -1.0])
+def test_string_of_no_length_fails(length):
+    with pytest.raises(SizingError, match="must be positive"):
+        devices.string_segments(length)
 
 
 # finger choice against the weak-inversion ceiling
@@ -403,7 +421,7 @@ def test_compensation_meets_both_floors_on_a_plain_loop():
     for entry in result["model"].values():
         assert entry["phase_margin_deg"] >= budget.PHASE_MARGIN_MIN + budget.PHASE_MARGIN_ALLOWANCE
         assert entry["bandwidth_hz"] >= budget.BANDWIDTH_MIN * budget.BANDWIDTH_ALLOWANCE
-    assert result["zero_segment_l"] <= mi_ota.RESISTOR_SEGMENT_MAX
+    assert result["zero_segment_l"] <= devices.RESISTOR_SEGMENT_MAX
 
 
 def test_compensation_with_a_slow_first_stage_fails():
@@ -463,6 +481,27 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 def test_sound_deck_runs_with_ngspice_on_path(tmp_path):
     assert kit.run(SOUND_DECK, tmp_path) == {"r": pytest.approx(1000.0, rel=1e-9)}
+
+
+# run time limit
+def timed_out(limits):
+    # stand in for subprocess.run with a run that times out, noting the limit it was given
+    def run(command, **options):
+        limits.append(options["timeout"])
+        raise subprocess.TimeoutExpired(command, options["timeout"])
+    return run
+
+
+@pytest.mark.parametrize("options, limit", [({}, 1800), ({"limit": 5}, 5), ({"limit": 0.5}, 0.5)],
+                         ids=["default", "five", "half"])
+@pytest.mark.parametrize("folder", [True, False], ids=["own_folder", "scratch_folder"])
+def test_run_over_its_time_limit_fails(tmp_path, monkeypatch, options, limit, folder):
+    limits = []
+    monkeypatch.setattr(kit.subprocess, "run", timed_out(limits))
+    where = tmp_path if folder else None
+    with pytest.raises(kit.SpiceError, match=rf"^ngspice ran over {limit:g} s on \S+slow\.sp$"):
+        kit.run(SOUND_DECK, where, "slow", **options)
+    assert limits == [limit]
 
 
 def test_missing_printed_value_fails():

@@ -12,23 +12,6 @@ BASE = {"cell": "mi_ota", "ports": mi_ota.PORTS, "vcm": 0.665, "ibias": 48e-9,
         "devices": {}, "capacitors": {}}
 
 
-# Rset segments
-@pytest.mark.parametrize("length, segments, segment", [
-    (20.0, 1, 20.0),
-    (20.01, 2, 10.01),
-    (101.72, 6, 16.96),
-    (0.5, 1, 0.5),
-])
-def test_rset_segments_stay_under_the_longest(length, segments, segment):
-    assert vd_diba.rset_segments(length) == (segments, segment)
-
-
-@pytest.mark.parametrize("length", [0.0, -1.0])
-def test_rset_of_no_length_fails(length):
-    with pytest.raises(SizingError, match="must be positive"):
-        vd_diba.rset_segments(length)
-
-
 # current budget
 def test_two_otas_at_the_budget_pass():
     base = dict(BASE, currents={"tail": 0.4e-6, "output": 0.6e-6})
@@ -89,9 +72,25 @@ def test_transconductor_sums_z_and_drives_rset_into_z(netlist):
     assert all(fields[3] == "vss" and fields[-1] == "l=16.96" for fields in resistors)
 
 
+def multiplied(netlist):
+    """Instance lines of the netlist that carry an m= multiplier, and the count of instances read."""
+    instances = [line for line in netlist.splitlines() if line[:1].lower() == "x"]
+    found = [line for line in instances if any(field.lower().startswith("m=") for field in line.split()[1:])]
+    return found, len(instances)
+
+
 def test_schematic_repeats_instances_rather_than_multiplying(netlist):
-    assert not any(" m=" in line for line in netlist.splitlines() if "mi_ota" in line.split()[-1:])
+    found, count = multiplied(netlist)
+    assert found == []
+    assert count == 8
     assert netlist.splitlines()[1] == ".subckt vd_diba " + " ".join(vd_diba.PORTS)
+
+
+@pytest.mark.parametrize("name", ["Xota1", "Xota2", "Xrset_3"])
+def test_a_multiplied_instance_is_caught(netlist, name):
+    lines = [line + " m=2" if line.split()[:1] == [name] else line for line in netlist.splitlines()]
+    found, _ = multiplied("\n".join(lines))
+    assert [line.split()[0] for line in found] == [name]
 
 
 def test_budget_is_the_plan_sum_of_both_otas():
