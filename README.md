@@ -32,13 +32,13 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that 
 
 | folder | contents |
 | --- | --- |
-| sizing/ | Python sizing of every device from the budgets and the kit's models, and the schematic writer |
+| sizing/ | Python sizing of every device from the budgets and the kit's models, the schematic writer, and the measurement library that the sizing and the benches share |
 | layout/primitives/ | the Magic primitive library (mirror, common-centroid pair, capacitor array, pseudo-resistor, guard ring), its tests and the scripts of its test cells |
 | layout/kit/ | the layout kit that every cell uses: rule values, drawing helpers, each cell's shape registry, placement and the route planner |
 | layout/cells/ | the floorplan proc of each cell (ota.tcl draws mi_ota and mi_ota_gm), build.tcl, the runner that builds any cell, and the cell build tests |
-| benches/ | ngspice decks of the benches, their scripts and the measurement library |
+| benches/ | ngspice decks of the benches, one script for each cell's benches, and bench.py, the plumbing that they share |
 | signoff/ | ladder.toml, the locked ladder.limits.toml, and pending |
 | doc/ | the design review, the floorplan and a note for each cell (mi_ota, vd_diba, bias) |
-| tests/cases/ | own test inputs: the schematics of the primitive test cells and the measurement library's fixture deck |
+| tests/cases/ | own test inputs: the schematics of the primitive test cells, the measurement library's fixture deck and a short extracted netlist for the bench plumbing tests |
 
 The specification's limits and corners are locked in signoff/ladder.limits.toml, which is a copy of the project's lock and must not be edited. The project's own rows for each cell are in signoff/ladder.toml.
