@@ -1199,10 +1199,6 @@ proc ladder::cap_array {args} {
     }
     set columns [expr {($total + $rows - 1) / $rows}]
     set pads [expr {$rows * $columns - $total}]
-    if {$pads >= $columns} {
-        error "$caller: -rows $rows would leave a row of padding only for $total units"
-    }
-    CheckTech $caller
 
     set names [dict keys $units]
     set trackNames $names
@@ -1223,6 +1219,16 @@ proc ladder::cap_array {args} {
     set spineX1 [expr {($columns - 1) * $px + $w + 350}]
     set spineX2 [expr {$spineX1 + 800}]
     set grid [CapGrid $units $rows $columns $px $py]
+
+    # Refuse a grid with a row of pads only
+    # The pad count alone does not decide it, because the odd names can take
+    # units of the outer rows before the pads are placed in the corners.
+    foreach row $grid {
+        if {[lsearch -exact -not $row dummy] < 0} {
+            error "$caller: -rows $rows would leave a row of pads only ($pads pads in $columns columns)"
+        }
+    }
+    CheckTech $caller
 
     set shapes {}
     set trackYs [dict create]

@@ -285,11 +285,10 @@ test params-rows {rows must divide the pair count} -body {
     failure {ladder::pseudo_res -pairs 3 -rows 2}
 } -result {ladder::pseudo_res: -rows 2 must divide -pairs 3}
 
-test params-cap-rows {cap array rows must be a count that leaves no row of padding only} -body {
+test params-cap-rows {cap array rows must be a count from 1 to the unit count} -body {
     list [failure {ladder::cap_array -units {a 2 b 3} -w 4 -rows 0}] \
-        [failure {ladder::cap_array -units {a 2 b 3} -w 4 -rows 4}] \
         [failure {ladder::cap_array -units {a 2 b 3} -w 4 -rows 6}]
-} -result {{ladder::cap_array: -rows must be an integer of at least 1 (got 0)} {ladder::cap_array: -rows 4 would leave a row of padding only for 5 units} {ladder::cap_array: -rows 6 is more than the 5 units}}
+} -result {{ladder::cap_array: -rows must be an integer of at least 1 (got 0)} {ladder::cap_array: -rows 6 is more than the 5 units}}
 
 test params-ring-type {a wrong tap type fails} -body {
     failure {ladder::guard_ring -type nwell -box {0 0 2 2}}
@@ -777,6 +776,39 @@ test cap-rows-terminals {a padded array lists the dummy bus and one dummy track 
     }
     set summary
 } -result {{met1 1 met2 3} {met1 1 met2 4}}
+
+test cap-rows-pads {a row count is refused exactly when its grid would hold a row of pads only} -body {
+    set results {}
+    foreach {units rows} {
+        {a 2 b 3} 3
+        {a 2 b 2} 3
+        {a 2 b 3} 4
+        {a 2 b 3} 5
+        {a 3 b 3 c 3 d 3 e 3} 7
+        {a 1 b 1 c 1 d 1 e 1} 4
+        {a 2 b 4} 5
+    } {
+        newCell [cellName cap]
+        if {[catch {ladder::cap_array -units $units -w 2 -rows $rows} result]} {
+            set text $result
+        } else {
+            set text [join [lmap row [dict get $result grid] {
+                join [lmap unit $row {expr {$unit eq "dummy" ? "." : $unit}}] ""
+            }] /]
+        }
+        progress "$units rows $rows: $text"
+        lappend results $text
+    }
+    set results
+} -result [list {*}{
+    ab/b./ba
+    .a/bb/a.
+    .a/bb/.b/a.
+    a/b/b/b/a
+    .e./da./bcd/cab/ebc/.ae/.d.
+    {ladder::cap_array: -rows 4 would leave a row of pads only (3 pads in 2 columns)}
+    {ladder::cap_array: -rows 5 would leave a row of pads only (4 pads in 2 columns)}
+}]
 
 # ---------------------------------------------------------------
 # Bounding boxes and extraction

@@ -118,6 +118,8 @@ Names are placed in pairs reflected through the array centre, so the centroid of
 
 Pads are placed in reflected pairs from the corners, at the left end of the bottom row and the right end of the top row. An odd pad count is handled like an odd name, so in a grid with a centre unit one pad takes the centre.
 
+A row count is refused when its grid would hold a row of pads only. Such a row needs at least as many pads as columns, but the pad count alone does not decide it, because the odd names are placed before the pads and can take units of the bottom and top rows. For `{a 2 b 3}`, `-rows 4` gives a 4 × 2 grid with three pads in three different rows and is accepted, and `-rows 5` gives one column without pads. `{a 2 b 4} -rows 5` would fill the bottom and top rows with pads and is refused. The error gives the pad and column counts, and the `grid` key of an accepted call shows where the pads went.
+
 Each unit has its own met3 bottom plate with a tab that reaches down over met2 tracks, one track per name, in the channel below its row. A via2 joins the tab to the track of its own name, and all tabs are drawn alike. The tracks of each name meet a met1 bus to the left of the array. All top plates are joined on met4 by a strap per row and a spine to the right of the last column. With `-dummy_ring 1` a ring of dummy units surrounds the array, with both plates of every dummy tied to one met3 ring.
 
 A pad is drawn like every other unit. Its tab lands on an extra `dummy` track in every row channel, and its top plate is tied down to its own tab through via3, so both plates are on `dummy`. The row strap stops short of a pad. A run of units that ends before a pad climbs in the gap after its last unit to a met4 bypass above the row, which reaches the spine. With both pads and the dummy ring, the dummy bus is strapped on met2 to the ring's pad, so that all dummies are on one net.
@@ -126,7 +128,7 @@ A pad is drawn like every other unit. Its tab lands on an extra `dummy` track in
 | --- | --- | --- |
 | `-units` | required | Ordered name/unit-count pairs, for example `{a 2 b 2}` |
 | `-w` | required | Unit side, 2 to 30 um |
-| `-rows` | see above | Row count, at most the unit count, and small enough that no row holds pads only |
+| `-rows` | see above | Row count, from 1 to the unit count, within the pad rule above |
 | `-dummy_ring` | 0 | 1 adds the ring of dummy units |
 | `-origin` | `{0 0}` | Lower-left corner of the bbox |
 
