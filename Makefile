@@ -9,10 +9,6 @@ export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS = 1
 
-# Python with the klayout module, which the primitive tests use to read GDS back
-PYTHON_EXE ?= python3
-export PYTHON_EXE
-
 .PHONY: all sizing layout test test-python test-layout signoff clean
 
 # Remove a half-written target so that the next run remakes it
@@ -70,7 +66,7 @@ test: test-python test-layout
 test-python: build/mi_ota/mi_ota.json build/bias/bias.json build/bias/bias.gds build/vd_diba/vd_diba.gds | $(VENV)/ready
 	$(PYTHON) -m pytest -v sizing/tests benches/tests
 
-test-layout:
+test-layout: | $(VENV)/ready
 	$(MAGIC) layout/primitives/tests/run.tcl < /dev/null
 
 signoff: all

@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 
 set here [file normalize [file dirname [info script]]]
 set library [file join [file dirname $here] primitives.tcl]
+set python [file join [file dirname [file dirname [file dirname $here]]] build venv bin python]
 set scratch [file normalize [file join [pwd] build primitives-tests]]
 
 # Start from an empty scratch folder
@@ -151,9 +152,11 @@ proc largestOffset {result} {
 }
 
 # Read the extent of GDS files with KLayout's Python module
+# The module is installed from requirements.txt into the project's own
+# environment, so that interpreter is used rather than the machine's.
 proc gdsExtents {files} {
-    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
-        error "PYTHON_EXE is not set, so the GDS cannot be read back"
+    if {![file executable $::python]} {
+        error "$::python is missing, so the GDS cannot be read back (make test-layout creates it)"
     }
     set script {
 import sys
@@ -169,7 +172,7 @@ for path in sys.argv[1:]:
         sys.exit(f"{path}: no shapes")
     print(path, box.left, box.bottom, box.right, box.top)
 }
-    set output [exec $::env(PYTHON_EXE) -c $script {*}$files]
+    set output [exec $::python -c $script {*}$files]
     set extents [dict create]
     foreach line [split $output \n] {
         if {[llength $line] != 5} {

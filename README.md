@@ -13,7 +13,7 @@ make signoff
 make test
 ```
 
-`make signoff` creates a Python environment in build/venv, runs the sizing, which writes the schematics and the parameter files into build/, builds every layout from its Magic script, and runs `signoff run signoff/ladder.toml`. `make` alone builds the views without the sign-off run.
+`make signoff` creates a Python environment in build/venv from requirements.txt, runs the sizing, which writes the schematics and the parameter files into build/, builds every layout from its Magic script, and runs `signoff run signoff/ladder.toml`. `make` alone builds the views without the sign-off run. `make test` creates the same environment if it is missing, and the primitive tests read their GDS back with its klayout module.
 
 The project needs these tools on the machine:
 
@@ -23,8 +23,7 @@ The project needs these tools on the machine:
 | ngspice | every simulation, on one thread a run |
 | Magic, netgen, KLayout | layout, extraction, LVS and DRC |
 | sky130A in `$PDK_ROOT` (default /opt/pdk) | models, Magic technology and DRC decks |
-| Python 3.11 with venv | sizing, bench scripts and tests (numpy and pytest come from requirements.txt) |
-| a Python with the klayout module, named by `PYTHON_EXE` (default python3) | the primitive tests, which read their GDS back with it |
+| Python 3.11 with venv | sizing, bench scripts and tests (numpy, pytest and the klayout module come from requirements.txt) |
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, all of which are listed in signoff/pending with their reasons. Every device that the specification names is served by the kit. The 0.35 um res_xhigh_po is instantiated as sky130_fd_pr__res_xhigh_po_0p35, the kit's name for that width.
 

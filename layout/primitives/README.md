@@ -173,13 +173,15 @@ Every MOS dummy has its gate and both diffusions on `source`, and Magic extracts
 
 ## Tests
 
-Run the tests from the repository root:
+Run the tests from the repository root with `make test-layout`. It creates the project's Python environment in build/venv from requirements.txt if it is missing, and then runs Magic on the test script:
 
 ```sh
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/primitives/tests/run.tcl < /dev/null
 ```
 
-The run takes a few seconds and writes its scratch files to `build/primitives-tests`. It exits with 1 if a test fails, if any test is skipped or if no test runs, and with 2 if the run stops outside a test. The tests cover the parameter checks, finger counts, finger order, centroids and the `offsets` key, ring enclosure and the ring's refusals, the capacitor grid with its rows and pads, and the unit pitch and finger positions measured on Magic's extraction. An extraction that finds no device fails its test. The `bbox-gds` test writes every primitive to GDS and reads its extent back with KLayout's Python module, run by the interpreter that `PYTHON_EXE` names, and it fails if that variable or the module is missing.
+Once build/venv exists, you can also run that command yourself.
+
+The run takes a few seconds and writes its scratch files to `build/primitives-tests`. It exits with 1 if a test fails, if any test is skipped or if no test runs, and with 2 if the run stops outside a test. The tests cover the parameter checks, finger counts, finger order, centroids and the `offsets` key, ring enclosure and the ring's refusals, the capacitor grid with its rows and pads, and the unit pitch and finger positions measured on Magic's extraction. An extraction that finds no device fails its test. The `bbox-gds` test writes every primitive to GDS and reads its extent back with KLayout's Python module, run by build/venv/bin/python, and it fails if that interpreter or the module is missing. The machine's `PYTHON_EXE` is not used.
 
 DRC and LVS of the primitives are not run by these tests. They are judged by the project's sign-off on the primitive test cells below.
 
