@@ -340,6 +340,190 @@ test params-one-line {every parameter message is one line} -body {
 } -result 3
 
 # ---------------------------------------------------------------
+# Parameter limits
+# ---------------------------------------------------------------
+
+# Run a call in a new cell and return its error, or drawn
+proc outcome {script} {
+    newCell [cellName limit]
+    set result drawn
+    if {[catch {uplevel 1 $script} message]} {
+        set result $message
+    }
+    progress "[uplevel 1 [list subst -nocommands $script]]: $result"
+    return $result
+}
+
+test limits-gate-length {a gate length of 0.345 um fails and 0.35 um draws} -body {
+    set results {}
+    foreach type {nfet pfet} {
+        foreach l {0.345 0.35} {
+            lappend results [outcome {ladder::mirror -type $type -w 1 -l $l -devices {a 2}}] \
+                [outcome {ladder::cc_pair -type $type -w 1 -l $l -fingers 4}]
+        }
+    }
+    foreach l {0.345 0.35} {
+        lappend results [outcome {ladder::pseudo_res -pairs 1 -l $l}]
+    }
+    set results
+} -result [list {*}{
+    {ladder::mirror: -l must be at least 0.35 um, the specification's floor for nfet (the kit's nfet_01v8_lvt allows 0.15 um) (got 0.345)}
+    {ladder::cc_pair: -l must be at least 0.35 um, the specification's floor for nfet (the kit's nfet_01v8_lvt allows 0.15 um) (got 0.345)}
+    drawn drawn
+    {ladder::mirror: -l must be at least 0.35 um, the kit's minimum for pfet_01v8_lvt (got 0.345)}
+    {ladder::cc_pair: -l must be at least 0.35 um, the kit's minimum for pfet_01v8_lvt (got 0.345)}
+    drawn drawn
+    {ladder::pseudo_res: -l must be at least 0.35 um, the kit's minimum for pfet_01v8_lvt (got 0.345)}
+    drawn
+}]
+
+test limits-width {a width of 0.415 um fails and 0.42 um draws} -body {
+    set results {}
+    foreach w {0.415 0.42} {
+        lappend results [outcome {ladder::mirror -type nfet -w $w -l 0.5 -devices {a 2}}] \
+            [outcome {ladder::cc_pair -type pfet -w $w -l 0.5 -fingers 4}] \
+            [outcome {ladder::pseudo_res -pairs 1 -w $w -l 1}]
+    }
+    set results
+} -result [list {*}{
+    {ladder::mirror: -w must be at least 0.42 um (got 0.415)}
+    {ladder::cc_pair: -w must be at least 0.42 um (got 0.415)}
+    {ladder::pseudo_res: -w must be at least 0.42 um (got 0.415)}
+    drawn drawn drawn
+}]
+
+test limits-grid {every length 1 nm off the 0.005 um grid fails and one on it draws} -body {
+    set results {}
+    foreach {off on} {
+        {ladder::mirror -type nfet -w 1.001 -l 0.5 -devices {a 2}}
+        {ladder::mirror -type nfet -w 1.005 -l 0.5 -devices {a 2}}
+        {ladder::mirror -type nfet -w 1 -l 0.501 -devices {a 2}}
+        {ladder::mirror -type nfet -w 1 -l 0.505 -devices {a 2}}
+        {ladder::mirror -type nfet -w 1 -l 0.5 -devices {a 2} -origin {0 0.001}}
+        {ladder::mirror -type nfet -w 1 -l 0.5 -devices {a 2} -origin {0 0.005}}
+        {ladder::cc_pair -type pfet -w 1.001 -l 0.5 -fingers 4}
+        {ladder::cc_pair -type pfet -w 1.005 -l 0.5 -fingers 4}
+        {ladder::cc_pair -type pfet -w 1 -l 0.501 -fingers 4}
+        {ladder::cc_pair -type pfet -w 1 -l 0.505 -fingers 4}
+        {ladder::cc_pair -type pfet -w 1 -l 0.5 -fingers 4 -origin {0.001 0}}
+        {ladder::cc_pair -type pfet -w 1 -l 0.5 -fingers 4 -origin {0.005 0}}
+        {ladder::cap_array -units {a 1} -w 2.001}
+        {ladder::cap_array -units {a 1} -w 2.005}
+        {ladder::cap_array -units {a 1} -w 2 -origin {-0.001 0}}
+        {ladder::cap_array -units {a 1} -w 2 -origin {-0.005 0}}
+        {ladder::pseudo_res -pairs 1 -w 0.421}
+        {ladder::pseudo_res -pairs 1 -w 0.425}
+        {ladder::pseudo_res -pairs 1 -l 0.351}
+        {ladder::pseudo_res -pairs 1 -l 0.355}
+        {ladder::pseudo_res -pairs 1 -ring_width 0.341}
+        {ladder::pseudo_res -pairs 1 -ring_width 0.345}
+        {ladder::pseudo_res -pairs 1 -clearance 0.401}
+        {ladder::pseudo_res -pairs 1 -clearance 0.405}
+        {ladder::pseudo_res -pairs 1 -origin {0 -0.001}}
+        {ladder::pseudo_res -pairs 1 -origin {0 -0.005}}
+        {ladder::guard_ring -type ptap -box {0 0 3 3.001}}
+        {ladder::guard_ring -type ptap -box {0 0 3 3.005}}
+        {ladder::guard_ring -type ptap -box {0 0 3 3} -width 0.341}
+        {ladder::guard_ring -type ptap -box {0 0 3 3} -width 0.345}
+        {ladder::guard_ring -type ntap -box {0 0 3 3} -clearance 0.401}
+        {ladder::guard_ring -type ntap -box {0 0 3 3} -clearance 0.405}
+    } {
+        lappend results [outcome $off] [outcome $on]
+    }
+    set results
+} -result [list {*}{
+    {ladder::mirror: -w 1.001 um is off the 0.005 um grid} drawn
+    {ladder::mirror: -l 0.501 um is off the 0.005 um grid} drawn
+    {ladder::mirror: -origin 0 0.001 is off the 0.005 um grid} drawn
+    {ladder::cc_pair: -w 1.001 um is off the 0.005 um grid} drawn
+    {ladder::cc_pair: -l 0.501 um is off the 0.005 um grid} drawn
+    {ladder::cc_pair: -origin 0.001 0 is off the 0.005 um grid} drawn
+    {ladder::cap_array: -w 2.001 um is off the 0.005 um grid} drawn
+    {ladder::cap_array: -origin -0.001 0 is off the 0.005 um grid} drawn
+    {ladder::pseudo_res: -w 0.421 um is off the 0.005 um grid} drawn
+    {ladder::pseudo_res: -l 0.351 um is off the 0.005 um grid} drawn
+    {ladder::pseudo_res: -ring_width 0.341 um is off the 0.005 um grid} drawn
+    {ladder::pseudo_res: -clearance 0.401 um is off the 0.005 um grid} drawn
+    {ladder::pseudo_res: -origin 0 -0.001 is off the 0.005 um grid} drawn
+    {ladder::guard_ring: -box must be a list {x1 y1 x2 y2} in um on the 0.005 um grid (got 0 0 3 3.001)} drawn
+    {ladder::guard_ring: -width 0.341 um is off the 0.005 um grid} drawn
+    {ladder::guard_ring: -clearance 0.401 um is off the 0.005 um grid} drawn
+}]
+
+test limits-counts {every count fails one below its floor and draws at it} -body {
+    set results {}
+    foreach {past inside} {
+        {ladder::mirror -type nfet -w 1 -l 0.5 -devices {a 0}}
+        {ladder::mirror -type nfet -w 1 -l 0.5 -devices {a 2}}
+        {ladder::mirror -type nfet -w 1 -l 0.5 -devices {a 2} -dummies -1}
+        {ladder::mirror -type nfet -w 1 -l 0.5 -devices {a 2} -dummies 0}
+        {ladder::cc_pair -type nfet -w 1 -l 0.5 -fingers 2}
+        {ladder::cc_pair -type nfet -w 1 -l 0.5 -fingers 4}
+        {ladder::cc_pair -type nfet -w 1 -l 0.5 -fingers 4 -dummies -1}
+        {ladder::cc_pair -type nfet -w 1 -l 0.5 -fingers 4 -dummies 0}
+        {ladder::pseudo_res -pairs 0}
+        {ladder::pseudo_res -pairs 1}
+        {ladder::pseudo_res -pairs 2 -rows 0}
+        {ladder::pseudo_res -pairs 2 -rows 1}
+        {ladder::pseudo_res -pairs 2 -rows 3}
+        {ladder::pseudo_res -pairs 2 -rows 2}
+        {ladder::cap_array -units {a 0} -w 2}
+        {ladder::cap_array -units {a 1} -w 2}
+        {ladder::cap_array -units {a 2 b 3} -w 2 -rows 0}
+        {ladder::cap_array -units {a 2 b 3} -w 2 -rows 1}
+        {ladder::cap_array -units {a 2 b 3} -w 2 -rows 6}
+        {ladder::cap_array -units {a 2 b 3} -w 2 -rows 5}
+    } {
+        lappend results [outcome $past] [outcome $inside]
+    }
+    set results
+} -result [list {*}{
+    {ladder::mirror: -devices count for a must be an integer of at least 1 (got 0)} drawn
+    {ladder::mirror: -dummies must be an integer of at least 0 (got -1)} drawn
+    {ladder::cc_pair: -fingers must be a multiple of 4, so that every run of a row is even and both row ends are sources (got 2)} drawn
+    {ladder::cc_pair: -dummies must be an integer of at least 0 (got -1)} drawn
+    {ladder::pseudo_res: -pairs must be an integer of at least 1 (got 0)} drawn
+    {ladder::pseudo_res: -rows must be an integer of at least 1 (got 0)} drawn
+    {ladder::pseudo_res: -rows 3 must divide -pairs 2} drawn
+    {ladder::cap_array: -units count for a must be an integer of at least 1 (got 0)} drawn
+    {ladder::cap_array: -rows must be an integer of at least 1 (got 0)} drawn
+    {ladder::cap_array: -rows 6 is more than the 5 units} drawn
+}]
+
+test limits-cap-side {a MiM unit of 1.995 or 30.005 um fails and one of 2 or 30 um draws} -body {
+    set results {}
+    foreach w {1.995 2 30 30.005} {
+        lappend results [outcome {ladder::cap_array -units {a 1 b 1} -w $w}]
+    }
+    set results
+} -result {{ladder::cap_array: -w must be at least 2 um (got 1.995)} drawn drawn {ladder::cap_array: -w must be at most 30 um (got 30.005)}}
+
+test limits-ring {ring widths of 0.285 um and clearances of 0.295 um fail, 0.29 and 0.3 um draw} -body {
+    set results {}
+    foreach {past inside} {
+        {ladder::guard_ring -type ptap -box {0 0 3 3} -width 0.285}
+        {ladder::guard_ring -type ptap -box {0 0 3 3} -width 0.29}
+        {ladder::guard_ring -type ntap -box {0 0 3 3} -clearance 0.295}
+        {ladder::guard_ring -type ntap -box {0 0 3 3} -clearance 0.3}
+        {ladder::guard_ring -type ptap -box {0 0 3 0}}
+        {ladder::guard_ring -type ptap -box {0 0 3 0.005}}
+        {ladder::pseudo_res -pairs 1 -ring_width 0.285}
+        {ladder::pseudo_res -pairs 1 -ring_width 0.29}
+        {ladder::pseudo_res -pairs 1 -clearance 0.295}
+        {ladder::pseudo_res -pairs 1 -clearance 0.3}
+    } {
+        lappend results [outcome $past] [outcome $inside]
+    }
+    set results
+} -result [list {*}{
+    {ladder::guard_ring: -width must be at least 0.29 um (got 0.285)} drawn
+    {ladder::guard_ring: -clearance must be at least 0.3 um (got 0.295)} drawn
+    {ladder::guard_ring: -box must have x2 > x1 and y2 > y1 (got 0 0 3 0)} drawn
+    {ladder::pseudo_res: -ring_width must be at least 0.29 um (got 0.285)} drawn
+    {ladder::pseudo_res: -clearance must be at least 0.3 um (got 0.295)} drawn
+}]
+
+# ---------------------------------------------------------------
 # Current mirror
 # ---------------------------------------------------------------
 

@@ -96,7 +96,7 @@ The only terminal is `ring`, the four met1 sides. Because the ring is on met1 al
 | `-w` | 0.42 | Device width, at least 0.42 um |
 | `-l` | 20 | Device length, at least 0.35 um (the kit's minimum for pfet_01v8_lvt) |
 | `-rows` | 1 | Rows of the folded stack, must divide `-pairs` |
-| `-ring_width` | 0.34 | Ring width |
+| `-ring_width` | 0.34 | Ring width, at least 0.29 um |
 | `-clearance` | 0.4 | Gap between the stack and the ring, at least 0.3 um |
 | `-origin` | `{0 0}` | Lower-left corner of the bbox, n-well included |
 
@@ -181,7 +181,7 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 
 Once build/venv exists, you can also run that command yourself.
 
-The run takes a few seconds and writes its scratch files to `build/primitives-tests`. It exits with 1 if a test fails, if any test is skipped or if no test runs, and with 2 if the run stops outside a test. The tests cover the parameter checks, finger counts, finger order, centroids and the `offsets` key, ring enclosure and the ring's refusals, the capacitor grid with its rows and pads, and the unit pitch and finger positions measured on Magic's extraction. An extraction that finds no device fails its test. The `bbox-gds` test writes every primitive to GDS and reads its extent back with KLayout's Python module, run by build/venv/bin/python, and it fails if that interpreter or the module is missing. The machine's `PYTHON_EXE` is not used.
+The run takes a few seconds and writes its scratch files to `build/primitives-tests`. It exits with 1 if a test fails, if any test is skipped or if no test runs, and with 2 if the run stops outside a test. The tests cover the parameter checks, with a case just past and one just inside every limit in the parameter tables, finger counts, finger order, centroids and the `offsets` key, ring enclosure and the ring's refusals, the capacitor grid with its rows and pads, and the unit pitch and finger positions measured on Magic's extraction. An extraction that finds no device fails its test. The `bbox-gds` test writes every primitive to GDS and reads its extent back with KLayout's Python module, run by build/venv/bin/python, and it fails if that interpreter or the module is missing. The machine's `PYTHON_EXE` is not used.
 
 DRC and LVS of the primitives are not run by these tests. They are judged by the project's sign-off on the primitive test cells below.
 
