@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 
 set here [file normalize [file dirname [info script]]]
 set library [file join [file dirname $here] primitives.tcl]
+set python [file join [file dirname [file dirname [file dirname $here]]] build venv bin python]
 set scratch [file normalize [file join [pwd] build primitives-tests]]
 
 # Start from an empty scratch folder
@@ -151,9 +152,11 @@ proc largestOffset {result} {
 }
 
 # Read the extent of GDS files with KLayout's Python module
+# The module is installed from requirements.txt into the project's own
+# environment, so that interpreter is used rather than the machine's.
 proc gdsExtents {files} {
-    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
-        error "PYTHON_EXE is not set, so the GDS cannot be read back"
+    if {![file executable $::python]} {
+        error "$::python is missing, so the GDS cannot be read back (make test-layout creates it)"
     }
     set script {
 import sys
@@ -169,7 +172,7 @@ for path in sys.argv[1:]:
         sys.exit(f"{path}: no shapes")
     print(path, box.left, box.bottom, box.right, box.top)
 }
-    set output [exec $::env(PYTHON_EXE) -c $script {*}$files]
+    set output [exec $::python -c $script {*}$files]
     set extents [dict create]
     foreach line [split $output \n] {
         if {[llength $line] != 5} {
@@ -285,11 +288,10 @@ test params-rows {rows must divide the pair count} -body {
     failure {ladder::pseudo_res -pairs 3 -rows 2}
 } -result {ladder::pseudo_res: -rows 2 must divide -pairs 3}
 
-test params-cap-rows {cap array rows must be a count that leaves no row of padding only} -body {
+test params-cap-rows {cap array rows must be a count from 1 to the unit count} -body {
     list [failure {ladder::cap_array -units {a 2 b 3} -w 4 -rows 0}] \
-        [failure {ladder::cap_array -units {a 2 b 3} -w 4 -rows 4}] \
         [failure {ladder::cap_array -units {a 2 b 3} -w 4 -rows 6}]
-} -result {{ladder::cap_array: -rows must be an integer of at least 1 (got 0)} {ladder::cap_array: -rows 4 would leave a row of padding only for 5 units} {ladder::cap_array: -rows 6 is more than the 5 units}}
+} -result {{ladder::cap_array: -rows must be an integer of at least 1 (got 0)} {ladder::cap_array: -rows 6 is more than the 5 units}}
 
 test params-ring-type {a wrong tap type fails} -body {
     failure {ladder::guard_ring -type nwell -box {0 0 2 2}}
@@ -336,6 +338,190 @@ test params-one-line {every parameter message is one line} -body {
     }
     set lines
 } -result 3
+
+# ---------------------------------------------------------------
+# Parameter limits
+# ---------------------------------------------------------------
+
+# Run a call in a new cell and return its error, or drawn
+proc outcome {script} {
+    newCell [cellName limit]
+    set result drawn
+    if {[catch {uplevel 1 $script} message]} {
+        set result $message
+    }
+    progress "[uplevel 1 [list subst -nocommands $script]]: $result"
+    return $result
+}
+
+test limits-gate-length {a gate length of 0.345 um fails and 0.35 um draws} -body {
+    set results {}
+    foreach type {nfet pfet} {
+        foreach l {0.345 0.35} {
+            lappend results [outcome {ladder::mirror -type $type -w 1 -l $l -devices {a 2}}] \
+                [outcome {ladder::cc_pair -type $type -w 1 -l $l -fingers 4}]
+        }
+    }
+    foreach l {0.345 0.35} {
+        lappend results [outcome {ladder::pseudo_res -pairs 1 -l $l}]
+    }
+    set results
+} -result [list {*}{
+    {ladder::mirror: -l must be at least 0.35 um, the specification's floor for nfet (the kit's nfet_01v8_lvt allows 0.15 um) (got 0.345)}
+    {ladder::cc_pair: -l must be at least 0.35 um, the specification's floor for nfet (the kit's nfet_01v8_lvt allows 0.15 um) (got 0.345)}
+    drawn drawn
+    {ladder::mirror: -l must be at least 0.35 um, the kit's minimum for pfet_01v8_lvt (got 0.345)}
+    {ladder::cc_pair: -l must be at least 0.35 um, the kit's minimum for pfet_01v8_lvt (got 0.345)}
+    drawn drawn
+    {ladder::pseudo_res: -l must be at least 0.35 um, the kit's minimum for pfet_01v8_lvt (got 0.345)}
+    drawn
+}]
+
+test limits-width {a width of 0.415 um fails and 0.42 um draws} -body {
+    set results {}
+    foreach w {0.415 0.42} {
+        lappend results [outcome {ladder::mirror -type nfet -w $w -l 0.5 -devices {a 2}}] \
+            [outcome {ladder::cc_pair -type pfet -w $w -l 0.5 -fingers 4}] \
+            [outcome {ladder::pseudo_res -pairs 1 -w $w -l 1}]
+    }
+    set results
+} -result [list {*}{
+    {ladder::mirror: -w must be at least 0.42 um (got 0.415)}
+    {ladder::cc_pair: -w must be at least 0.42 um (got 0.415)}
+    {ladder::pseudo_res: -w must be at least 0.42 um (got 0.415)}
+    drawn drawn drawn
+}]
+
+test limits-grid {every length 1 nm off the 0.005 um grid fails and one on it draws} -body {
+    set results {}
+    foreach {off on} {
+        {ladder::mirror -type nfet -w 1.001 -l 0.5 -devices {a 2}}
+        {ladder::mirror -type nfet -w 1.005 -l 0.5 -devices {a 2}}
+        {ladder::mirror -type nfet -w 1 -l 0.501 -devices {a 2}}
+        {ladder::mirror -type nfet -w 1 -l 0.505 -devices {a 2}}
+        {ladder::mirror -type nfet -w 1 -l 0.5 -devices {a 2} -origin {0 0.001}}
+        {ladder::mirror -type nfet -w 1 -l 0.5 -devices {a 2} -origin {0 0.005}}
+        {ladder::cc_pair -type pfet -w 1.001 -l 0.5 -fingers 4}
+        {ladder::cc_pair -type pfet -w 1.005 -l 0.5 -fingers 4}
+        {ladder::cc_pair -type pfet -w 1 -l 0.501 -fingers 4}
+        {ladder::cc_pair -type pfet -w 1 -l 0.505 -fingers 4}
+        {ladder::cc_pair -type pfet -w 1 -l 0.5 -fingers 4 -origin {0.001 0}}
+        {ladder::cc_pair -type pfet -w 1 -l 0.5 -fingers 4 -origin {0.005 0}}
+        {ladder::cap_array -units {a 1} -w 2.001}
+        {ladder::cap_array -units {a 1} -w 2.005}
+        {ladder::cap_array -units {a 1} -w 2 -origin {-0.001 0}}
+        {ladder::cap_array -units {a 1} -w 2 -origin {-0.005 0}}
+        {ladder::pseudo_res -pairs 1 -w 0.421}
+        {ladder::pseudo_res -pairs 1 -w 0.425}
+        {ladder::pseudo_res -pairs 1 -l 0.351}
+        {ladder::pseudo_res -pairs 1 -l 0.355}
+        {ladder::pseudo_res -pairs 1 -ring_width 0.341}
+        {ladder::pseudo_res -pairs 1 -ring_width 0.345}
+        {ladder::pseudo_res -pairs 1 -clearance 0.401}
+        {ladder::pseudo_res -pairs 1 -clearance 0.405}
+        {ladder::pseudo_res -pairs 1 -origin {0 -0.001}}
+        {ladder::pseudo_res -pairs 1 -origin {0 -0.005}}
+        {ladder::guard_ring -type ptap -box {0 0 3 3.001}}
+        {ladder::guard_ring -type ptap -box {0 0 3 3.005}}
+        {ladder::guard_ring -type ptap -box {0 0 3 3} -width 0.341}
+        {ladder::guard_ring -type ptap -box {0 0 3 3} -width 0.345}
+        {ladder::guard_ring -type ntap -box {0 0 3 3} -clearance 0.401}
+        {ladder::guard_ring -type ntap -box {0 0 3 3} -clearance 0.405}
+    } {
+        lappend results [outcome $off] [outcome $on]
+    }
+    set results
+} -result [list {*}{
+    {ladder::mirror: -w 1.001 um is off the 0.005 um grid} drawn
+    {ladder::mirror: -l 0.501 um is off the 0.005 um grid} drawn
+    {ladder::mirror: -origin 0 0.001 is off the 0.005 um grid} drawn
+    {ladder::cc_pair: -w 1.001 um is off the 0.005 um grid} drawn
+    {ladder::cc_pair: -l 0.501 um is off the 0.005 um grid} drawn
+    {ladder::cc_pair: -origin 0.001 0 is off the 0.005 um grid} drawn
+    {ladder::cap_array: -w 2.001 um is off the 0.005 um grid} drawn
+    {ladder::cap_array: -origin -0.001 0 is off the 0.005 um grid} drawn
+    {ladder::pseudo_res: -w 0.421 um is off the 0.005 um grid} drawn
+    {ladder::pseudo_res: -l 0.351 um is off the 0.005 um grid} drawn
+    {ladder::pseudo_res: -ring_width 0.341 um is off the 0.005 um grid} drawn
+    {ladder::pseudo_res: -clearance 0.401 um is off the 0.005 um grid} drawn
+    {ladder::pseudo_res: -origin 0 -0.001 is off the 0.005 um grid} drawn
+    {ladder::guard_ring: -box must be a list {x1 y1 x2 y2} in um on the 0.005 um grid (got 0 0 3 3.001)} drawn
+    {ladder::guard_ring: -width 0.341 um is off the 0.005 um grid} drawn
+    {ladder::guard_ring: -clearance 0.401 um is off the 0.005 um grid} drawn
+}]
+
+test limits-counts {every count fails one below its floor and draws at it} -body {
+    set results {}
+    foreach {past inside} {
+        {ladder::mirror -type nfet -w 1 -l 0.5 -devices {a 0}}
+        {ladder::mirror -type nfet -w 1 -l 0.5 -devices {a 2}}
+        {ladder::mirror -type nfet -w 1 -l 0.5 -devices {a 2} -dummies -1}
+        {ladder::mirror -type nfet -w 1 -l 0.5 -devices {a 2} -dummies 0}
+        {ladder::cc_pair -type nfet -w 1 -l 0.5 -fingers 2}
+        {ladder::cc_pair -type nfet -w 1 -l 0.5 -fingers 4}
+        {ladder::cc_pair -type nfet -w 1 -l 0.5 -fingers 4 -dummies -1}
+        {ladder::cc_pair -type nfet -w 1 -l 0.5 -fingers 4 -dummies 0}
+        {ladder::pseudo_res -pairs 0}
+        {ladder::pseudo_res -pairs 1}
+        {ladder::pseudo_res -pairs 2 -rows 0}
+        {ladder::pseudo_res -pairs 2 -rows 1}
+        {ladder::pseudo_res -pairs 2 -rows 3}
+        {ladder::pseudo_res -pairs 2 -rows 2}
+        {ladder::cap_array -units {a 0} -w 2}
+        {ladder::cap_array -units {a 1} -w 2}
+        {ladder::cap_array -units {a 2 b 3} -w 2 -rows 0}
+        {ladder::cap_array -units {a 2 b 3} -w 2 -rows 1}
+        {ladder::cap_array -units {a 2 b 3} -w 2 -rows 6}
+        {ladder::cap_array -units {a 2 b 3} -w 2 -rows 5}
+    } {
+        lappend results [outcome $past] [outcome $inside]
+    }
+    set results
+} -result [list {*}{
+    {ladder::mirror: -devices count for a must be an integer of at least 1 (got 0)} drawn
+    {ladder::mirror: -dummies must be an integer of at least 0 (got -1)} drawn
+    {ladder::cc_pair: -fingers must be a multiple of 4, so that every run of a row is even and both row ends are sources (got 2)} drawn
+    {ladder::cc_pair: -dummies must be an integer of at least 0 (got -1)} drawn
+    {ladder::pseudo_res: -pairs must be an integer of at least 1 (got 0)} drawn
+    {ladder::pseudo_res: -rows must be an integer of at least 1 (got 0)} drawn
+    {ladder::pseudo_res: -rows 3 must divide -pairs 2} drawn
+    {ladder::cap_array: -units count for a must be an integer of at least 1 (got 0)} drawn
+    {ladder::cap_array: -rows must be an integer of at least 1 (got 0)} drawn
+    {ladder::cap_array: -rows 6 is more than the 5 units} drawn
+}]
+
+test limits-cap-side {a MiM unit of 1.995 or 30.005 um fails and one of 2 or 30 um draws} -body {
+    set results {}
+    foreach w {1.995 2 30 30.005} {
+        lappend results [outcome {ladder::cap_array -units {a 1 b 1} -w $w}]
+    }
+    set results
+} -result {{ladder::cap_array: -w must be at least 2 um (got 1.995)} drawn drawn {ladder::cap_array: -w must be at most 30 um (got 30.005)}}
+
+test limits-ring {ring widths of 0.285 um and clearances of 0.295 um fail, 0.29 and 0.3 um draw} -body {
+    set results {}
+    foreach {past inside} {
+        {ladder::guard_ring -type ptap -box {0 0 3 3} -width 0.285}
+        {ladder::guard_ring -type ptap -box {0 0 3 3} -width 0.29}
+        {ladder::guard_ring -type ntap -box {0 0 3 3} -clearance 0.295}
+        {ladder::guard_ring -type ntap -box {0 0 3 3} -clearance 0.3}
+        {ladder::guard_ring -type ptap -box {0 0 3 0}}
+        {ladder::guard_ring -type ptap -box {0 0 3 0.005}}
+        {ladder::pseudo_res -pairs 1 -ring_width 0.285}
+        {ladder::pseudo_res -pairs 1 -ring_width 0.29}
+        {ladder::pseudo_res -pairs 1 -clearance 0.295}
+        {ladder::pseudo_res -pairs 1 -clearance 0.3}
+    } {
+        lappend results [outcome $past] [outcome $inside]
+    }
+    set results
+} -result [list {*}{
+    {ladder::guard_ring: -width must be at least 0.29 um (got 0.285)} drawn
+    {ladder::guard_ring: -clearance must be at least 0.3 um (got 0.295)} drawn
+    {ladder::guard_ring: -box must have x2 > x1 and y2 > y1 (got 0 0 3 0)} drawn
+    {ladder::pseudo_res: -ring_width must be at least 0.29 um (got 0.285)} drawn
+    {ladder::pseudo_res: -clearance must be at least 0.3 um (got 0.295)} drawn
+}]
 
 # ---------------------------------------------------------------
 # Current mirror
@@ -777,6 +963,39 @@ test cap-rows-terminals {a padded array lists the dummy bus and one dummy track 
     }
     set summary
 } -result {{met1 1 met2 3} {met1 1 met2 4}}
+
+test cap-rows-pads {a row count is refused exactly when its grid would hold a row of pads only} -body {
+    set results {}
+    foreach {units rows} {
+        {a 2 b 3} 3
+        {a 2 b 2} 3
+        {a 2 b 3} 4
+        {a 2 b 3} 5
+        {a 3 b 3 c 3 d 3 e 3} 7
+        {a 1 b 1 c 1 d 1 e 1} 4
+        {a 2 b 4} 5
+    } {
+        newCell [cellName cap]
+        if {[catch {ladder::cap_array -units $units -w 2 -rows $rows} result]} {
+            set text $result
+        } else {
+            set text [join [lmap row [dict get $result grid] {
+                join [lmap unit $row {expr {$unit eq "dummy" ? "." : $unit}}] ""
+            }] /]
+        }
+        progress "$units rows $rows: $text"
+        lappend results $text
+    }
+    set results
+} -result [list {*}{
+    ab/b./ba
+    .a/bb/a.
+    .a/bb/.b/a.
+    a/b/b/b/a
+    .e./da./bcd/cab/ebc/.ae/.d.
+    {ladder::cap_array: -rows 4 would leave a row of pads only (3 pads in 2 columns)}
+    {ladder::cap_array: -rows 5 would leave a row of pads only (4 pads in 2 columns)}
+}]
 
 # ---------------------------------------------------------------
 # Bounding boxes and extraction
