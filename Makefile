@@ -9,7 +9,7 @@ export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS = 1
 
-.PHONY: all sizing layout test test-python test-layout signoff clean
+.PHONY: all sizing layout test test-python test-layout test-cells signoff clean
 
 # Remove a half-written target so that the next run remakes it
 .DELETE_ON_ERROR:
@@ -67,13 +67,10 @@ test: test-python test-layout
 test-python: build/mi_ota/mi_ota.json build/bias/bias.json build/bias/bias.gds build/vd_diba/vd_diba.gds | $(VENV)/ready
 	$(PYTHON) -m pytest -v sizing/tests benches/tests
 
-test-layout: | $(VENV)/ready
+test-layout: test-cells | $(VENV)/ready
 	$(MAGIC) layout/primitives/tests/run.tcl < /dev/null
 
 # Build tests of the cells, from the sizing
-.PHONY: test-cells
-test-layout: test-cells
-
 test-cells: build/mi_ota/mi_ota.json build/vd_diba/vd_diba.json build/vd_diba/mi_ota_gm.json
 	$(MAGIC) layout/cells/tests/run.tcl < /dev/null
 

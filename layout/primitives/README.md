@@ -187,7 +187,7 @@ DRC and LVS of the primitives are not run by these tests. They are judged by the
 
 ## Test cells
 
-Each test cell is drawn by its own script in `layout/primitives/tests/cells`, which `make layout` runs into `build/primitives`. The cells are listed in signoff/ladder.toml, and `signoff run signoff/ladder.toml` checks their DRC in Magic and the kit's KLayout deck, their LVS against the schematics in `tests/cases/primitives` and their extraction. The schematics were written from the terminal and device tables of this guide, without reading the layouts, and every port is labelled on the terminal that the tables name.
+Each test cell is drawn by a proc in its own script in `layout/primitives/tests/cells`, and `make layout` builds it into `build/primitives` with the cell runner of the layout kit. The cells are listed in signoff/ladder.toml, and `signoff run signoff/ladder.toml` checks their DRC in Magic and the kit's KLayout deck, their LVS against the schematics in `tests/cases/primitives` and their extraction. The schematics were written from the terminal and device tables of this guide, without reading the layouts, and every port is labelled on the terminal that the tables name.
 
 | Cell | Contents |
 | --- | --- |
