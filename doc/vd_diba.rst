@@ -184,7 +184,8 @@ Results
 The sign-off run prints every row of this cell with its limit, its value at each
 corner and its mismatch samples. This section gives only what that table does
 not. Every figure here is from ``signoff run signoff/ladder.toml`` on the
-extracted netlist at 552d2bc.
+extracted netlist at 552d2bc. The run at 720312f, after the cell scripts and the
+bench modules were restructured, gave the same 218 values.
 
 Two rows are not met, and both stand in signoff/pending:
 ``vd_diba_difference_bandwidth`` and ``vd_diba_difference_lag``. OTA2 is the
