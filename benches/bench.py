@@ -12,7 +12,7 @@ from sizing import kit, measure
 from sizing.devices import MODEL, SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
-PASS_OPTIONS = ".option itl1=3000"
+PASS_OPTIONS = kit.PASS_OPTIONS
 # Solve a first operating point with a large junction gmin, because Newton creeps for
 # thousands of steps through the teraohm pseudo-resistor nodes from a cold start.
 SEED_OPTIONS = ".option gmin=1e-9 itl1=3000"

@@ -14,6 +14,8 @@ KIT = "sky130A"
 
 RES_CAP_FILES = {"nom": "typical", "high": "high", "low": "low"}
 RUN_SECONDS = 1800
+# Solver options of the sizing's follower and of the benches' final runs
+PASS_OPTIONS = ".option itl1=3000"
 
 
 class KitError(RuntimeError):

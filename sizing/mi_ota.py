@@ -151,7 +151,7 @@ set num_threads=1
 
 def follower_deck(corner, vdd, vcm, netlist, source, control):
     """The follower around the schematic at a corner, with its own control lines."""
-    return FOLLOWER.format(header=kit.header(corner).rstrip("\n"), netlist=netlist, options=".option itl1=3000",
+    return FOLLOWER.format(header=kit.header(corner).rstrip("\n"), netlist=netlist, options=kit.PASS_OPTIONS,
                            vdd=vdd, vcm=vcm, ibias=budget.BIAS_INPUT, source=source, r0=budget.R0,
                            load_c=budget.LOAD_C, nodeset="", analysis=control)
 
