@@ -41,7 +41,9 @@ Findings
        measured value in the sizing's ladder prediction.
      - ``vd_diba_zout`` at every corner and ``vd_diba_zout_mismatch``. The
        z output resistance of the transconductor that was built is set by its
-       loop gain, not by copy devices (V1, V2).
+       loop gain, not by copy devices (V1, V2). The ladder prediction with the
+       measured z resistance and capacitance needs the filter cell
+       (``unbuilt:review:R2``).
    * - R3
      - With the MIM pitch that Magic really draws, the area closes near
        0.17 mm2.
@@ -202,8 +204,10 @@ Findings
      - The reference starts on leakage alone at tt, ff_hot and fs_hot, so a
        start-up check there proves nothing about the start-up branch.
      - low
-     - The start-up row runs at the cold corners as well, at 1.14 V and 1.2 V.
-     - The bias start-up row.
+     - The start-up and dip rows run at ss_cold, sf_cold and ff_hot, each at
+       1.14 V and 1.2 V, and not at tt or fs_hot.
+     - ``bias_startup_fast_low`` and the other start-up and dip rows of the bias
+       cell.
 
 Runs of the second review's cases
 ---------------------------------

@@ -330,8 +330,7 @@ part in the gain calculation through its gds alone.
 Results
 -------
 
-The figures below are from ``signoff run signoff/ladder.toml`` by .ci/run in a
-clean clone. They are the values of build/signoff/ladder/spec/values.csv of that
+The figures below are from ``signoff run signoff/ladder.toml`` at 961c5f9. They are the values of build/signoff/ladder/spec/values.csv of that
 run, on the netlist that Magic extracted from the layout. The worst corner is the
 one with the least margin to the row's limit.
 
@@ -360,8 +359,8 @@ one with the least margin to the row's limit.
      - 62.5 degrees at ff_hot and 1.26 V
    * - mi_ota_margin_agreement
      - at most 2 degrees
-     - 1.07 degrees
-     - 1.41 degrees at ss_cold
+     - 1.06 degrees
+     - 1.40 degrees at ss_cold
    * - mi_ota_current
      - at most 0.8 uA
      - 0.741 uA
@@ -376,7 +375,7 @@ one with the least margin to the row's limit.
      - 103.5 mV at fs_hot and 1.26 V
    * - mi_ota_sat_margin_mismatch
      - at least 100 mV
-     - 163.1 mV, least of 10 samples
+     - 161.0 mV, least of 10 samples (sample 4)
      -
    * - mi_ota_pr_corner
      - at most 50 Hz
