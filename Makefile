@@ -21,7 +21,8 @@ all: sizing layout
 
 sizing: build/mi_ota/mi_ota.spice build/vd_diba/vd_diba.spice build/bias/bias.spice
 
-layout: build/mi_ota/mi_ota.gds build/vd_diba/mi_ota_gm.gds build/vd_diba/vd_diba.gds build/bias/bias.gds \
+layout: build/mi_ota/mi_ota.gds build/vd_diba/mi_ota_gm.gds build/vd_diba/mi_ota_diff.gds \
+	build/vd_diba/vd_diba.gds build/bias/bias.gds \
 	$(PRIMITIVE_CELLS:%=build/primitives/%.gds)
 
 $(VENV)/ready: requirements.txt
@@ -34,9 +35,10 @@ build/mi_ota/mi_ota.spice build/mi_ota/mi_ota.json &: sizing/mi_ota.py sizing/de
 	$(PYTHON) -m sizing.mi_ota build/mi_ota
 
 VD_DIBA_SIZING = build/vd_diba/vd_diba.spice build/vd_diba/vd_diba.json \
-	build/vd_diba/mi_ota_gm.spice build/vd_diba/mi_ota_gm.json
+	build/vd_diba/mi_ota_gm.spice build/vd_diba/mi_ota_gm.json \
+	build/vd_diba/mi_ota_diff.spice build/vd_diba/mi_ota_diff.json
 
-$(VD_DIBA_SIZING) &: sizing/vd_diba.py sizing/mi_ota.py sizing/devices.py \
+$(VD_DIBA_SIZING) &: sizing/vd_diba.py sizing/mi_ota_diff.py sizing/mi_ota.py sizing/devices.py \
 		sizing/kit.py sizing/budget.py sizing/measure.py build/mi_ota/mi_ota.json signoff/ladder.limits.toml \
 		| $(VENV)/ready
 	$(PYTHON) -m sizing.vd_diba build/vd_diba
@@ -58,7 +60,8 @@ build/%.gds: $(LAYOUT_SCRIPTS)
 
 build/mi_ota/mi_ota.gds: build/mi_ota/mi_ota.json
 build/vd_diba/mi_ota_gm.gds: build/vd_diba/mi_ota_gm.json
-build/vd_diba/vd_diba.gds: build/vd_diba/vd_diba.json build/mi_ota/mi_ota.json build/vd_diba/mi_ota_gm.json
+build/vd_diba/mi_ota_diff.gds: build/vd_diba/mi_ota_diff.json
+build/vd_diba/vd_diba.gds: build/vd_diba/vd_diba.json build/vd_diba/mi_ota_diff.json build/vd_diba/mi_ota_gm.json
 build/bias/bias.gds: build/bias/bias.json
 $(PRIMITIVE_CELLS:%=build/primitives/%.gds): build/primitives/%.gds: layout/primitives/tests/cells/%.tcl
 
@@ -71,7 +74,8 @@ test-layout: test-cells | $(VENV)/ready
 	$(MAGIC) layout/primitives/tests/run.tcl < /dev/null
 
 # Build tests of the cells, from the sizing
-test-cells: build/mi_ota/mi_ota.json build/vd_diba/vd_diba.json build/vd_diba/mi_ota_gm.json
+test-cells: build/mi_ota/mi_ota.json build/vd_diba/vd_diba.json build/vd_diba/mi_ota_gm.json \
+	build/vd_diba/mi_ota_diff.json
 	$(MAGIC) layout/cells/tests/run.tcl < /dev/null
 
 signoff: all

@@ -190,7 +190,7 @@ def break_loop(source, target, input_net, output_net, resistor=False):
     changed = list(lines)
     moved = 0
     entries = devices_of(lines)
-    instances = [entry for entry in entries if entry[2] in ("mi_ota", "mi_ota_gm")]
+    instances = [entry for entry in entries if entry[2] in ("mi_ota", "mi_ota_gm", "mi_ota_diff")]
     if instances:
         for name, nets, model, index in instances:
             if len(nets) > 3 and nets[2] == input_net and nets[3] == output_net:

@@ -10,6 +10,9 @@ LOAD_C = 1e-12
 # multiple-input OTA with one output stage
 OTA_CURRENT_MAX = 0.8e-6
 BIAS_INPUT = 48e-9
+# bias range that the bias cell's rows allow
+BIAS_LOW = 43.2e-9
+BIAS_HIGH = 67.2e-9
 TAIL_CURRENT = 288e-9
 OUTPUT_CURRENT = 432e-9
 CG = 0.5e-12
@@ -35,6 +38,12 @@ VD_DIBA_CURRENT_MAX = 2.0e-6
 # stays positive over mismatch; a design review found that equal weights leave it
 # near the sign change.
 GATE_TILT = 0.01
+
+# Differencing unit: lag of w at the edge, and the lossless simulator's capacitor on its w
+DIFFERENCE_LAG_MAX = 1.2
+SIMULATOR_C = 13.1e-12
+# The loop model reads the lag of the extracted differencing unit low by this ratio
+LAG_ALLOWANCE = 1.4
 
 # 3-bit trim, one factor on every resistor of the filter
 TRIM_STEP = 1.1347

@@ -149,11 +149,12 @@ set num_threads=1
 """
 
 
-def follower_deck(corner, vdd, vcm, netlist, source, control):
+def follower_deck(corner, vdd, vcm, netlist, source, control, ibias=budget.BIAS_INPUT, cell="mi_ota"):
     """The follower around the schematic at a corner, with its own control lines."""
-    return FOLLOWER.format(header=kit.header(corner).rstrip("\n"), netlist=netlist, options=kit.PASS_OPTIONS,
-                           vdd=vdd, vcm=vcm, ibias=budget.BIAS_INPUT, source=source, r0=budget.R0,
-                           load_c=budget.LOAD_C, nodeset="", analysis=control)
+    deck = FOLLOWER.replace(" mi_ota\n", f" {cell}\n")
+    return deck.format(header=kit.header(corner).rstrip("\n"), netlist=netlist, options=kit.PASS_OPTIONS,
+                       vdd=vdd, vcm=vcm, ibias=ibias, source=source, r0=budget.R0,
+                       load_c=budget.LOAD_C, nodeset="", analysis=control)
 
 
 def swing_deck(corner, vdd, vcm, design, netlist):
@@ -171,7 +172,7 @@ def swing_deck(corner, vdd, vcm, design, netlist):
                f"tran {period / 100:.6g} {2 * period:.6g} {period:.6g} {period / 100:.6g}\n"
                f"{measures}\nprint {names}")
     return follower_deck(corner, vdd, vcm, netlist, f"dc 0 sin(0 {budget.SIGNAL_PEAK} {SIGNAL_FREQUENCY})",
-                         control)
+                         control, cell=design["cell"])
 
 
 def swing_margins(design, cases):
@@ -182,7 +183,7 @@ def swing_margins(design, cases):
     names = amplifying(design)
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
-        netlist = folder / "mi_ota.spice"
+        netlist = folder / f"{design['cell']}.spice"
         netlist.write_text(schematic(design))
 
         # run each case in a folder of its own
@@ -268,7 +269,7 @@ def linear_fit(function, low, high):
     return slope, first - slope * low
 
 
-def operating_point(design, corner, vdd=budget.VDD):
+def operating_point(design, corner, vdd=budget.VDD, ibias=budget.BIAS_INPUT):
     """gm and cgg of every transistor of the follower at its operating point."""
     names = [name for name in design["devices"]]
     lines = []
@@ -277,18 +278,18 @@ def operating_point(design, corner, vdd=budget.VDD):
         lines += [f"let {name}_gm = {inner}[gm]", f"let {name}_cgg = {inner}[cgg]"]
     printed = " ".join(f"{name}_{part}" for name in names for part in ("gm", "cgg"))
     with tempfile.TemporaryDirectory() as scratch:
-        netlist = Path(scratch) / "mi_ota.spice"
+        netlist = Path(scratch) / f"{design['cell']}.spice"
         netlist.write_text(schematic(design))
         control = "op\n" + "\n".join(lines) + f"\nprint {printed}"
-        deck = follower_deck(corner, vdd, design["vcm"], netlist, "dc 0", control)
+        deck = follower_deck(corner, vdd, design["vcm"], netlist, "dc 0", control, ibias, design["cell"])
         values = kit.run(deck, Path(scratch), "op")
     return {name: {part: abs(kit.require(values, f"{name}_{part}")[0]) for part in ("gm", "cgg")}
             for name in names}
 
 
-def corner_parameters(design, corner):
+def corner_parameters(design, corner, ibias=budget.BIAS_INPUT):
     """Small-signal values of the loop model at one corner, from the follower's operating point."""
-    point = operating_point(design, corner)
+    point = operating_point(design, corner, ibias=ibias)
     cg_side = design["capacitors"]["cp1"]["side"]
     area, perimeter = linear_fit(lambda side: devices.mim_capacitance(side, side, corner) / side, 4.0, 16.0)
     ohm_per_um, ohm_ends = linear_fit(lambda length: devices.resistance(length, corner), 10.0, 60.0)
@@ -327,17 +328,21 @@ def loop_elements(parameters, miller_side, coupling_side, zero_ohm):
     }
 
 
-def loop_gain(freq, parameters, elements):
+def loop_gain(freq, parameters, elements, load=None):
     """Loop gain of the follower from the small-signal model of the two stages.
 
     The first stage drives n1 through the mirror, whose pole halves the signal of
-    one side. Rz and Cc run from n1 to out, and the second stage drives the load.
+    one side. Rz and Cc run from n1 to out, and the second stage drives the load,
+    R0 to VCM unless load gives the admittance of another at each s.
     """
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     gm1 = parameters["gm1"]
     drive = gm1 * (0.5 + 0.5 / (1 + s / (2 * np.pi * parameters["mirror_pole_hz"])))
     g_first = gm1 / 300.0
-    g_out = 1 / budget.R0 + elements["gm_out"] / 100.0
+    if load is None:
+        g_out = 1 / budget.R0 + elements["gm_out"] / 100.0
+    else:
+        g_out = load(s) + elements["gm_out"] / 100.0
     rz, cc = elements["rz"], elements["cc"]
     matrix = np.zeros((s.size, 3, 3), dtype=complex)
     matrix[:, 0, 0] = g_first + s * elements["c_first"] + 1 / rz
@@ -437,7 +442,7 @@ def size_compensation(corner_table):
 # Design
 # ---------------------------------------------------------------
 
-def assemble(currents, pair, mirror, output_fingers, vcm, pseudo, cg_side, compensation):
+def assemble(currents, pair, mirror, output_fingers, vcm, pseudo, cg_side, compensation, output_unit=OUTPUT_UNIT):
     nmos = dict(NMOS_UNIT)
     return {
         "cell": "mi_ota",
@@ -459,7 +464,7 @@ def assemble(currents, pair, mirror, output_fingers, vcm, pseudo, cg_side, compe
                    "g": "nd", "s": "vdd", "b": "vdd"},
             "m4": {"kind": "pfet", "w": mirror["w"], "l": mirror["l"], "m": mirror["fingers"], "d": "nd",
                    "g": "nd", "s": "vdd", "b": "vdd"},
-            "m5": {"kind": "pfet", **OUTPUT_UNIT, "m": output_fingers, "d": "out", "g": "n1", "s": "vdd",
+            "m5": {"kind": "pfet", **output_unit, "m": output_fingers, "d": "out", "g": "n1", "s": "vdd",
                    "b": "vdd"},
         },
         "capacitors": {

@@ -5,7 +5,7 @@ import copy
 import sys
 from pathlib import Path
 
-from . import budget, devices, kit, measure, mi_ota
+from . import budget, devices, kit, measure, mi_ota, mi_ota_diff
 from .devices import SizingError
 
 PORTS = ["vp", "vn", "z", "v", "w", "vcm", "ib1", "ib2", "vdd", "vss"]
@@ -18,7 +18,7 @@ TILT_SIDES = [round(2.0 + 0.1 * step, 1) for step in range(41)]
 # Differencing unit: z and VCM on the positive gate, v and w on the negative gate.
 CONNECTIONS = {
     "xota1": ("mi_ota_gm", ["vp", "z", "vn", "x", "x", "ib1", "vdd", "vss"]),
-    "xota2": ("mi_ota", ["z", "vcm", "v", "w", "w", "ib2", "vdd", "vss"]),
+    "xota2": (mi_ota_diff.CELL, ["z", "vcm", "v", "w", "w", "ib2", "vdd", "vss"]),
 }
 
 
@@ -35,14 +35,16 @@ def read_mi_ota(path=MI_OTA_JSON):
     return design
 
 
-def check_current(base, limit=budget.VD_DIBA_CURRENT_MAX):
+def check_current(first, second, limit=budget.VD_DIBA_CURRENT_MAX):
     """Tail and output currents of the two OTAs against the budget of one VD-DIBA."""
-    each = base["currents"]["tail"] + base["currents"]["output"]
-    if 2 * each > limit * (1 + 1e-9):
-        raise SizingError(f"two OTAs of {each * 1e9:.0f} nA take {2 * each * 1e9:.0f} nA, over the "
-                          f"{limit * 1e9:.0f} nA budget")
-    log(f"two OTAs of {each * 1e9:.0f} nA: {2 * each * 1e9:.0f} nA against {limit * 1e9:.0f} nA")
-    return 2 * each
+    currents = [ota["currents"]["tail"] + ota["currents"]["output"] for ota in (first, second)]
+    total = sum(currents)
+    if total > limit * (1 + 1e-9):
+        raise SizingError(f"OTAs of {currents[0] * 1e9:.0f} nA and {currents[1] * 1e9:.0f} nA take "
+                          f"{total * 1e9:.0f} nA, over the {limit * 1e9:.0f} nA budget")
+    log(f"OTAs of {currents[0] * 1e9:.0f} nA and {currents[1] * 1e9:.0f} nA: {total * 1e9:.0f} nA against "
+        f"{limit * 1e9:.0f} nA")
+    return total
 
 
 def size_rset(resistance=budget.R0):
@@ -140,14 +142,16 @@ def ota_schematic(ota):
 
 
 def size(base):
-    current = check_current(base)
-
     # check the pair's headroom at the shared VCM
     tails = mi_ota.check_tail(base["pair"], base["currents"]["tail"] / 2, base["vcm"])
     ota = assemble_ota(base, size_tilt(base))
+
+    # size the differencing unit for its own load
+    difference = mi_ota_diff.size(base)
+    current = check_current(base, difference)
     design = assemble(base, size_rset(), current)
     design["headroom"] = {"tail_ss_cold": tails["ss_cold"], "tail_sf_cold": tails["sf_cold"]}
-    return ota, design
+    return ota, difference, design
 
 
 def main(argv=None):
@@ -156,13 +160,14 @@ def main(argv=None):
     parser.add_argument("--mi-ota", type=Path, default=MI_OTA_JSON, help="sizing of mi_ota")
     options = parser.parse_args(argv)
     try:
-        ota, design = size(read_mi_ota(options.mi_ota))
+        ota, difference, design = size(read_mi_ota(options.mi_ota))
     except (SizingError, kit.KitError, kit.SpiceError, measure.MeasureError) as error:
         print(f"sizing vd_diba: {error}", file=sys.stderr)
         return 1
     kit.write_views(options.out, "mi_ota_gm", ota_schematic(ota), ota)
+    kit.write_views(options.out, mi_ota_diff.CELL, mi_ota_diff.schematic(difference), difference)
     kit.write_views(options.out, "vd_diba", schematic(design), design)
-    log(f"wrote the mi_ota_gm and vd_diba schematics and json in {options.out}")
+    log(f"wrote the mi_ota_gm, {mi_ota_diff.CELL} and vd_diba schematics and json in {options.out}")
     return 0
 
 

@@ -9,11 +9,12 @@ source [file join $kit::repo layout primitives tests cells cell.tcl]
 namespace eval runner {
     # Proc that draws each cell, first match wins
     variable builders {
-        mi_ota    ota::build
-        mi_ota_gm ota::build
-        vd_diba   diba::build
-        bias      bias::build
-        prim_*    primcell::build
+        mi_ota      ota::build
+        mi_ota_gm   ota::build
+        mi_ota_diff ota::build
+        vd_diba     diba::build
+        bias        bias::build
+        prim_*      primcell::build
     }
 }
 

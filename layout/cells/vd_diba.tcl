@@ -5,16 +5,18 @@ source [file join [file dirname [file normalize [info script]]] ota.tcl]
 namespace eval diba {}
 
 # Draw a VD-DIBA from its sizing and the sizings of its two OTAs
-# OTA1 (mi_ota_gm) sits on top and OTA2 (mi_ota) upside down below it,
+# OTA1 (mi_ota_gm) sits on top and OTA2 (mi_ota_diff) upside down below it,
 # with Rset hung from the out wire of OTA1. The parts give the placement
 # of each OTA and the segments of Rset.
 proc diba::build {cellName design {children {}}} {
     # Check what the floorplan takes for granted
     set instances [dict get $design instances]
-    if {[dict get $instances xota1 cell] ne "mi_ota_gm" || [dict get $instances xota2 cell] ne "mi_ota"} {
-        error "the floorplan stacks an mi_ota_gm as xota1 over an mi_ota as xota2"
+    set upperCell [dict get $instances xota1 cell]
+    set lowerCell [dict get $instances xota2 cell]
+    if {$upperCell eq $lowerCell} {
+        error "the floorplan needs two OTA cells, but xota1 and xota2 are both $upperCell"
     }
-    foreach cell {mi_ota mi_ota_gm} {
+    foreach cell [list $lowerCell $upperCell] {
         if {![dict exists $children $cell]} {
             error "$cellName places $cell, but no sizing of $cell is given"
         }
@@ -35,15 +37,15 @@ proc diba::build {cellName design {children {}}} {
     set rsetNet [dict get $rset b]
 
     # Draw the two OTAs as cells
-    set lower [kit::make mi_ota ota::build [dict get $children mi_ota] $children]
-    set upper [kit::make mi_ota_gm ota::build [dict get $children mi_ota_gm] $children]
+    set lower [kit::make $lowerCell ota::build [dict get $children $lowerCell] $children]
+    set upper [kit::make $upperCell ota::build [dict get $children $upperCell] $children]
 
     # Start the cell with all of its own metal checked
     kit::begin $cellName {met1 met2 met3 met4}
     kit::progress "drawing $cellName"
 
     # Place OTA1 at the origin
-    kit::place ota1 mi_ota_gm 0 0 0 [dict get $pins ota1]
+    kit::place ota1 $upperCell 0 0 0 [dict get $pins ota1]
     kit::adopt ota1
     set upperParts [dict get $upper parts]
     set lowerParts [dict get $lower parts]
@@ -141,7 +143,7 @@ proc diba::build {cellName design {children {}}} {
     # The rows of both OTAs then face the channel, which carries vdd, vss
     # and the Rset line, and the strings of both OTAs stay free of met3.
     set dy [expr {floor($dy * 100.0) / 100.0}]
-    kit::place ota2 mi_ota 0 $dy 1 [dict get $pins ota2]
+    kit::place ota2 $lowerCell 0 $dy 1 [dict get $pins ota2]
     kit::adopt ota2
     set channelTop $upperBottom
     set channelBottom [expr {$dy - $lowerBottom}]

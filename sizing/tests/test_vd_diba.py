@@ -14,14 +14,19 @@ BASE = {"cell": "mi_ota", "ports": mi_ota.PORTS, "vcm": 0.665, "ibias": 48e-9,
 
 # current budget
 def test_two_otas_at_the_budget_pass():
-    base = dict(BASE, currents={"tail": 0.4e-6, "output": 0.6e-6})
-    assert vd_diba.check_current(base, limit=2.0e-6) == pytest.approx(2.0e-6)
+    first = dict(BASE, currents={"tail": 0.288e-6, "output": 0.432e-6})
+    second = dict(BASE, currents={"tail": 0.512e-6, "output": 0.768e-6})
+    assert vd_diba.check_current(first, second, limit=2.0e-6) == pytest.approx(2.0e-6)
 
 
-def test_two_otas_just_over_the_budget_fail():
-    base = dict(BASE, currents={"tail": 0.4e-6, "output": 0.601e-6})
+@pytest.mark.parametrize("order", [0, 1])
+def test_two_otas_just_over_the_budget_fail(order):
+    otas = [dict(BASE, currents={"tail": 0.288e-6, "output": 0.432e-6}),
+            dict(BASE, currents={"tail": 0.512e-6, "output": 0.769e-6})]
+    if order:
+        otas.reverse()
     with pytest.raises(SizingError, match="over the 2000 nA budget"):
-        vd_diba.check_current(base, limit=2.0e-6)
+        vd_diba.check_current(*otas, limit=2.0e-6)
 
 
 # mi_ota sizing file
@@ -62,10 +67,10 @@ def netlist():
     return vd_diba.schematic(design)
 
 
-def test_transconductor_sums_z_and_drives_rset_into_z(netlist):
+def test_transconductor_sums_z_and_drives_rset_into_z_and_the_differencing_unit_sums_z(netlist):
     lines = netlist.splitlines()
     assert "Xota1 vp z vn x x ib1 vdd vss mi_ota_gm" in lines
-    assert "Xota2 z vcm v w w ib2 vdd vss mi_ota" in lines
+    assert "Xota2 z vcm v w w ib2 vdd vss mi_ota_diff" in lines
     resistors = [line.split() for line in lines if "res_xhigh_po" in line]
     assert len(resistors) == 6
     assert resistors[0][1] == "x" and resistors[-1][2] == "z"

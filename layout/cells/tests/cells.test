@@ -124,7 +124,7 @@ test helper-bodies {the body check takes the generator's ends off in both direct
 # ---------------------------------------------------------------
 
 set design [sizing build/vd_diba/vd_diba.json]
-set children [dict create mi_ota [sizing build/mi_ota/mi_ota.json] mi_ota_gm [sizing build/vd_diba/mi_ota_gm.json]]
+set children [dict create mi_ota_diff [sizing build/vd_diba/mi_ota_diff.json] mi_ota_gm [sizing build/vd_diba/mi_ota_gm.json]]
 set rset [dict get $design resistors rset]
 set long [dict replace $design resistors [dict replace [dict get $design resistors] rset \
     [dict replace $rset l [format %.2f [expr {3 * [dict get $rset l]}]]]]]
@@ -212,12 +212,12 @@ test diba-children-shared {both vd_diba place the same two OTA cells} -body {
     lmap cell {vd_diba vd_diba_long} {
         lsort [lsearch -all -inline [cellname list children $cell] mi_ota*]
     }
-} -result {{mi_ota mi_ota_gm} {mi_ota mi_ota_gm}}
+} -result {{mi_ota_diff mi_ota_gm} {mi_ota_diff mi_ota_gm}}
 
 test diba-other-child {a child cell is not built again from another sizing} -body {
-    set other [dict replace [dict get $children mi_ota] vcm 0.5]
-    failure {kit::make vd_diba_other diba::build $design [dict replace $children mi_ota $other]}
-} -result {cell mi_ota is built already from another sizing}
+    set other [dict replace [dict get $children mi_ota_diff] vcm 0.5]
+    failure {kit::make vd_diba_other diba::build $design [dict replace $children mi_ota_diff $other]}
+} -result {cell mi_ota_diff is built already from another sizing}
 
 test diba-same-name {a cell name is not drawn twice} -body {
     failure {diba::build vd_diba_long $long $children}
@@ -226,6 +226,12 @@ test diba-same-name {a cell name is not drawn twice} -body {
 test diba-missing-child {a vd_diba without the sizing of an OTA fails} -body {
     failure {kit::make vd_diba_orphan diba::build $design [dict remove $children mi_ota_gm]}
 } -result {vd_diba_orphan places mi_ota_gm, but no sizing of mi_ota_gm is given}
+
+test diba-same-otas {a vd_diba whose two OTAs are one cell fails} -body {
+    set same $design
+    dict set same instances xota2 cell mi_ota_gm
+    failure {kit::make vd_diba_same diba::build $same $children}
+} -result {the floorplan needs two OTA cells, but xota1 and xota2 are both mi_ota_gm}
 
 test diba-garbled {a sizing whose Rset leaves the out net of OTA1 fails} -body {
     set garbled [dict replace $design resistors [dict replace [dict get $design resistors] rset \
