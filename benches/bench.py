@@ -19,6 +19,11 @@ SEED_OPTIONS = ".option gmin=1e-9 itl1=3000"
 SEED_SKIP = ("0", "vdd", "cm", "bias")
 SWING_PERIODS = 3
 MOS_MODELS = tuple(MODEL.values())
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PREFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+# A bias input outside this range in amperes has lost its prefix, because the
+# reference's outputs are tens of nanoamperes.
+BIAS_RANGE = (1e-9, 1e-6)
 
 
 class BenchError(RuntimeError):
@@ -36,6 +41,8 @@ def environment(extra=()):
     if missing:
         raise BenchError(f"environment lacks {', '.join(missing)}")
     setting = {name: os.environ[name] for name in names}
+    if "SIGNOFF_IBIAS" in os.environ:
+        setting["SIGNOFF_IBIAS"] = os.environ["SIGNOFF_IBIAS"]
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(setting[name]).is_file():
             raise BenchError(f"{name} names {setting[name]}, which is missing")
@@ -47,10 +54,34 @@ def read_design(path, keys):
     return kit.read_json(path, keys, BenchError, "run make first")
 
 
+def bias_input(setting, data):
+    """Current of each bench bias source in A, from a row's ibias or else from the sizing.
+
+    The sign-off run passes a row's value as written in the configuration, so it
+    may carry an exponent or one SPICE prefix (4.32e-08 or 43.2n).
+    """
+    if "SIGNOFF_IBIAS" not in setting:
+        return data["ibias"]
+    text = setting["SIGNOFF_IBIAS"]
+    match = re.fullmatch(rf"({NUMBER})([{''.join(PREFIX)}]?)", text)
+    if not match:
+        raise BenchError(f"SIGNOFF_IBIAS is {text!r}, not a current such as 4.32e-08 or 43.2n")
+    current = float(match.group(1)) * PREFIX[match.group(2)]
+    if not current > 0:
+        raise BenchError(f"SIGNOFF_IBIAS is {text!r}, which is not a positive current")
+    low, high = BIAS_RANGE
+    if not low <= current <= high:
+        raise BenchError(f"SIGNOFF_IBIAS is {text!r}, {current:.4g} A, outside {low:g} to {high:g} A")
+    return current
+
+
 def common_values(setting, data):
     """Deck values that every bench takes from the sign-off run and the sizing."""
+    current = bias_input(setting, data)
+    if "SIGNOFF_IBIAS" in setting:
+        print(f"note: bias input {current * 1e9:.4g} nA from SIGNOFF_IBIAS {setting['SIGNOFF_IBIAS']}", flush=True)
     return {"header": f".include {setting['SIGNOFF_HEADER']}", "netlist": setting["SIGNOFF_NETLIST"],
-            "vdd": setting["SIGNOFF_VDD"], "vcm": data["vcm"], "ibias": data["ibias"]}
+            "vdd": setting["SIGNOFF_VDD"], "vcm": data["vcm"], "ibias": current}
 
 
 # ---------------------------------------------------------------

@@ -94,10 +94,10 @@ def bench_follower():
 
 
 def bench_supply():
-    analysis = f"op\nlet supply = -i(vdd)-{design()['ibias']}\nprint supply"
-    values, _ = run_deck(FOLLOWER, "supply", analysis)
-    current = kit.require(values, "supply")[0]
-    figure("current_ua", current * 1e6)
+    # take off the bias input that this deck drives
+    bias = bench.bias_input(bench.environment(), design())
+    values, _ = run_deck(FOLLOWER, "supply", "op\nlet supply = -i(vdd)\nprint supply", ibias=bias)
+    figure("current_ua", (kit.require(values, "supply")[0] - bias) * 1e6)
 
 
 def bench_swing(offset=0.0):

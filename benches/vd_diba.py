@@ -21,7 +21,9 @@ TEMPLATE = "vd_diba.sp"
 SIMULATOR_C = 13.1e-12
 LADDER_NODE_C = 17.5e-12
 SWING_INPUT = 0.2
-SWING_NODE = 0.06
+# Swing z by the whole input signal, because the first VD-DIBA of the series
+# simulator has its z on the filter input.
+SWING_NODE = 0.2
 SWING_FREQUENCY = 5e3
 SWEEP = 0.150
 SWEEP_FREQUENCY = 5e3
@@ -78,13 +80,14 @@ def last_period(time, *series):
     return [values[keep] for values in series]
 
 
-def run_deck(name, sources, instance, analysis, cell="vd_diba", netlist=None):
+def run_deck(name, sources, instance, analysis, cell="vd_diba", netlist=None, **extra):
     """Run the cell's deck with the load of a lossless simulator and the next input on w."""
     setting = bench.environment()
     values = bench.common_values(setting, design())
     values.update(sources=sources, pins=instance, cell=cell, r0=budget.R0, c_sim=SIMULATOR_C, c_next=budget.CG)
     if netlist:
         values["netlist"] = netlist
+    values.update(extra)
     return bench.run_deck(bench.template(TEMPLATE), Path(setting["SIGNOFF_DIR"]) / name, name, analysis, values)
 
 
@@ -312,11 +315,11 @@ def bench_zout():
 
 
 def bench_supply():
-    data = design()
-    sources = "vz z cm dc 0"
-    analysis = f"op\nlet supply = -i(vdd) - {2 * data['ibias']}\nprint supply"
-    values, _ = run_deck("supply", sources, pins(vp="cm", vn="cm", v="cm"), analysis)
-    figure("current_ua", kit.require(values, "supply")[0] * 1e6)
+    # take off the two bias inputs that this deck drives
+    bias = bench.bias_input(bench.environment(), design())
+    values, _ = run_deck("supply", "vz z cm dc 0", pins(vp="cm", vn="cm", v="cm"),
+                         "op\nlet supply = -i(vdd)\nprint supply", ibias=bias)
+    figure("current_ua", (kit.require(values, "supply")[0] - 2 * bias) * 1e6)
 
 
 def loop_bench(name, input_net, output_net, extra, resistor, z_load):
@@ -352,12 +355,12 @@ def bench_loop_difference():
 
 
 def swing_sources():
-    """v+ and v- in antiphase with SWING_INPUT peak to peak between them, and z in phase with v+."""
+    """v+ and v- in antiphase with SWING_INPUT peak to peak between them, and SWING_NODE on z in phase with v+."""
     # each input carries half the differential amplitude, a quarter of the peak-to-peak
     half = SWING_INPUT / 4
     return (f"vvp vp cm dc 0 sin(0 {half:g} {SWING_FREQUENCY:g})\n"
             f"vvn vn cm dc 0 sin(0 {-half:g} {SWING_FREQUENCY:g})\n"
-            f"vz z cm dc 0 sin(0 {SWING_NODE:g} {SWING_FREQUENCY:g})")
+            f"vz z cm dc 0 sin(0 {SWING_NODE / 2:g} {SWING_FREQUENCY:g})")
 
 
 def bench_swing():

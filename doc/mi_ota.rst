@@ -233,7 +233,13 @@ Benches
 -------
 
 Every bench runs on the extracted netlist with a 750 kOhm load to VCM and 1 pF to
-ground, and with the 48 nA bias input from a bench current source.
+ground, and with the bias input from a bench current source. The source gives the
+sizing's 48 nA unless a row sets ``at = {ibias = [...]}``. The sign-off run then
+passes the value in SIGNOFF_IBIAS as written in the row, either as a plain number
+in amperes (4.32e-08) or with one lowercase SPICE prefix (43.2n). Any other text,
+a value of zero or less, or a current outside 1 nA to 1 uA fails the bench. The
+rows that end in ``_bias_ends`` hold the phase and saturation margins at 43.2 nA
+and 67.2 nA, the range that the bias cell's output rows allow.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +259,7 @@ ground, and with the 48 nA bias input from a bench current source.
      - bandwidth_hz, 3 dB below the gain at 1 kHz
    * - mi_ota_supply
      - follower at op
-     - current_ua, the current into vdd less the 48 nA bias input
+     - current_ua, the current into vdd less the bias input that the bench drives
    * - mi_ota_swing
      - follower, 200 mVpp at 5 kHz for three periods
      - sat_margin_mv, the least vds - vdsat over the last two periods

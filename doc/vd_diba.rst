@@ -98,8 +98,9 @@ Benches
 -------
 
 Every bench runs on the extracted netlist with 48 nA into ib1 and ib2 from bench
-sources. w is loaded as in a lossless simulator, with 750 kOhm in series with
-13.1 pF to VCM and 0.5 pF to VCM for the next VD-DIBA's input.
+sources, or with the current that a row sets in ``at = {ibias = [...]}``, as for
+the mi_ota benches. w is loaded as in a lossless simulator, with 750 kOhm in
+series with 13.1 pF to VCM and 0.5 pF to VCM for the next VD-DIBA's input.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +121,8 @@ sources. w is loaded as in a lossless simulator, with 750 kOhm in series with
      - zout_mohm, zout_r0, z_capacitance_ff
    * - vd_diba_supply
      - operating point
-     - current_ua, the current into vdd less the two bias inputs
+     - current_ua, the current into vdd less the two bias inputs that the bench
+       drives
    * - vd_diba_loop_gm
      - OTA1's output broken ahead of its CG feedback and Rset, with z on
        750 kOhm and 17.5 pF to VCM, then voltage and current injection
@@ -130,8 +132,9 @@ sources. w is loaded as in a lossless simulator, with 750 kOhm in series with
        injection
      - unity_hz, phase_margin_deg
    * - vd_diba_swing
-     - 200 mVpp at 5 kHz between v+ and v-, and 120 mVpp on z in phase, so that
-       x carries both
+     - 200 mVpp at 5 kHz between v+ and v-, and 200 mVpp on z in phase with v+,
+       so that x carries both. The first VD-DIBA of the series simulator has its
+       z on the filter input, which carries the whole signal.
      - sat_margin_mv, the least vds - vdsat of the devices of both OTAs that can
        leave saturation
 

@@ -100,6 +100,64 @@ def test_common_values_include_the_corner_file():
                       "ibias": 4.8e-08}
 
 
+# bias input from the row
+SIZED = {"vcm": 0.665, "ibias": 4.8e-08}
+
+
+def test_bias_input_without_a_row_value_is_the_sizing_one():
+    assert bench.bias_input({"SIGNOFF_VDD": "1.2"}, SIZED) == 4.8e-08
+
+
+@pytest.mark.parametrize("text, current", [
+    ("4.32e-08", 43.2e-9), ("6.72e-08", 67.2e-9), ("43.2n", 43.2e-9), ("67.2n", 67.2e-9), ("0.0672u", 67.2e-9),
+    ("43200p", 43.2e-9), ("4.32E-8", 43.2e-9), ("+43.2n", 43.2e-9), ("1e-9", 1e-9), ("1u", 1e-6),
+])
+def test_bias_input_reads_a_number_with_or_without_prefix(text, current):
+    assert bench.bias_input({"SIGNOFF_IBIAS": text}, SIZED) == pytest.approx(current, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "43.2 n", " 43.2n", "43.2nA", "43.2N", "43.2meg", "nan", "inf", "n",
+                                  "4.32e-08,6.72e-08", "[4.32e-08]", "43,2n", "4.32e-", "0x2a"])
+def test_garbled_bias_input_fails(text):
+    with pytest.raises(BenchError, match="not a current"):
+        bench.bias_input({"SIGNOFF_IBIAS": text}, SIZED)
+
+
+@pytest.mark.parametrize("text", ["0", "0n", "-0", "-43.2n", "-4.32e-08"])
+def test_zero_or_negative_bias_input_fails(text):
+    with pytest.raises(BenchError, match="not a positive current"):
+        bench.bias_input({"SIGNOFF_IBIAS": text}, SIZED)
+
+
+@pytest.mark.parametrize("text", ["0.999n", "1.001u", "43.2", "43.2m", "43.2f"])
+def test_bias_input_past_its_range_fails(text):
+    with pytest.raises(BenchError, match="outside 1e-09 to 1e-06 A"):
+        bench.bias_input({"SIGNOFF_IBIAS": text}, SIZED)
+
+
+def test_environment_passes_the_row_bias_on(monkeypatch, tmp_path):
+    signoff_settings(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_IBIAS", "6.72e-08")
+    setting = bench.environment()
+    assert setting["SIGNOFF_IBIAS"] == "6.72e-08"
+    assert bench.common_values(setting, SIZED)["ibias"] == pytest.approx(67.2e-9)
+
+
+def test_environment_passes_an_empty_row_bias_on_to_fail(monkeypatch, tmp_path):
+    signoff_settings(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_IBIAS", "")
+    with pytest.raises(BenchError, match="not a current"):
+        bench.common_values(bench.environment(), SIZED)
+
+
+def test_environment_without_a_row_bias_keeps_the_sizing_one(monkeypatch, tmp_path):
+    signoff_settings(monkeypatch, tmp_path)
+    monkeypatch.delenv("SIGNOFF_IBIAS", raising=False)
+    setting = bench.environment()
+    assert "SIGNOFF_IBIAS" not in setting
+    assert bench.common_values(setting, SIZED)["ibias"] == 4.8e-08
+
+
 @pytest.mark.parametrize("text, message", [(None, "is missing; run make first"), ("{ no json", "cannot be read"),
                                            ('{"vcm": 0.6}', "has no ibias")], ids=["missing", "garbled", "short"])
 def test_bad_design_file_fails(tmp_path, text, message):

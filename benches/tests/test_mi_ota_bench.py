@@ -1,6 +1,7 @@
 # Multiple-input OTA bench helpers
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -283,3 +284,60 @@ def test_follower_input_sits_at_its_offset_from_vcm(monkeypatch, tmp_path, offse
     assert len(decks) == 2
     assert all(line in deck.splitlines() for deck in decks)
     assert "rload out cm 750000.0" in decks[1].splitlines()
+
+
+# supply current less the bias input
+CORE = 0.7e-6
+
+
+def simulate_supply(deck, folder=None, name="deck"):
+    # draw a fixed core current plus every current source hung from vdd
+    if "print all" in deck:
+        return {"v(out)": 0.665}
+    sources = re.findall(r"(?m)^i\w* vdd \S+ (\S+)$", deck)
+    assert sources, "the deck drives no bias source from vdd"
+    return {"supply": CORE + sum(float(value) for value in sources)}
+
+
+def supply_settings(monkeypatch, tmp_path, row):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* file\n")
+    settings = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+                "SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_VDD": "1.2"}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, str(value))
+    if row is None:
+        monkeypatch.delenv("SIGNOFF_IBIAS", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_IBIAS", row)
+    design = tmp_path / "mi_ota.json"
+    design.write_text('{"vcm": 0.665, "ibias": 4.8e-08, "stacks": {}}')
+    monkeypatch.setattr(mi_ota, "DESIGN", design)
+
+
+@pytest.mark.parametrize("row, driven", [(None, 48e-9), ("43.2n", 43.2e-9), ("6.72e-08", 67.2e-9)],
+                         ids=["sizing", "low_prefix", "high_exponent"])
+def test_supply_takes_off_the_bias_that_it_drives(monkeypatch, tmp_path, capsys, row, driven):
+    supply_settings(monkeypatch, tmp_path, row)
+    decks = []
+
+    def run(deck, folder=None, name="deck"):
+        decks.append(deck)
+        return simulate_supply(deck)
+
+    monkeypatch.setattr(mi_ota.kit, "run", run)
+    assert mi_ota.main(["supply"]) == 0
+    sources = [float(value) for value in re.findall(r"(?m)^ibias vdd bias (\S+)$", decks[-1])]
+    assert sources == [pytest.approx(driven, rel=1e-12)]
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["current_ua"]) == pytest.approx(CORE * 1e6, abs=1e-6)
+
+
+@pytest.mark.parametrize("row", ["43.2nA", "-43.2n", "0"], ids=["garbled", "negative", "zero"])
+def test_supply_with_a_bad_row_bias_fails(monkeypatch, tmp_path, capsys, row):
+    supply_settings(monkeypatch, tmp_path, row)
+    monkeypatch.setattr(mi_ota.kit, "run", simulate_supply)
+    assert mi_ota.main(["supply"]) == 1
+    output = capsys.readouterr()
+    assert f"mi_ota supply: SIGNOFF_IBIAS is '{row}'" in output.err
+    assert "current_ua" not in output.out

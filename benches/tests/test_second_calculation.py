@@ -66,10 +66,11 @@ def check_separate(name, bench, calculated):
 
 
 # bench and operating point runs
-def run_bench(name, header, folder):
-    print(f"running the {name} bench", flush=True)
-    settings = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(NETLIST), "SIGNOFF_DIR": str(folder / name),
-                "SIGNOFF_VDD": str(VDD)}
+def run_bench(name, header, folder, extra=None, run_name=None):
+    run_name = run_name or name
+    print(f"running the {name} bench as {run_name}", flush=True)
+    settings = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(NETLIST),
+                "SIGNOFF_DIR": str(folder / run_name), "SIGNOFF_VDD": str(VDD), **(extra or {})}
     return run_script("benches/mi_ota.py", name, settings, 1800)
 
 
@@ -192,14 +193,27 @@ def test_bandwidth_matches_one_pole(bench, one_pole_hz):
     check_ratio("bandwidth_hz", bandwidth, one_pole_hz, 1.35)
 
 
-def test_current_matches_mirror_ratios(bench, design):
-    current = bench("supply", "current_ua")["current_ua"]
+def mirrored_ua(design, bias):
+    """Tail and output current in uA that the mirror ratios give for a bias input."""
     currents = design["currents"]
     bias_units = currents["bias"] / currents["unit"]
-    calculated = design["ibias"] * (currents["tail_units"] + currents["output_units"]) / bias_units * 1e6
+    return bias * (currents["tail_units"] + currents["output_units"]) / bias_units * 1e6
+
+
+def test_current_matches_mirror_ratios(bench, design):
+    current = bench("supply", "current_ua")["current_ua"]
 
     # ratio 1.03 from channel-length modulation, so within 10 %
-    check_ratio("current_ua", current, calculated, 1.1)
+    check_ratio("current_ua", current, mirrored_ua(design, design["ibias"]), 1.1)
+
+
+def test_current_at_a_row_bias_matches_mirror_ratios(header, folder, design):
+    # drive the bias input from SIGNOFF_IBIAS at the high end of the reference's range
+    output = run_bench("supply", header, folder, {"SIGNOFF_IBIAS": "67.2n"}, "supply_67n")
+    current = figures(output, ["current_ua"])["current_ua"]
+
+    # A bench that kept the sizing's 48 nA would read 0.74 of the calculation.
+    check_ratio("current_ua at 67.2 nA", current, mirrored_ua(design, 67.2e-9), 1.1)
 
 
 def test_sat_margin_matches_quasi_static_ops(bench, point, design):

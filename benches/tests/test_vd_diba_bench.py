@@ -1,6 +1,7 @@
 # VD-DIBA bench helpers
 
 import json
+import re
 
 import numpy as np
 import pytest
@@ -225,11 +226,68 @@ def test_unknown_bench_is_a_usage_error():
     assert vd_diba.main([]) == 2
 
 
-def test_swing_puts_200_mvpp_between_the_inputs_and_120_mvpp_on_z():
+def test_swing_puts_200_mvpp_between_the_inputs_and_on_z_in_phase_with_v_plus():
     amplitudes = {}
     for line in vd_diba.swing_sources().splitlines():
         name, amplitude = line.split()[0], float(line.split("sin(")[1].split()[1])
         amplitudes[name] = amplitude
     assert amplitudes["vvp"] - amplitudes["vvn"] == pytest.approx(0.1)
     assert amplitudes["vvp"] == pytest.approx(-amplitudes["vvn"])
-    assert amplitudes["vz"] == pytest.approx(0.06)
+    assert amplitudes["vz"] == pytest.approx(0.1)
+    assert amplitudes["vvp"] > 0 and amplitudes["vz"] > 0
+
+
+# supply current less the bias inputs
+CORE = 1.5e-6
+DESIGN = {"vcm": 0.665, "ibias": 4.8e-08, "ports": sizing.PORTS}
+
+
+def simulate_supply(deck, folder=None, name="deck"):
+    # draw a fixed core current plus every current source hung from vdd
+    if "print all" in deck:
+        return {"v(w)": 0.665}
+    sources = re.findall(r"(?m)^i\w* vdd \S+ (\S+)$", deck)
+    assert sources, "the deck drives no bias source from vdd"
+    return {"supply": CORE + sum(float(value) for value in sources)}
+
+
+def supply_settings(monkeypatch, tmp_path, row):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* file\n")
+    settings = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+                "SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_VDD": "1.2"}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, str(value))
+    if row is None:
+        monkeypatch.delenv("SIGNOFF_IBIAS", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_IBIAS", row)
+    monkeypatch.setattr(vd_diba, "design", lambda path=None: dict(DESIGN))
+
+
+@pytest.mark.parametrize("row, driven", [(None, 48e-9), ("43.2n", 43.2e-9), ("6.72e-08", 67.2e-9)],
+                         ids=["sizing", "low_prefix", "high_exponent"])
+def test_supply_takes_off_both_bias_inputs_that_it_drives(monkeypatch, tmp_path, capsys, row, driven):
+    supply_settings(monkeypatch, tmp_path, row)
+    decks = []
+
+    def run(deck, folder=None, name="deck"):
+        decks.append(deck)
+        return simulate_supply(deck)
+
+    monkeypatch.setattr(vd_diba.kit, "run", run)
+    assert vd_diba.main(["supply"]) == 0
+    sources = [float(value) for value in re.findall(r"(?m)^ib[12] vdd b[12] (\S+)$", decks[-1])]
+    assert sources == [pytest.approx(driven, rel=1e-12)] * 2
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["current_ua"]) == pytest.approx(CORE * 1e6, abs=1e-6)
+
+
+@pytest.mark.parametrize("row", ["67.2 n", "-67.2n", "0.0"], ids=["garbled", "negative", "zero"])
+def test_supply_with_a_bad_row_bias_fails(monkeypatch, tmp_path, capsys, row):
+    supply_settings(monkeypatch, tmp_path, row)
+    monkeypatch.setattr(vd_diba.kit, "run", simulate_supply)
+    assert vd_diba.main(["supply"]) == 1
+    output = capsys.readouterr()
+    assert f"vd_diba supply: SIGNOFF_IBIAS is '{row}'" in output.err
+    assert "current_ua" not in output.out
