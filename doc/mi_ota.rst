@@ -393,6 +393,15 @@ one with the least margin to the row's limit.
      - 5,323 um2
      -
 
+The rows ``mi_ota_phase_margin_bias_ends`` and ``mi_ota_sat_margin_bias_ends``
+came after that run. ``signoff sim signoff/ladder.toml mi_ota_loop mi_ota_swing
+--samples 0`` at 335f0a5 (run together with the VD-DIBA benches) gives them on
+the extracted netlist as follows. The least phase margin is 62.5 degrees at
+ff_hot and 43.2 nA. The least saturation margin is 96.2 mV in m3 at fs_hot and
+43.2 nA, and 99.5 mV in mt at ss_cold and 67.2 nA, so that row is open in
+signoff/pending. A lower bias takes from m3 at fs_hot and a higher bias takes
+from mt at the cold corners.
+
 Mismatch is drawn at tt, as the specification draws it for the filter. Drawn at
 the points where the margins are least, the same ten samples on the schematic
 give 77 to 128 mV at sf_cold and 1.14 V and 60 to 138 mV at fs_hot and 1.26 V
