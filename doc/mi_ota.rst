@@ -233,7 +233,13 @@ Benches
 -------
 
 Every bench runs on the extracted netlist with a 750 kOhm load to VCM and 1 pF to
-ground, and with the 48 nA bias input from a bench current source.
+ground, and with the bias input from a bench current source. The source gives the
+sizing's 48 nA unless a row sets ``at = {ibias = [...]}``. The sign-off run then
+passes the value in SIGNOFF_IBIAS as written in the row, either as a plain number
+in amperes (4.32e-08) or with one lowercase SPICE prefix (43.2n). Any other text,
+a value of zero or less, or a current outside 1 nA to 1 uA fails the bench. The
+rows that end in ``_bias_ends`` hold the phase and saturation margins at 43.2 nA
+and 67.2 nA, the range that the bias cell's output rows allow.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +259,7 @@ ground, and with the 48 nA bias input from a bench current source.
      - bandwidth_hz, 3 dB below the gain at 1 kHz
    * - mi_ota_supply
      - follower at op
-     - current_ua, the current into vdd less the 48 nA bias input
+     - current_ua, the current into vdd less the bias input that the bench drives
    * - mi_ota_swing
      - follower, 200 mVpp at 5 kHz for three periods
      - sat_margin_mv, the least vds - vdsat over the last two periods
@@ -385,6 +391,15 @@ one with the least margin to the row's limit.
      - none of its own
      - 5,323 um2
      -
+
+The rows ``mi_ota_phase_margin_bias_ends`` and ``mi_ota_sat_margin_bias_ends``
+came after that run. ``signoff sim signoff/ladder.toml mi_ota_loop mi_ota_swing
+--samples 0`` at 335f0a5 (run together with the VD-DIBA benches) gives them on
+the extracted netlist as follows. The least phase margin is 62.5 degrees at
+ff_hot and 43.2 nA. The least saturation margin is 96.2 mV in m3 at fs_hot and
+43.2 nA, and 99.5 mV in mt at ss_cold and 67.2 nA, so that row is open in
+signoff/pending. A lower bias takes from m3 at fs_hot and a higher bias takes
+from mt at the cold corners.
 
 Mismatch is drawn at tt, as the specification draws it for the filter. Drawn at
 the points where the margins are least, the same ten samples on the schematic
