@@ -42,8 +42,12 @@ GATE_TILT = 0.01
 # Differencing unit: lag of w at the edge, and the lossless simulator's capacitor on its w
 DIFFERENCE_LAG_MAX = 1.2
 SIMULATOR_C = 13.1e-12
-# The loop model reads the lag of the extracted differencing unit low by this ratio
-LAG_ALLOWANCE = 1.4
+# The loop model reads the lag of the differencing unit 1.15 to 1.37 times low
+# against its schematic, so it only screens candidates, which a simulation of the
+# schematic then judges. The extracted cell read 1.09 to 1.11 times the
+# schematic's lag with the mi_ota as OTA2.
+LAG_ALLOWANCE = 1.3
+EXTRACTED_LAG_ALLOWANCE = 1.15
 
 # 3-bit trim, one factor on every resistor of the filter
 TRIM_STEP = 1.1347

@@ -275,25 +275,34 @@ def operating_point(design, corner, vdd=budget.VDD, ibias=budget.BIAS_INPUT):
     lines = []
     for name in names:
         inner = f"@m.xdut.x{name}.m{devices.MODEL[design['devices'][name]['kind']]}"
-        lines += [f"let {name}_gm = {inner}[gm]", f"let {name}_cgg = {inner}[cgg]"]
-    printed = " ".join(f"{name}_{part}" for name in names for part in ("gm", "cgg"))
+        lines += [f"let {name}_{part} = {inner}[{part}]" for part in ("gm", "cgg", "gds")]
+    printed = " ".join(f"{name}_{part}" for name in names for part in ("gm", "cgg", "gds"))
     with tempfile.TemporaryDirectory() as scratch:
         netlist = Path(scratch) / f"{design['cell']}.spice"
         netlist.write_text(schematic(design))
         control = "op\n" + "\n".join(lines) + f"\nprint {printed}"
         deck = follower_deck(corner, vdd, design["vcm"], netlist, "dc 0", control, ibias, design["cell"])
         values = kit.run(deck, Path(scratch), "op")
-    return {name: {part: abs(kit.require(values, f"{name}_{part}")[0]) for part in ("gm", "cgg")}
+    return {name: {part: abs(kit.require(values, f"{name}_{part}")[0]) for part in ("gm", "cgg", "gds")}
             for name in names}
 
 
-def corner_parameters(design, corner, ibias=budget.BIAS_INPUT):
-    """Small-signal values of the loop model at one corner, from the follower's operating point."""
+def corner_parameters(design, corner, ibias=budget.BIAS_INPUT, conductances=False):
+    """Small-signal values of the loop model at one corner, from the follower's operating point.
+
+    With conductances the model also takes the devices' own output conductances
+    on n1 and out, in place of its fixed gains of the two stages.
+    """
     point = operating_point(design, corner, ibias=ibias)
     cg_side = design["capacitors"]["cp1"]["side"]
     area, perimeter = linear_fit(lambda side: devices.mim_capacitance(side, side, corner) / side, 4.0, 16.0)
     ohm_per_um, ohm_ends = linear_fit(lambda length: devices.resistance(length, corner), 10.0, 60.0)
+    extra = {}
+    if conductances:
+        extra = {"g_first": point["m1"]["gds"] + point["m3"]["gds"],
+                 "g_out": point["m5"]["gds"] + point["m6"]["gds"]}
     return {
+        **extra,
         "corner": corner,
         "gm1": point["m1"]["gm"], "cgg_pair": point["m2"]["cgg"],
         "mirror_pole_hz": point["m4"]["gm"] / (2 * math.pi * (point["m3"]["cgg"] + point["m4"]["cgg"])),
@@ -338,11 +347,12 @@ def loop_gain(freq, parameters, elements, load=None):
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     gm1 = parameters["gm1"]
     drive = gm1 * (0.5 + 0.5 / (1 + s / (2 * np.pi * parameters["mirror_pole_hz"])))
-    g_first = gm1 / 300.0
+    g_first = parameters.get("g_first", gm1 / 300.0)
+    g_device = parameters.get("g_out", elements["gm_out"] / 100.0)
     if load is None:
-        g_out = 1 / budget.R0 + elements["gm_out"] / 100.0
+        g_out = 1 / budget.R0 + g_device
     else:
-        g_out = load(s) + elements["gm_out"] / 100.0
+        g_out = load(s) + g_device
     rz, cc = elements["rz"], elements["cc"]
     matrix = np.zeros((s.size, 3, 3), dtype=complex)
     matrix[:, 0, 0] = g_first + s * elements["c_first"] + 1 / rz
