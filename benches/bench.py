@@ -17,6 +17,10 @@ PASS_OPTIONS = kit.PASS_OPTIONS
 # thousands of steps through the teraohm pseudo-resistor nodes from a cold start.
 SEED_OPTIONS = ".option gmin=1e-9 itl1=3000"
 SEED_SKIP = ("0", "vdd", "cm", "bias")
+# Let a node sit up to 10 mV past a rail. The default reltol of 1e-3 allows 1.2 mV
+# at 1.2 V, and a junction forward-biased by 10 mV passes under half its saturation
+# current, so a node further out is a fault of the circuit or of the solution.
+SUPPLY_TOLERANCE = 0.01
 SWING_PERIODS = 3
 MOS_MODELS = tuple(MODEL.values())
 
@@ -115,7 +119,7 @@ def fill(text, **values):
 
 
 def seeded(text, folder, values):
-    """Solve the operating point twice and return the second deck's nodeset lines."""
+    """Solve the operating point at a large gmin; give the nodesets for the final run and the printed values."""
     deck = fill(text, options=SEED_OPTIONS, nodeset="", analysis="op\nprint all", **values)
     found = kit.run(deck, folder, "seed")
     nodes = []
@@ -129,14 +133,61 @@ def seeded(text, folder, values):
     if not nodes:
         raise BenchError("the seed operating point printed no node voltage")
     lines = [".nodeset " + " ".join(nodes[start:start + 16]) for start in range(0, len(nodes), 16)]
-    return "\n".join(lines)
+    return "\n".join(lines), found
+
+
+def node_names(found):
+    """Names of the node voltages, device inner nodes included, among the values that print all gave after op."""
+    return [name for name in found if not name.endswith("#branch")]
+
+
+def supply_voltage(text):
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"the supply is {text!r}, not a number")
+
+
+def check_supplies(values, names, vdd, tolerance=SUPPLY_TOLERANCE):
+    """Refuse an operating point with a node further than tolerance below vss at 0 V or above vdd.
+
+    Values are what the operating point printed, and names are its nodes.
+    """
+    if not names:
+        raise BenchError("the operating point printed no node voltage")
+    excess = {}
+    for name in names:
+        net = name[2:-1] if name.startswith("v(") else name
+        value = values.get(name)
+        if value is None:
+            raise BenchError(f"the operating point printed no voltage of node {net}")
+        if not math.isfinite(value):
+            raise BenchError(f"node {net} reads {value} at the operating point")
+        excess[net] = (max(-value, value - vdd), value)
+    worst = max(excess, key=lambda net: excess[net][0])
+    over, value = excess[worst]
+    if over > tolerance:
+        rail = "under vss" if value < 0 else "over vdd"
+        raise BenchError(f"node {worst} sits at {value:.6g} V at the operating point, {over * 1e3:.3g} mV {rail} "
+                         f"(supplies 0 and {vdd:g} V, {tolerance * 1e3:g} mV allowed)")
+    low = min(excess, key=lambda net: excess[net][1])
+    high = max(excess, key=lambda net: excess[net][1])
+    print(f"note: {len(names)} nodes of the operating point from {excess[low][1]:.4g} V at {low} to "
+          f"{excess[high][1]:.4g} V at {high}", flush=True)
 
 
 def run_deck(text, folder, name, analysis, values):
-    """Run a template's deck from the nodesets of a seed run; give the printed values and the folder."""
-    nodeset = seeded(text, folder, values)
-    deck = fill(text, options=PASS_OPTIONS, nodeset=nodeset, analysis=analysis, **values)
-    return kit.run(deck, folder, name), folder
+    """Run a template's deck from the nodesets of a seed run; give the printed values and the folder.
+
+    The deck solves and prints its operating point ahead of the analysis and fails on
+    a node outside the supplies. An ac analysis starts from that point, and so does a
+    transient, because every bench source starts at its DC level.
+    """
+    nodeset, seed = seeded(text, folder, values)
+    deck = fill(text, options=PASS_OPTIONS, nodeset=nodeset, analysis=f"op\nprint all\n{analysis}", **values)
+    found = kit.run(deck, folder, name)
+    check_supplies(found, node_names(seed), supply_voltage(values["vdd"]))
+    return found, folder
 
 
 def figure(name, value):

@@ -102,6 +102,7 @@ def running(setting, data, code, names, folder):
     point = bias.running_point(f".include {setting['SIGNOFF_HEADER']}", setting["SIGNOFF_NETLIST"], code,
                                setting["vdd"], data["load"], folder, saves, probes)
     point["startup"] = kit.require(point["values"], "startup_current")[0]
+    bench.check_supplies(point["values"], bench.node_names(point["seed"]), setting["vdd"])
     return point
 
 
@@ -132,6 +133,8 @@ vdd vdd 0 {source}
 {nodeset}
 .control
 set num_threads=1
+op
+print all
 {saves}
 tran {analysis['step']:.6g} {analysis['end']:.6g}
 {ends}
@@ -192,6 +195,10 @@ def bench_startup(ramp):
     analysis = {"step": ramp / 500, "end": end}
     deck = transient_deck(setting, data, code, names, source, analysis)
     values = kit.run(deck, folder, "ramp")
+
+    # check the cold start
+    # The ramp starts from vdd at 0 V, so every node must sit within the tolerance of 0 V.
+    bench.check_supplies(values, bench.node_names(point["seed"]), 0.0)
     report_end(values, point["outputs"])
 
 
@@ -221,6 +228,7 @@ def bench_dip():
     during = f"meas tran out1_dip find i(vsense_out1) at={rise:.6g}"
     analysis = {"step": DIP_EDGE / 20, "end": end, "more": before + "\n" + during}
     result = kit.run(transient_deck(setting, data, code, names, source, analysis, nodeset), folder, "dip")
+    bench.check_supplies(result, bench.node_names(point["seed"]), vdd)
 
     # check the reference ran before the dip
     check_before({net: result.get(f"{net}_before") for net in bias.OUTPUTS}, point["outputs"])

@@ -68,7 +68,7 @@ def bench_loop():
     # inject at the broken loop
     # Write 15 digits, because 1 - i(vinject) cancels to a few parts in 1e9 at low frequency.
     print("note: loop broken at inn2, voltage then current injection", flush=True)
-    analysis = (f"op\nset numdgt=15\n{LOOP_SWEEP}\nwrdata loop.txt v(out) v(fb) v(xdut.gp) v(xdut.gn)\n"
+    analysis = (f"set numdgt=15\n{LOOP_SWEEP}\nwrdata loop.txt v(out) v(fb) v(xdut.gp) v(xdut.gn)\n"
                 f"alter @vinject[acmag]=0\nalter @iinject[acmag]=1\n"
                 f"{LOOP_SWEEP}\nwrdata inject.txt i(vinject) v(out) v(fb)")
     _, folder = run_deck(bench.template("mi_ota_loop.sp"), "loop", analysis)
@@ -76,7 +76,7 @@ def bench_loop():
 
     # close the follower loop
     print("note: unity-gain follower, loop gain from the closed-loop gain", flush=True)
-    analysis = f"op\nset numdgt=15\n{LOOP_SWEEP}\nwrdata follower.txt v(out) v(in)"
+    analysis = f"set numdgt=15\n{LOOP_SWEEP}\nwrdata follower.txt v(out) v(in)"
     _, folder = run_deck(FOLLOWER, "follower", analysis)
     follower = follower_margin(folder / "follower.txt")
 
@@ -87,14 +87,14 @@ def bench_loop():
 
 
 def bench_follower():
-    analysis = "op\nac dec 40 10 100meg\nwrdata follower.txt v(out) v(in)"
+    analysis = "ac dec 40 10 100meg\nwrdata follower.txt v(out) v(in)"
     _, folder = run_deck(FOLLOWER, "follower", analysis)
     freq, data = measure.read_wrdata(folder / "follower.txt", ["out", "in"], complex_data=True)
     figure("bandwidth_hz", measure.bandwidth_3db(freq, data["out"] / data["in"], 1e3))
 
 
 def bench_supply():
-    analysis = f"op\nlet supply = -i(vdd)-{design()['ibias']}\nprint supply"
+    analysis = f"let supply = -i(vdd)-{design()['ibias']}\nprint supply"
     values, _ = run_deck(FOLLOWER, "supply", analysis)
     current = kit.require(values, "supply")[0]
     figure("current_ua", current * 1e6)
@@ -138,7 +138,7 @@ def bench_gate():
     corners = {}
     for gate, branches in (("gp", ("inp1", "inp2")), ("gn", ("inn1", "inn2"))):
         vectors = " ".join(f"v({gate}) i(v{branch})" for branch in branches)
-        analysis = f"op\nac dec 20 0.001 1meg\nwrdata gate.txt {vectors}"
+        analysis = f"ac dec 20 0.001 1meg\nwrdata gate.txt {vectors}"
         _, run_folder = run_deck(bench.template("mi_ota_gate.sp"), f"gate_{gate}", analysis, netlist=probed,
                                  gate=gate)
         names = [f"{branch}.{part}" for branch in branches for part in ("gate", "current")]

@@ -262,7 +262,7 @@ def bench_gm():
     half = SWEEP / 2
     sources = (f"vvp vp cm dc 0 ac 0.5 {triangle(half)}\nvvn vn cm dc 0 ac 0.5 180 {triangle(-half)}\n"
                f"vz z cm dc 0")
-    analysis = (f"op\n{sweep_transient()}\nwrdata gm.txt i(vz) v(vp) v(vn)\n"
+    analysis = (f"{sweep_transient()}\nwrdata gm.txt i(vz) v(vp) v(vn)\n"
                 f"ac dec 40 10 1meg\nwrdata gm_ac.txt i(vz)")
     _, folder = run_deck("gm", sources, pins(v="cm"), analysis)
     line = transfer(folder / "gm.txt", ["iz", "vp", "vn"], lambda data: data["vp"] - data["vn"],
@@ -285,7 +285,7 @@ def bench_gm():
 def bench_difference():
     half = SWEEP / 2
     sources = (f"vvz z cm dc 0 ac 1 {triangle(half)}\nvvv v cm dc 0 {triangle(-half)}")
-    analysis = (f"op\n{sweep_transient()}\nwrdata difference.txt v(w) v(z) v(v) v(cm)\n"
+    analysis = (f"{sweep_transient()}\nwrdata difference.txt v(w) v(z) v(v) v(cm)\n"
                 f"ac dec 40 10 100meg\nwrdata gain.txt v(w) v(z)")
     _, folder = run_deck("difference", sources, pins(vp="cm", vn="cm"), analysis)
     line = transfer(folder / "difference.txt", ["w", "z", "v", "cm"], lambda data: data["z"] - data["v"],
@@ -299,7 +299,7 @@ def bench_difference():
 
 def bench_zout():
     sources = "vz z cm dc 0 ac 1"
-    analysis = (f"op\nac lin 1 {ZOUT_FREQUENCY:g} {ZOUT_FREQUENCY:g}\nlet sink = real(i(vz))\n"
+    analysis = (f"ac lin 1 {ZOUT_FREQUENCY:g} {ZOUT_FREQUENCY:g}\nlet sink = real(i(vz))\n"
                 f"let charge = imag(i(vz))\nprint sink charge")
     values, _ = run_deck("zout", sources, pins(vp="cm", vn="cm", v="cm"), analysis)
     sink, charge = kit.require(values, "sink", "charge")
@@ -314,7 +314,7 @@ def bench_zout():
 def bench_supply():
     data = design()
     sources = "vz z cm dc 0"
-    analysis = f"op\nlet supply = -i(vdd) - {2 * data['ibias']}\nprint supply"
+    analysis = f"let supply = -i(vdd) - {2 * data['ibias']}\nprint supply"
     values, _ = run_deck("supply", sources, pins(vp="cm", vn="cm", v="cm"), analysis)
     figure("current_ua", kit.require(values, "supply")[0] * 1e6)
 
@@ -325,7 +325,7 @@ def loop_bench(name, input_net, output_net, extra, resistor, z_load):
     folder.mkdir(parents=True, exist_ok=True)
     probed = break_loop(setting["SIGNOFF_NETLIST"], folder / f"{name}.spice", input_net, output_net, resistor)
     sources = f"{z_load}\nvinject fb {output_net} dc 0 ac 1\niinject 0 fb dc 0 ac 0"
-    analysis = (f"op\nset numdgt=15\n{LOOP_SWEEP}\nwrdata loop.txt v({output_net}) v(fb)\n"
+    analysis = (f"set numdgt=15\n{LOOP_SWEEP}\nwrdata loop.txt v({output_net}) v(fb)\n"
                 f"alter @vinject[acmag]=0\nalter @iinject[acmag]=1\n"
                 f"{LOOP_SWEEP}\nwrdata inject.txt i(vinject) v({output_net}) v(fb)")
     instance = pins(vp="cm", vn="cm", v="cm") + " " + " ".join(extra)

@@ -207,7 +207,10 @@ solved twice. The first solve has a bench current source that pulls 48 nA out of
 pd, which cannot hold the dead state. Its node voltages are the nodesets of the
 second solve, which has no source inside the cell. A second solve whose least
 output is under 10% of 48 nA, or which has any node outside -0.3 V to vdd + 0.3 V,
-fails the bench.
+fails the sizing and the bench. The benches also allow a node only 10 mV past a
+rail, inner device nodes included, as the OTA benches do. They check the running
+reference and each transient's own operating point, which the ramp takes at
+vdd = 0 V and the dip at the full supply.
 
 The transients are integrated with gear. With the trapezoidal rule, the sense
 sources read a slow false current of up to a third of the output after a fast

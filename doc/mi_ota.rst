@@ -229,6 +229,18 @@ junction gmin of 1e-9 S, and its node voltages are the nodesets of the second,
 which runs at the default gmin with up to 3000 iterations. A run that still ends
 in the transient operating point is refused.
 
+The second run prints its operating point ahead of the analysis, and the bench
+fails if any node, the inner nodes of the kit's devices included, lies more than
+10 mV below vss or above vdd. The default reltol allows 1.2 mV at 1.2 V, and a
+junction forward-biased by 10 mV conducts under half its saturation current. The
+AC analyses and the transients start from this point, because every bench source
+starts at its DC level. The VD-DIBA benches share this plumbing.
+
+Every ngspice run of the sizing and the benches also fails on a transient that
+ngspice aborts ("Timestep too small", "simulation(s) aborted") and on one whose
+last time point falls short of its stop time, which the run prints after each
+transient.
+
 Benches
 -------
 

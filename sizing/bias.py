@@ -428,7 +428,8 @@ def running_point(header, netlist, code, vdd, load, folder, saves="", probes="",
     the dead state cannot hold, and its node voltages are the nodesets of the second,
     which has no source of its own inside the cell. A fresh solve of the second deck can
     find the dead state, or a state far off the rails in the res_xhigh_po model's inner nodes.
-    Returns the supply current, the output currents, the node voltages and every printed value.
+    Returns the supply current, the output currents, the node voltages and every printed value
+    of the second solution, and the printed values of the first.
     """
     seed = kit.run(point_deck(header, netlist, code, vdd, load, options,
                               f"ipull xdut.{PULL} 0 {budget.BIAS_INPUT}", "op\nprint all"), folder, "seed")
@@ -445,7 +446,8 @@ def running_point(header, netlist, code, vdd, load, folder, saves="", probes="",
     point = {"supply": values["supply_current"],
              "outputs": {net: values[f"current_{net}"] for net in OUTPUTS},
              "nodes": {name: values[name] for name in nodes},
-             "values": values}
+             "values": values,
+             "seed": seed}
     check_running(point, vdd)
     return point
 

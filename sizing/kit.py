@@ -14,6 +14,14 @@ KIT = "sky130A"
 
 RES_CAP_FILES = {"nom": "typical", "high": "high", "low": "low"}
 RUN_SECONDS = 1800
+# Log lines of a failed or cut-short analysis
+REFUSED = (re.compile(r"\berror\b", re.I), re.compile("Transient op"), re.compile(r"simulation\(s\) aborted"),
+           re.compile("Timestep too small"))
+# Allow the last time point a part in 1e6 under the stop time, because print
+# writes seven significant digits.
+END_TOLERANCE = 1e-6
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
 # Solver options of the sizing's follower and of the benches' final runs
 PASS_OPTIONS = ".option itl1=3000"
 
@@ -122,11 +130,62 @@ def header(corner, kit=KIT, limits=LIMITS):
     return "\n".join(lines) + "\n"
 
 
+def spice_number(text):
+    """Value of a SPICE number such as 2e-4, 200u or 200us."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?s?", text.lower())
+    if not match:
+        raise SpiceError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def timed_transients(deck):
+    """Deck that prints the last time point after each transient, with the names and stop times of those prints.
+
+    Only transients run from the control section can be followed, so a .tran card is refused.
+    """
+    lines, stops, control = [], [], False
+    for line in deck.splitlines():
+        lines.append(line)
+        fields = line.split()
+        word = fields[0].lower() if fields else ""
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif word == ".tran":
+            raise SpiceError(f"the deck runs {line.strip()!r} as a card, whose end cannot be checked")
+        elif control and word == "tran":
+            if len(fields) < 3:
+                raise SpiceError(f"the transient {line.strip()!r} gives no stop time")
+            name = f"tran_end_{len(stops) + 1}"
+            lines += [f"let {name} = time[length(time)-1]", f"print {name}"]
+            stops.append((name, spice_number(fields[2])))
+    return "\n".join(lines) + "\n", stops
+
+
+def check_log(text, path):
+    """Refuse a log that holds an error, a transient operating point or an aborted analysis."""
+    for line in text.splitlines():
+        if any(pattern.search(line) for pattern in REFUSED):
+            raise SpiceError(f"ngspice on {path}: {line.strip()}")
+
+
+def check_ends(values, stops, path):
+    """Take the printed end of each transient out of values and refuse one that stopped short."""
+    for name, stop in stops:
+        if name not in values:
+            raise SpiceError(f"ngspice printed no end time for the transient to {stop:g} s on {path}")
+        end = values.pop(name)
+        if end < stop * (1 - END_TOLERANCE):
+            raise SpiceError(f"the transient on {path} stopped at {end:g} s, short of its stop time {stop:g} s")
+
+
 def run(deck, folder=None, name="deck", limit=RUN_SECONDS):
     """Run one ngspice deck in batch mode on one thread; return its printed values.
 
     With a folder the deck and its log stay there, else a temporary folder is used.
-    A run that takes longer than limit seconds fails.
+    A run that takes longer than limit seconds fails, and so does a transient
+    that ngspice aborts or that ends before its stop time.
     """
     if folder is None:
         with tempfile.TemporaryDirectory() as scratch:
@@ -134,6 +193,7 @@ def run(deck, folder=None, name="deck", limit=RUN_SECONDS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
+    deck, stops = timed_transients(deck)
     path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -147,15 +207,14 @@ def run(deck, folder=None, name="deck", limit=RUN_SECONDS):
     (folder / f"{name}.out").write_text(text)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited {result.returncode} on {path}: {text[-400:]}")
-    for line in text.splitlines():
-        if re.search(r"\berror\b", line, re.I) or "Transient op" in line:
-            raise SpiceError(f"ngspice on {path}: {line.strip()}")
+    check_log(text, path)
     values = {}
     for key, value in re.findall(r"^(\S+)\s+=\s+(\S+)\s*$", result.stdout, re.M):
         try:
             values[key.lower()] = float(value)
         except ValueError:
             raise SpiceError(f"ngspice printed {key} = {value} on {path}, which is not a number")
+    check_ends(values, stops, path)
     return values
 
 

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches import bench  # noqa: E402
+from benches import bench, bias, vd_diba  # noqa: E402
 from benches.bench import BenchError  # noqa: E402
 from sizing import budget, kit, measure  # noqa: E402
 from sizing.mi_ota import FOLLOWER  # noqa: E402
@@ -145,15 +145,16 @@ def test_seed_run_gives_nodesets_of_inner_nodes_only(monkeypatch, tmp_path):
     printed = {"v(out)": 0.6, "v(xdut.tail)": 0.21, "vdd": 1.2, "cm": 0.665, "bias": 0.4, "0": 0.0,
                "xdut.a_1#": 0.3, "vdd#branch": -1e-6}
     monkeypatch.setattr(kit, "run", fake_run(printed, decks))
-    nodeset = bench.seeded(FOLLOWER, tmp_path, VALUES)
+    nodeset, found = bench.seeded(FOLLOWER, tmp_path, VALUES)
     assert nodeset == ".nodeset v(out)=0.6 v(xdut.tail)=0.21"
+    assert found == printed
     assert decks[0][0] == "seed"
     assert bench.SEED_OPTIONS in decks[0][1].splitlines()
 
 
 def test_seed_lines_hold_16_nodes_each(monkeypatch, tmp_path):
     monkeypatch.setattr(kit, "run", fake_run({f"v(n{index})": 0.5 for index in range(17)}, []))
-    lines = bench.seeded(FOLLOWER, tmp_path, VALUES).splitlines()
+    lines = bench.seeded(FOLLOWER, tmp_path, VALUES)[0].splitlines()
     assert [len(line.split()) - 1 for line in lines] == [16, 1]
 
 
@@ -163,16 +164,78 @@ def test_seed_run_without_node_voltages_fails(monkeypatch, tmp_path):
         bench.seeded(FOLLOWER, tmp_path, VALUES)
 
 
-def test_pass_run_takes_the_seed_nodesets(monkeypatch, tmp_path):
+def test_pass_run_takes_the_seed_nodesets(monkeypatch, tmp_path, capsys):
     decks = []
-    seed = fake_run({"v(out)": 0.6}, decks)
-    supply = fake_run({"supply": 7e-7}, decks)
+    seed = fake_run({"v(out)": 0.6, "vdd#branch": -1e-6}, decks)
+    supply = fake_run({"v(out)": 0.61, "supply": 7e-7}, decks)
     monkeypatch.setattr(kit, "run", lambda deck, folder, name: (seed if name == "seed" else supply)(deck, folder, name))
-    values, folder = bench.run_deck(FOLLOWER, tmp_path / "supply", "supply", "op\nprint supply", VALUES)
-    assert values == {"supply": 7e-7} and folder == tmp_path / "supply"
+    values, folder = bench.run_deck(FOLLOWER, tmp_path / "supply", "supply", "print supply", VALUES)
+    assert values == {"v(out)": 0.61, "supply": 7e-7} and folder == tmp_path / "supply"
     assert [name for name, _ in decks] == ["seed", "supply"]
     lines = decks[1][1].splitlines()
-    assert ".nodeset v(out)=0.6" in lines and bench.PASS_OPTIONS in lines and "print supply" in lines
+    assert ".nodeset v(out)=0.6" in lines and bench.PASS_OPTIONS in lines
+    assert lines[lines.index("op"):lines.index("print supply") + 1] == ["op", "print all", "print supply"]
+    assert capsys.readouterr().out == "note: 1 nodes of the operating point from 0.61 V at out to 0.61 V at out\n"
+
+
+@pytest.mark.parametrize("printed, message", [
+    ({"v(out)": 1.3, "supply": 7e-7}, "node out sits at 1.3 V at the operating point, 100 mV over vdd"),
+    ({"supply": 7e-7}, "printed no voltage of node out"),
+], ids=["off_rail", "no_node"])
+def test_pass_run_with_a_bad_operating_point_fails(monkeypatch, tmp_path, printed, message):
+    runs = {"seed": {"v(out)": 0.6}, "supply": printed}
+    monkeypatch.setattr(kit, "run", lambda deck, folder, name: dict(runs[name]))
+    with pytest.raises(BenchError, match=re.escape(message)):
+        bench.run_deck(FOLLOWER, tmp_path / "supply", "supply", "print supply", VALUES)
+
+
+def test_pass_run_with_a_garbled_supply_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "run", lambda deck, folder, name: {"v(out)": 0.6})
+    with pytest.raises(BenchError, match="the supply is '1.2V', not a number"):
+        bench.run_deck(FOLLOWER, tmp_path / "supply", "supply", "print supply", dict(VALUES, vdd="1.2V"))
+
+
+# operating point against the supplies
+def test_node_names_leave_out_branch_currents_only():
+    found = {"out": 0.6, "vdd": 1.2, "vdd#branch": -1e-6, "m.xdut.x0.msky130_fd_pr__nfet_01v8_lvt#body": 1e-8}
+    assert bench.node_names(found) == ["out", "vdd", "m.xdut.x0.msky130_fd_pr__nfet_01v8_lvt#body"]
+
+
+@pytest.mark.parametrize("value, fails", [(-0.009, False), (-0.010001, True), (1.209, False), (1.210001, True)],
+                         ids=["vss_inside", "vss_past", "vdd_inside", "vdd_past"])
+def test_node_just_past_either_rail_fails(value, fails):
+    values = {"out": 0.6, "xdut.n1": value, "vdd": 1.2}
+    if fails:
+        rail = "under vss" if value < 0 else "over vdd"
+        with pytest.raises(BenchError, match=rf"node xdut\.n1 sits at {value:g} V at the operating point, "
+                                             rf"10 mV {rail}"):
+            bench.check_supplies(values, list(values), 1.2)
+    else:
+        bench.check_supplies(values, list(values), 1.2)
+
+
+@pytest.mark.parametrize("first, second", [(-0.05, 1.22), (1.22, -0.05)], ids=["vss_first", "vdd_first"])
+def test_node_furthest_past_a_rail_is_named_in_either_order(first, second):
+    values = {"v(a)": first, "v(b)": second}
+    worst = "a" if first == -0.05 else "b"
+    with pytest.raises(BenchError, match=f"node {worst} sits at -0.05 V"):
+        bench.check_supplies(values, list(values), 1.2)
+
+
+def test_inner_device_node_past_a_rail_fails():
+    values = {"out": 0.6, "m.xdut.x3.msky130_fd_pr__pfet_01v8_lvt#body": 1.25}
+    with pytest.raises(BenchError, match="node m.xdut.x3.msky130_fd_pr__pfet_01v8_lvt#body sits at 1.25 V"):
+        bench.check_supplies(values, list(values), 1.2)
+
+
+@pytest.mark.parametrize("values, names, message", [
+    ({"vdd#branch": -1e-6}, [], "printed no node voltage"),
+    ({"out": 0.6}, ["out", "xdut.tail"], "printed no voltage of node xdut.tail"),
+    ({"out": float("nan")}, ["out"], "node out reads nan"),
+], ids=["no_node", "missing_node", "nan"])
+def test_operating_point_without_sound_nodes_fails(values, names, message):
+    with pytest.raises(BenchError, match=message):
+        bench.check_supplies(values, names, 1.2)
 
 
 # figures and the command line
@@ -228,3 +291,26 @@ def test_least_margin_names_the_device_and_time(tmp_path):
 def test_swing_analysis_writes_both_parts_of_every_device():
     analysis = bench.swing_analysis([("x0", "model")], "tran 1 2")
     assert re.findall(r"@m\.xdut\.x0\.mmodel\[(\w+)\]", analysis.splitlines()[-1]) == ["vds", "vdsat"]
+
+
+# transient stop times that kit.run follows
+def bias_deck(source, end):
+    setting = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    analysis = {"step": end / 500, "end": end}
+    return bias.transient_deck(setting, {"load": {"w": 1, "l": 1, "m": 1}}, 4, ["x0"], source, analysis)
+
+
+@pytest.mark.parametrize("deck, stop", [
+    (bench.swing_analysis([("x0", "model")], bench.swing_transient(5e3)), 6e-4),
+    (vd_diba.sweep_transient(), 4e-4),
+    (bias_deck("pwl(0 0 1e-05 1.2)", 1.1e-4), 1.1e-4),
+], ids=["swing", "vd_diba_sweep", "bias"])
+def test_every_bench_transient_has_its_stop_time_followed(deck, stop):
+    text = deck if deck.startswith("*") else f".control\n{deck}\n.endc\n"
+    _, stops = kit.timed_transients(text)
+    assert stops == [("tran_end_1", pytest.approx(stop, rel=1e-9))]
+
+
+def test_bias_transient_prints_its_operating_point_first():
+    lines = bias_deck("pwl(0 0 1e-05 1.2)", 1.1e-4).splitlines()
+    assert lines.index("op") + 1 == lines.index("print all") < lines.index("tran 2.2e-07 0.00011")

@@ -130,6 +130,22 @@ def test_dip_without_a_start_current_fails():
         bench.check_before(starts, currents())
 
 
+# operating point of the running reference
+@pytest.mark.parametrize("value, fails", [(-0.009, False), (-0.0101, True), (1.209, False), (1.2101, True)],
+                         ids=["vss_inside", "vss_past", "vdd_inside", "vdd_past"])
+def test_running_point_with_a_node_past_a_rail_fails(monkeypatch, value, fails):
+    seed = {"vdd": 1.2, "pd": 0.7, "ng": 0.4, "vdd#branch": -1e-6}
+    values = {"vdd": 1.2, "pd": 0.7, "ng": value, "vdd#branch": -1e-6, "supply_current": 1e-6,
+              "startup_current": 1e-12}
+    monkeypatch.setattr(bias, "running_point", lambda *args: {"values": values, "seed": seed})
+    setting = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "vdd": 1.2}
+    if fails:
+        with pytest.raises(bench.BenchError, match="node ng sits at"):
+            bench.running(setting, {"load": {}}, 4, ["x0"], None)
+    else:
+        assert bench.running(setting, {"load": {}}, 4, ["x0"], None)["startup"] == 1e-12
+
+
 def test_unfinite_figure_fails():
     with pytest.raises(bench.BenchError, match="not finite"):
         bench.figure("least_pct", math.nan)

@@ -688,6 +688,118 @@ def test_transient_operating_point_is_refused():
         kit.run(deck)
 
 
+# aborted and short transients
+# With the source past -1.5 V no voltage of a satisfies the node equation, so
+# ngspice cuts the time step until it gives up at 5 us. The op after it leaves
+# the run's exit status at 0.
+ABORTED_DECK = """* transient without a solution after 5 us
+v1 s 0 pwl(0 -3 10u 0)
+r1 s a 1k
+b1 0 a i = v(a) > 0.5 ? -2m : 2m
+.control
+tran 10n 10u
+op
+print v(a)
+.endc
+.end
+"""
+
+# The stop condition pauses the transient halfway without any error.
+SHORT_DECK = """* transient paused at half its stop time
+v1 s 0 pwl(0 0 10u 1)
+r1 s a 1k
+c1 a 0 1p
+.control
+stop when v(a) > 0.5
+tran 10n 10u
+let last = v(a)[length(v(a))-1]
+print last
+.endc
+.end
+"""
+
+
+def test_aborted_transient_is_refused(tmp_path):
+    with pytest.raises(kit.SpiceError, match="Timestep too small"):
+        kit.run(ABORTED_DECK, tmp_path)
+    assert "tran simulation(s) aborted" in (tmp_path / "deck.out").read_text()
+
+
+def test_transient_that_stops_short_is_refused(tmp_path):
+    with pytest.raises(kit.SpiceError, match=r"stopped at 5\.0028e-06 s, short of its stop time 1e-05 s"):
+        kit.run(SHORT_DECK, tmp_path)
+
+
+def test_whole_transient_gives_its_values_alone(tmp_path):
+    values = kit.run(SHORT_DECK.replace("stop when v(a) > 0.5\n", ""), tmp_path)
+    assert values == {"last": pytest.approx(0.99, abs=0.01)}
+    assert "let tran_end_1 = time[length(time)-1]" in (tmp_path / "deck.sp").read_text().splitlines()
+
+
+@pytest.mark.parametrize("line", ["tran simulation(s) aborted",
+                                  'doAnalyses: TRAN:  Timestep too small; time = 5e-06, timestep = 1.25e-20',
+                                  "Error: measure  aend  find(AT) : out of interval", "Note: Transient op started"],
+                         ids=["aborted", "timestep", "error", "transient_op"])
+def test_log_line_of_a_failed_analysis_is_refused(line):
+    with pytest.raises(kit.SpiceError, match=re.escape(line)):
+        kit.check_log(f"No. of Data Rows : 538\n{line}\nNote: Simulation executed from .control section\n", "deck.sp")
+
+
+def test_clean_log_passes():
+    kit.check_log("Initial Transient Solution\nNo. of Data Rows : 1008\ntran_end_1 = 1.000000e-05\n", "deck.sp")
+
+
+@pytest.mark.parametrize("end, fails", [(1e-5 * (1 - 0.99e-6), False), (1e-5 * (1 - 1.01e-6), True)],
+                         ids=["at_tolerance", "past_tolerance"])
+def test_end_just_past_its_tolerance_fails(end, fails):
+    values = {"tran_end_1": end, "x": 1.0}
+    if fails:
+        with pytest.raises(kit.SpiceError, match="short of its stop time 1e-05 s"):
+            kit.check_ends(values, [("tran_end_1", 1e-5)], "deck.sp")
+    else:
+        kit.check_ends(values, [("tran_end_1", 1e-5)], "deck.sp")
+        assert values == {"x": 1.0}
+
+
+def test_missing_end_time_fails():
+    with pytest.raises(kit.SpiceError, match="printed no end time for the transient to 0.0006 s"):
+        kit.check_ends({"tran_end_1": 6e-4}, [("tran_end_1", 6e-4), ("tran_end_2", 6e-4)], "deck.sp")
+
+
+def test_second_transient_is_followed_too():
+    deck, stops = kit.timed_transients(".control\ntran 1u 200u\nwrdata a.txt v(a)\nTRAN 1n 5us 0 1n\n.endc\n")
+    assert stops == [("tran_end_1", pytest.approx(2e-4)), ("tran_end_2", pytest.approx(5e-6))]
+    assert deck.splitlines()[2:4] == ["let tran_end_1 = time[length(time)-1]", "print tran_end_1"]
+
+
+def test_lines_outside_the_control_section_are_left_alone():
+    text = "* tran bench\nvtran tran 0 1\n.control\nop\n.endc\n.end\n"
+    assert kit.timed_transients(text) == (text, [])
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("* card\n.tran 1u 1m\n.end\n", "as a card"),
+    (".control\ntran 1u\n.endc\n", "gives no stop time"),
+    (".control\ntran 1u {stop}\n.endc\n", "'{stop}' is not a SPICE number"),
+    (".control\ntran 1u 1x\n.endc\n", "'1x' is not a SPICE number"),
+], ids=["card", "no_stop", "expression", "unknown_scale"])
+def test_transient_whose_end_cannot_be_checked_fails(deck, message):
+    with pytest.raises(kit.SpiceError, match=re.escape(message)):
+        kit.timed_transients(deck)
+
+
+@pytest.mark.parametrize("text, value", [("2e-4", 2e-4), ("200u", 2e-4), ("200us", 2e-4), ("1meg", 1e6),
+                                         (".5m", 5e-4), ("3MS", 3e-3), ("-1.5k", -1500.0)])
+def test_spice_numbers_take_their_scale(text, value):
+    assert kit.spice_number(text) == pytest.approx(value)
+
+
+def test_sizing_swing_transient_has_its_stop_time_followed():
+    design = {"devices": {"m1": {"kind": "nfet", "d": "out", "g": "in", "s": "tail"}}}
+    _, stops = kit.timed_transients(mi_ota.swing_deck("tt", 1.2, 0.665, design, "mi_ota.spice"))
+    assert stops == [("tran_end_1", pytest.approx(2 / mi_ota.SIGNAL_FREQUENCY, rel=1e-6))]
+
+
 def test_unparsed_printed_value_is_refused():
     deck = "* text value\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho width = wide\n.endc\n.end\n"
     with pytest.raises(kit.SpiceError, match="not a number"):
