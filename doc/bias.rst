@@ -299,7 +299,8 @@ of their own.
      - 48.03 nA on a netlist that the test extracts with Magic
      - 40.54 nA from UT ln K over the 20 extracted segments from vss to rtap4,
        1.3266 MOhm on the kit's resistance line
-     - ratio 1.185, within 1.35
+     - ratio 1.1847, within 5% of it, so the string read to rtap3 (ratio 1.044)
+       or rtap5 (ratio 1.344) fails
    * - least_pct of bias_startup_slow at ss_cold
      - 99.95% on the schematic
      - 0.0042% on the schematic without ckick

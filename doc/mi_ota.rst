@@ -313,15 +313,16 @@ mi_ota_margin_agreement.
    * - unity_hz
      - 903 kHz
      - 1.079 MHz, beta gm1/(2 pi Cc)
-     - ratio 0.84, within 1.35
+     - ratio 0.8365, within 5% of it
    * - bandwidth_hz
      - 1.263 MHz
      - 1.079 MHz, the same estimate
-     - ratio 1.17, within 1.35
+     - ratio 1.170, within 5% of it, so a bandwidth 15% high fails
    * - current_ua
      - 0.742 uA
      - 0.720 uA from the mirror ratios, 48 nA times 30 over 2
-     - ratio 1.03, within 1.1
+     - ratio 1.031, within 3% of it, so the 48 nA bias input left in the figure
+       (ratio 1.097) fails
    * - sat_margin_mv
      - 168.4 mV
      - 167.0 mV from two operating points with the input held at VCM +-100 mV

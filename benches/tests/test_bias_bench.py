@@ -21,6 +21,12 @@ DESIGN = ROOT / "build" / "bias" / "bias.json"
 SCHEMATIC = ROOT / "build" / "bias" / "bias.spice"
 LAYOUT = ROOT / "build" / "bias" / "bias.gds"
 RESISTOR = devices.RESISTOR
+# The bench reads 1.1847 times UT ln K / R at tt on the extracted layout of commit 961c5f9
+# (python -m pytest benches/tests/test_bias_bench.py), from the slope factor of m2 and the
+# mirror error. Neighbouring taps sit 13.5 % apart, so 5 % either way fails a string read
+# to the wrong tap as well as a factor of 2.
+LAW_RATIO = 1.1847
+LAW_TOLERANCE = 0.05
 
 NETLIST = """* extracted
 .subckt bias vdd vss rsrc rtap0 rtap1 rtap2 rtap3 rtap4 rtap5 rtap6 rtap7 out1 out2 out3 out4 out5 out6 out7 out8
@@ -314,8 +320,8 @@ def test_string_path_needs_a_path():
         string_path(f"X1 vss a vss {RESISTOR} l=5\nX2 b rtap4 vss {RESISTOR} l=5\n", "rtap4")
 
 
-def test_current_matches_ut_ln_k_over_the_extracted_string(design, extracted, tmp_path):
-    code = design["codes"]["tt"]
+def law_current(design, extracted, code):
+    """UT ln K over the extracted string from vss to the tap of code, in nA."""
     lengths = string_path(extracted.read_text(), bias.TAPS[code])
     slope, ends = bias.resistance_line("tt")
     resistance = sum(slope * length + ends for length in lengths)
@@ -324,11 +330,46 @@ def test_current_matches_ut_ln_k_over_the_extracted_string(design, extracted, tm
 
     # With both bulks on vss, weak inversion gives I R = UT ln K at equal branch currents.
     ut = devices.thermal_voltage(kit.corners()["tt"]["temp"])
-    calculated = ut * math.log(design["ratio"]) / resistance * 1e9
-    reported = run_bench("supply", header(tmp_path, "tt"), extracted, tmp_path / "supply", "tt")["least_na"]
-    ratio = reported / calculated
-    print(f"least_na: bench {reported:.4g}, second calculation {calculated:.4g}, ratio {ratio:.3f}", flush=True)
+    return ut * math.log(design["ratio"]) / resistance * 1e9
 
-    # The bench reads 1.19 times UT ln K / R at tt, so within 1.35 either way, where a factor of 2 fails
-    assert f"{reported:.6g}" != f"{calculated:.6g}", "the second calculation repeats the bench figure"
-    assert 1 / 1.35 <= ratio <= 1.35, f"bench {reported:.4g} nA over UT ln K / R {calculated:.4g} nA is {ratio:.3f}"
+
+def check_law(reported, calculated):
+    ratio = reported / calculated
+    print(f"least_na: bench {reported:.4g}, second calculation {calculated:.4g}, ratio {ratio:.4f} "
+          f"against {LAW_RATIO:g}", flush=True)
+    assert abs(ratio / LAW_RATIO - 1) <= LAW_TOLERANCE, \
+        f"bench {reported:.4g} nA over UT ln K / R {calculated:.4g} nA is {ratio:.4f}, more than " \
+        f"{LAW_TOLERANCE * 100:g}% from {LAW_RATIO:g}"
+
+
+@pytest.fixture(scope="module")
+def least_na(extracted, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("law")
+    return run_bench("supply", header(folder, "tt"), extracted, folder / "supply", "tt")["least_na"]
+
+
+def test_current_matches_ut_ln_k_over_the_extracted_string(design, extracted, least_na):
+    calculated = law_current(design, extracted, design["codes"]["tt"])
+    assert f"{least_na:.6g}" != f"{calculated:.6g}", "the second calculation repeats the bench figure"
+    check_law(least_na, calculated)
+
+
+@pytest.mark.parametrize("step", [-1, 1], ids=["tap_below", "tap_above"])
+def test_current_against_a_neighbouring_tap_fails(design, extracted, least_na, step):
+    code = design["codes"]["tt"] + step
+    if not 0 <= code < len(bias.TAPS):
+        pytest.fail(f"code {code} has no tap")
+    calculated = law_current(design, extracted, code)
+    with pytest.raises(AssertionError, match="more than"):
+        check_law(least_na, calculated)
+
+
+@pytest.mark.parametrize("ratio, fails", [(LAW_RATIO * 1.0499, False), (LAW_RATIO * 1.0501, True),
+                                          (LAW_RATIO * 0.9501, False), (LAW_RATIO * 0.9499, True)],
+                         ids=["high_inside", "high_past", "low_inside", "low_past"])
+def test_law_ratio_just_past_its_tolerance_fails(ratio, fails):
+    if fails:
+        with pytest.raises(AssertionError, match="more than 5%"):
+            check_law(ratio * 40.0, 40.0)
+    else:
+        check_law(ratio * 40.0, 40.0)

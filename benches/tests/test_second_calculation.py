@@ -22,6 +22,17 @@ MODEL = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8
 SEED_OPTIONS = ".option gmin=1e-9 itl1=3000"
 PASS_OPTIONS = ".option itl1=3000"
 DRIVEN_NETS = ("vdd", "cm", "in")
+# Ratios of bench to second calculation, measured by this file at tt on the build of
+# commit 961c5f9 (python -m pytest benches/tests/test_second_calculation.py)
+UNITY_RATIO = 0.8365
+BANDWIDTH_RATIO = 1.170
+CURRENT_RATIO = 1.031
+# Each ratio comes from one netlist at tt, so only a re-sizing that moves the
+# non-dominant poles moves it. 5 % either way still fails a figure 15 % off.
+POLE_TOLERANCE = 0.05
+# The mirror outputs read 3.1 % high from channel-length modulation. The 48 nA of
+# the bias input left in the figure reads 1.097, 6.5 % over, so 3 % either way.
+CURRENT_TOLERANCE = 0.03
 
 DECK = """* mi_ota follower operating point
 .include {header}
@@ -45,11 +56,13 @@ op
 
 
 # comparison helpers
-def check_ratio(name, bench, calculated, tolerance):
+def check_ratio(name, bench, calculated, expected, tolerance):
     ratio = bench / calculated
-    print(f"{name}: bench {bench:.6g}, second calculation {calculated:.6g}, ratio {ratio:.4f}", flush=True)
-    assert 1 / tolerance <= ratio <= tolerance, \
-        f"{name}: bench {bench:.6g} over second calculation {calculated:.6g} is {ratio:.4f}, outside {tolerance:g}"
+    print(f"{name}: bench {bench:.6g}, second calculation {calculated:.6g}, ratio {ratio:.4f} "
+          f"against {expected:g}", flush=True)
+    assert abs(ratio / expected - 1) <= tolerance, \
+        f"{name}: bench {bench:.6g} over second calculation {calculated:.6g} is {ratio:.4f}, " \
+        f"more than {tolerance * 100:g}% from {expected:g}"
 
 
 def check_difference(name, bench, calculated, tolerance):
@@ -180,26 +193,39 @@ def test_dc_gain_matches_gm_over_gds(bench, point):
 
 def test_unity_matches_one_pole(bench, one_pole_hz):
     unity = bench("loop", "unity_hz")["unity_hz"]
-
-    # ratio 0.84, so within a factor of 1.35 either way
-    check_ratio("unity_hz", unity, one_pole_hz, 1.35)
+    check_ratio("unity_hz", unity, one_pole_hz, UNITY_RATIO, POLE_TOLERANCE)
 
 
 def test_bandwidth_matches_one_pole(bench, one_pole_hz):
     bandwidth = bench("follower", "bandwidth_hz")["bandwidth_hz"]
+    check_ratio("bandwidth_hz", bandwidth, one_pole_hz, BANDWIDTH_RATIO, POLE_TOLERANCE)
 
-    # ratio 1.20, so within a factor of 1.35 either way
-    check_ratio("bandwidth_hz", bandwidth, one_pole_hz, 1.35)
+
+@pytest.mark.parametrize("bench_name, name, expected, factor", [
+    ("follower", "bandwidth_hz", BANDWIDTH_RATIO, 1.15), ("follower", "bandwidth_hz", BANDWIDTH_RATIO, 0.85),
+    ("loop", "unity_hz", UNITY_RATIO, 1.15), ("loop", "unity_hz", UNITY_RATIO, 0.85),
+], ids=["bandwidth_high", "bandwidth_low", "unity_high", "unity_low"])
+def test_pole_figure_fifteen_percent_off_fails(bench, one_pole_hz, bench_name, name, expected, factor):
+    value = bench(bench_name, name)[name]
+    with pytest.raises(AssertionError, match=name):
+        check_ratio(name, factor * value, one_pole_hz, expected, POLE_TOLERANCE)
+
+
+def mirror_current(design):
+    currents = design["currents"]
+    bias_units = currents["bias"] / currents["unit"]
+    return design["ibias"] * (currents["tail_units"] + currents["output_units"]) / bias_units * 1e6
 
 
 def test_current_matches_mirror_ratios(bench, design):
     current = bench("supply", "current_ua")["current_ua"]
-    currents = design["currents"]
-    bias_units = currents["bias"] / currents["unit"]
-    calculated = design["ibias"] * (currents["tail_units"] + currents["output_units"]) / bias_units * 1e6
+    check_ratio("current_ua", current, mirror_current(design), CURRENT_RATIO, CURRENT_TOLERANCE)
 
-    # ratio 1.03 from channel-length modulation, so within 10 %
-    check_ratio("current_ua", current, calculated, 1.1)
+
+def test_current_with_the_bias_input_left_in_fails(bench, design):
+    current = bench("supply", "current_ua")["current_ua"] + design["ibias"] * 1e6
+    with pytest.raises(AssertionError, match="current_ua"):
+        check_ratio("current_ua", current, mirror_current(design), CURRENT_RATIO, CURRENT_TOLERANCE)
 
 
 def test_sat_margin_matches_quasi_static_ops(bench, point, design):
@@ -225,10 +251,15 @@ def test_sat_margin_matches_quasi_static_ops(bench, point, design):
 
 
 # helpers past their tolerance
-@pytest.mark.parametrize("value", [1.25 * 1.001, 1 / (1.25 * 1.001)])
+@pytest.mark.parametrize("value", [1.2 * 1.0501, 1.2 * 0.9499], ids=["high", "low"])
 def test_ratio_past_tolerance_fails(value):
-    with pytest.raises(AssertionError, match="outside 1.25"):
-        check_ratio("figure", value, 1.0, 1.25)
+    with pytest.raises(AssertionError, match="more than 5% from 1.2"):
+        check_ratio("figure", value, 1.0, 1.2, 0.05)
+
+
+@pytest.mark.parametrize("value", [1.2 * 1.0499, 1.2 * 0.9501], ids=["high", "low"])
+def test_ratio_within_tolerance_passes(value):
+    check_ratio("figure", value, 1.0, 1.2, 0.05)
 
 
 @pytest.mark.parametrize("value", [100 + 20.01, 100 - 20.01])
