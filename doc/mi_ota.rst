@@ -229,6 +229,18 @@ junction gmin of 1e-9 S, and its node voltages are the nodesets of the second,
 which runs at the default gmin with up to 3000 iterations. A run that still ends
 in the transient operating point is refused.
 
+The second run prints its operating point ahead of the analysis, and the bench
+fails if any node, the inner nodes of the kit's devices included, lies more than
+10 mV below vss or above vdd. The default reltol allows 1.2 mV at 1.2 V, and a
+junction forward-biased by 10 mV conducts under half its saturation current. The
+AC analyses and the transients start from this point, because every bench source
+starts at its DC level. The VD-DIBA benches share this plumbing.
+
+Every ngspice run of the sizing and the benches also fails on a transient that
+ngspice aborts ("Timestep too small", "simulation(s) aborted") and on one whose
+last time point falls short of its stop time, which the run prints after each
+transient.
+
 Benches
 -------
 
@@ -307,15 +319,16 @@ mi_ota_margin_agreement.
    * - unity_hz
      - 903 kHz
      - 1.079 MHz, beta gm1/(2 pi Cc)
-     - ratio 0.84, within 1.35
+     - ratio 0.8365, within 5% of it
    * - bandwidth_hz
      - 1.263 MHz
      - 1.079 MHz, the same estimate
-     - ratio 1.17, within 1.35
+     - ratio 1.170, within 5% of it, so a bandwidth 15% high fails
    * - current_ua
      - 0.742 uA
      - 0.720 uA from the mirror ratios, 48 nA times 30 over 2
-     - ratio 1.03, within 1.1
+     - ratio 1.031, within 3% of it, so the 48 nA bias input left in the figure
+       (ratio 1.097) fails
    * - sat_margin_mv
      - 168.4 mV
      - 167.0 mV from two operating points with the input held at VCM +-100 mV

@@ -292,11 +292,12 @@ CORE = 0.7e-6
 
 def simulate_supply(deck, folder=None, name="deck"):
     # draw a fixed core current plus every current source hung from vdd
-    if "print all" in deck:
+    # the seed prints only its nodes, the final run its nodes and the figure
+    if "let supply" not in deck:
         return {"v(out)": 0.665}
     sources = re.findall(r"(?m)^i\w* vdd \S+ (\S+)$", deck)
     assert sources, "the deck drives no bias source from vdd"
-    return {"supply": CORE + sum(float(value) for value in sources)}
+    return {"v(out)": 0.665, "supply": CORE + sum(float(value) for value in sources)}
 
 
 def supply_settings(monkeypatch, tmp_path, row):

@@ -244,11 +244,12 @@ DESIGN = {"vcm": 0.665, "ibias": 4.8e-08, "ports": sizing.PORTS}
 
 def simulate_supply(deck, folder=None, name="deck"):
     # draw a fixed core current plus every current source hung from vdd
-    if "print all" in deck:
+    # the seed prints only its nodes, the final run its nodes and the figure
+    if "let supply" not in deck:
         return {"v(w)": 0.665}
     sources = re.findall(r"(?m)^i\w* vdd \S+ (\S+)$", deck)
     assert sources, "the deck drives no bias source from vdd"
-    return {"supply": CORE + sum(float(value) for value in sources)}
+    return {"v(w)": 0.665, "supply": CORE + sum(float(value) for value in sources)}
 
 
 def supply_settings(monkeypatch, tmp_path, row):
