@@ -17,6 +17,8 @@ PASS_OPTIONS = kit.PASS_OPTIONS
 # thousands of steps through the teraohm pseudo-resistor nodes from a cold start.
 SEED_OPTIONS = ".option gmin=1e-9 itl1=3000"
 SEED_SKIP = ("0", "vdd", "cm", "bias")
+# Allow for the solver's tolerance on nodes at a rail
+RAIL_ALLOWANCE = 1e-3
 SWING_PERIODS = 3
 MOS_MODELS = tuple(MODEL.values())
 
@@ -132,6 +134,43 @@ def seeded(text, folder, values):
     return "\n".join(lines)
 
 
+def operating_point(values, supply, seed=None):
+    """Check the node voltages that a run printed with print all after op.
+
+    Every node must lie between ground and the supply. With the seed's nodeset
+    text, the largest move of a node from its nodeset is given as well, to show
+    that the run left the seed's solution.
+    Returns (node count, largest move in volts or None).
+    """
+    nodes = {}
+    for name, value in values.items():
+        if "#" in name or name.startswith("m."):
+            continue
+        nodes[name[2:-1] if name.startswith("v(") else name] = value
+    if len(nodes) < 2:
+        raise BenchError("the run printed no node voltages at its operating point")
+    try:
+        supply = float(supply)
+    except ValueError:
+        raise BenchError(f"the supply {supply!r} is not a number")
+    outside = {net: value for net, value in nodes.items() if not -RAIL_ALLOWANCE <= value <= supply + RAIL_ALLOWANCE}
+    if outside:
+        net, value = max(outside.items(), key=lambda item: abs(item[1] - supply / 2))
+        raise BenchError(f"{len(outside)} nodes lie outside the supplies at the operating point, "
+                         f"{net} at {value:.4g} V")
+    if seed is None:
+        return len(nodes), None
+
+    # compare with the seed's solution
+    moves = []
+    for net, value in re.findall(r"v\(([^)]+)\)=(\S+)", seed):
+        if net.lower() in nodes:
+            moves.append(abs(nodes[net.lower()] - float(value)))
+    if not moves:
+        raise BenchError("no node of the seed's nodesets is among the printed node voltages")
+    return len(nodes), max(moves)
+
+
 def run_deck(text, folder, name, analysis, values):
     """Run a template's deck from the nodesets of a seed run; give the printed values and the folder."""
     nodeset = seeded(text, folder, values)
@@ -214,13 +253,22 @@ def least_margin(path, devices):
 # Command line
 # ---------------------------------------------------------------
 
-def dispatch(argv, benches, cell):
-    """Run the bench that argv names from a cell's table of benches and give the exit status."""
-    if len(argv) != 1 or argv[0] not in benches:
-        print(f"usage: {cell}.py {{{'|'.join(benches)}}}", file=sys.stderr)
+def dispatch(argv, benches, cell, cell_benches=()):
+    """Run the bench that argv names from a cell's table of benches and give the exit status.
+
+    A bench named in cell_benches also takes the name of the cell under test.
+    """
+    known = argv and argv[0] in benches
+    extra = argv[1:]
+    takes = 1 if known and argv[0] in cell_benches else 0
+    if not known or len(extra) > takes or not all(re.fullmatch(r"\w+", word) for word in extra):
+        usage = f"usage: {cell}.py {{{'|'.join(benches)}}}"
+        if cell_benches:
+            usage += f", or {{{'|'.join(cell_benches)}}} CELL"
+        print(usage, file=sys.stderr)
         return 2
     try:
-        benches[argv[0]]()
+        benches[argv[0]](*extra)
     except (BenchError, SizingError, kit.SpiceError, kit.KitError, measure.MeasureError) as error:
         print(f"{cell} {argv[0]}: {error}", file=sys.stderr)
         return 1

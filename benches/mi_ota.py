@@ -21,20 +21,20 @@ def design():
     return bench.read_design(DESIGN, ("vcm", "ibias", "stacks"))
 
 
-def probe_netlist(source, target):
-    """Copy of the netlist whose mi_ota also brings out its two gate nets."""
+def probe_netlist(source, target, cell="mi_ota"):
+    """Copy of the netlist whose OTA cell also brings out its two gate nets as mi_ota_probe."""
     text = Path(source).read_text()
     joined = re.sub(r"\n\+", " ", text)
-    pattern = re.compile(r"^(\.subckt\s+)mi_ota(\s[^\n]*)$", re.M | re.I)
+    pattern = re.compile(rf"^(\.subckt\s+){cell}(\s[^\n]*)$", re.M | re.I)
     if len(pattern.findall(joined)) != 1:
-        raise BenchError("the netlist must hold exactly one mi_ota subcircuit")
-    body = bench.subckt(joined, "mi_ota")
+        raise BenchError(f"the netlist must hold exactly one {cell} subcircuit")
+    body = bench.subckt(joined, cell)
     nets = set(" ".join(body).split())
     for net in ("gp", "gn"):
         if net not in nets:
-            raise BenchError(f"the mi_ota netlist has no net {net}")
+            raise BenchError(f"the {cell} netlist has no net {net}")
     probed = pattern.sub(lambda match: f"{match.group(1)}mi_ota_probe{match.group(2)} gp gn", joined)
-    probed = re.sub(r"^(\.ends\s+)mi_ota\b", r"\1mi_ota_probe", probed, flags=re.M | re.I)
+    probed = re.sub(rf"^(\.ends\s+){cell}\b", r"\1mi_ota_probe", probed, flags=re.M | re.I)
     Path(target).write_text(probed)
     return target
 
@@ -130,11 +130,14 @@ def bench_headroom():
     figure("copy_vsd_least_mv", (supply - data["n1"].max()) * 1e3)
 
 
-def bench_gate():
+def bench_gate(cell="mi_ota"):
+    # The OTAs of the VD-DIBA share the ports and gate nets of mi_ota, and
+    # their VCM and bias come from the mi_ota sizing as well.
     setting = bench.environment()
     folder = Path(setting["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    probed = probe_netlist(setting["SIGNOFF_NETLIST"], folder / "probe.spice")
+    print(f"note: gates of {cell}", flush=True)
+    probed = probe_netlist(setting["SIGNOFF_NETLIST"], folder / "probe.spice", cell)
     corners = {}
     for gate, branches in (("gp", ("inp1", "inp2")), ("gn", ("inn1", "inn2"))):
         vectors = " ".join(f"v({gate}) i(v{branch})" for branch in branches)
@@ -167,7 +170,7 @@ BENCHES = {"loop": bench_loop, "follower": bench_follower, "supply": bench_suppl
 
 
 def main(argv):
-    return bench.dispatch(argv, BENCHES, "mi_ota")
+    return bench.dispatch(argv, BENCHES, "mi_ota", cell_benches=("gate",))
 
 
 if __name__ == "__main__":

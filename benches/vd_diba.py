@@ -30,6 +30,11 @@ SWEEP_STEPS = 400
 SETTLE = 0.01
 ZOUT_FREQUENCY = 1e3
 LOOP_SWEEP = "ac dec 40 10 100meg"
+LOW_FREQUENCY = 100
+REFERENCE_FREQUENCY = 1e3
+Z_SWEEP_LOW = 0.01
+Z_SWEEP_POINTS = 20
+PHASE_LIMIT = 45
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po\w*", re.I)
 
@@ -86,6 +91,63 @@ def run_deck(name, sources, instance, analysis, cell="vd_diba", netlist=None):
     if netlist:
         values["netlist"] = netlist
     return bench.run_deck(bench.template(TEMPLATE), Path(setting["SIGNOFF_DIR"]) / name, name, analysis, values)
+
+
+def check_operating_point(name, values, folder):
+    """Refuse an operating point with a node off the supplies, and note how far it left the seed."""
+    supply = bench.environment()["SIGNOFF_VDD"]
+    count, move = bench.operating_point(values, supply, (Path(folder) / f"{name}.sp").read_text())
+    print(f"note: {count} nodes inside the supplies, largest move from the seed {move * 1e3:.3g} mV", flush=True)
+
+
+def in_phase_gain(freq, out, source, at_hz, name):
+    """|out / source| at at_hz, which must lie within PHASE_LIMIT degrees of in phase."""
+    ratio = np.asarray(out) / np.asarray(source)
+    phase = measure.phase_deg(freq, ratio, at_hz)
+    wrapped = (phase + 180) % 360 - 180
+    if abs(wrapped) > PHASE_LIMIT:
+        raise BenchError(f"{name} is {wrapped:.1f} degrees from in phase at {at_hz:g} Hz")
+    return 10 ** (measure.dc_gain_db(freq, out, source, at_hz) / 20)
+
+
+def larger_error(errors):
+    """(name, error) of the error of larger magnitude, the first in dict order on a tie."""
+    if not errors:
+        raise BenchError("no gain errors to compare")
+    checked = {name: float(value) for name, value in errors.items()}
+    bad = [name for name, value in checked.items() if not math.isfinite(value)]
+    if bad:
+        raise BenchError(f"the gain error from {bad[0]} is not finite")
+    name = max(checked, key=lambda key: abs(checked[key]))
+    return name, checked[name]
+
+
+def conductance_extremes(freq, current, voltage, low_hz, high_hz):
+    """Least and greatest real part of the admittance that a source at a node sees, in units of 1/R0.
+
+    current is the source's branch current, which ngspice counts into its
+    positive terminal, so a node that draws current from the source reads a
+    positive conductance. The sweep must cover low_hz to high_hz, and only
+    the points inside that span count.
+    """
+    freq = np.asarray(freq, dtype=float)
+    if freq.ndim != 1 or freq.size < 2:
+        raise BenchError("the z sweep holds fewer than two points")
+    if freq[0] > low_hz * (1 + 1e-6) or freq[-1] < high_hz * (1 - 1e-6):
+        raise BenchError(f"the z sweep runs from {freq[0]:g} Hz to {freq[-1]:g} Hz, short of "
+                         f"{low_hz:g} Hz to {high_hz:g} Hz")
+    inside = (freq >= low_hz * (1 - 1e-6)) & (freq <= high_hz * (1 + 1e-6))
+    current = np.asarray(current)[inside]
+    voltage = np.asarray(voltage)[inside]
+    kept = freq[inside]
+    if np.any(voltage == 0):
+        raise BenchError(f"the source at z gives 0 V at {kept[np.flatnonzero(voltage == 0)[0]]:g} Hz")
+    conductance = -(current / voltage).real * budget.R0
+    if not np.all(np.isfinite(conductance)):
+        raise BenchError("the z conductance is not finite at every point")
+    least, greatest = int(np.argmin(conductance)), int(np.argmax(conductance))
+    return {"least": float(conductance[least]), "least_hz": float(kept[least]),
+            "greatest": float(conductance[greatest]), "greatest_hz": float(kept[greatest])}
 
 
 # ---------------------------------------------------------------
@@ -262,9 +324,10 @@ def bench_gm():
     half = SWEEP / 2
     sources = (f"vvp vp cm dc 0 ac 0.5 {triangle(half)}\nvvn vn cm dc 0 ac 0.5 180 {triangle(-half)}\n"
                f"vz z cm dc 0")
-    analysis = (f"op\n{sweep_transient()}\nwrdata gm.txt i(vz) v(vp) v(vn)\n"
-                f"ac dec 40 10 1meg\nwrdata gm_ac.txt i(vz)")
-    _, folder = run_deck("gm", sources, pins(v="cm"), analysis)
+    analysis = (f"op\nprint all\n{sweep_transient()}\nwrdata gm.txt i(vz) v(vp) v(vn)\n"
+                f"set numdgt=15\n{LOOP_SWEEP}\nwrdata gm_ac.txt i(vz) v(vp) v(vn) v(xdut.x)")
+    values, folder = run_deck("gm", sources, pins(v="cm"), analysis)
+    check_operating_point("gm", values, folder)
     line = transfer(folder / "gm.txt", ["iz", "vp", "vn"], lambda data: data["vp"] - data["vn"],
                     lambda data: data["iz"])
     chain = rset_chain(body(Path(setting["SIGNOFF_NETLIST"]).read_text()))
@@ -277,17 +340,29 @@ def bench_gm():
     figure("linearity_pct", line["linearity"] * 100)
     figure("z_offset_na", line["offset"] * 1e9)
 
-    # read the phase lag at the edge
-    freq, data = measure.read_wrdata(folder / "gm_ac.txt", ["iz"], complex_data=True)
-    figure("lag_deg", -measure.phase_deg(freq, data["iz"], budget.EDGE_HZ))
+    # read the phase lag at the edge, the bandwidth and gm at 100 Hz
+    freq, data = measure.read_wrdata(folder / "gm_ac.txt", ["iz", "vp", "vn", "x"], complex_data=True)
+    difference = data["vp"] - data["vn"]
+    figure("lag_deg", -measure.phase_deg(freq, data["iz"] / difference, budget.EDGE_HZ))
+    figure("bandwidth_hz", measure.bandwidth_3db(freq, data["iz"] / difference, REFERENCE_FREQUENCY))
+
+    # read the loop alone at x
+    # Iz also holds the current that v+ couples onto z through the positive
+    # gate, which leads by 90 degrees and grows with frequency; x holds none of it.
+    figure("x_bandwidth_hz", measure.bandwidth_3db(freq, data["x"] / difference, REFERENCE_FREQUENCY))
+    gm_low = in_phase_gain(freq, data["iz"], difference, LOW_FREQUENCY, "Iz")
+    figure("gm_rset_100hz", gm_low * rset)
 
 
 def bench_difference():
     half = SWEEP / 2
     sources = (f"vvz z cm dc 0 ac 1 {triangle(half)}\nvvv v cm dc 0 {triangle(-half)}")
-    analysis = (f"op\n{sweep_transient()}\nwrdata difference.txt v(w) v(z) v(v) v(cm)\n"
-                f"ac dec 40 10 100meg\nwrdata gain.txt v(w) v(z)")
-    _, folder = run_deck("difference", sources, pins(vp="cm", vn="cm"), analysis)
+    analysis = (f"op\nprint all\n{sweep_transient()}\nwrdata difference.txt v(w) v(z) v(v) v(cm)\n"
+                f"set numdgt=15\nac dec 40 10 100meg\nwrdata gain.txt v(w) v(z)\n"
+                f"alter @vvz[acmag]=0\nalter @vvv[acmag]=1\n"
+                f"ac dec 40 10 {REFERENCE_FREQUENCY:g}\nwrdata gain_v.txt v(w) v(v)")
+    values, folder = run_deck("difference", sources, pins(vp="cm", vn="cm"), analysis)
+    check_operating_point("difference", values, folder)
     line = transfer(folder / "difference.txt", ["w", "z", "v", "cm"], lambda data: data["z"] - data["v"],
                     lambda data: data["w"] - data["cm"])
     freq, data = measure.read_wrdata(folder / "gain.txt", ["w", "z"], complex_data=True)
@@ -295,6 +370,18 @@ def bench_difference():
     figure("difference_linearity_pct", line["linearity"] * 100)
     figure("bandwidth_hz", measure.bandwidth_3db(freq, data["w"] / data["z"], 1e3))
     figure("difference_lag_deg", -measure.phase_deg(freq, data["w"] / data["z"], budget.EDGE_HZ))
+
+    # take the gain from z and from v apart at 100 Hz
+    # In the ladder z and v carry different nodes, so each weight must hold alone.
+    errors = {"z": in_phase_gain(freq, data["w"], data["z"], LOW_FREQUENCY, "w against z") - 1}
+    freq, data = measure.read_wrdata(folder / "gain_v.txt", ["w", "v"], complex_data=True)
+    errors["v"] = in_phase_gain(freq, data["w"], -data["v"], LOW_FREQUENCY, "w against -v") - 1
+    name, error = larger_error(errors)
+    print(f"note: gain error at {LOW_FREQUENCY:g} Hz {errors['z'] * 100:.4g}% from z, "
+          f"{errors['v'] * 100:.4g}% from v; the row takes {name}", flush=True)
+    figure("gain_error_z_100hz_pct", errors["z"] * 100)
+    figure("gain_error_v_100hz_pct", errors["v"] * 100)
+    figure("gain_error_100hz_pct", error * 100)
 
 
 def bench_zout():
@@ -309,6 +396,20 @@ def bench_zout():
     figure("zout_mohm", resistance / 1e6)
     figure("zout_r0", resistance / budget.R0)
     figure("z_capacitance_ff", -charge / (2 * math.pi * ZOUT_FREQUENCY) * 1e15)
+
+
+def bench_z_conductance():
+    # sweep the source at z from below the pseudo-resistor corners to the edge
+    sources = "vz z cm dc 0 ac 1"
+    analysis = (f"op\nprint all\nset numdgt=15\nac dec {Z_SWEEP_POINTS} {Z_SWEEP_LOW:g} {budget.EDGE_HZ:g}\n"
+                f"wrdata conductance.txt i(vz) v(z)")
+    values, folder = run_deck("z_conductance", sources, pins(vp="cm", vn="cm", v="cm"), analysis)
+    check_operating_point("z_conductance", values, folder)
+    freq, data = measure.read_wrdata(folder / "conductance.txt", ["iz", "z"], complex_data=True)
+    found = conductance_extremes(freq, data["iz"], data["z"], Z_SWEEP_LOW, budget.EDGE_HZ)
+    print(f"note: least at {found['least_hz']:.3g} Hz, greatest at {found['greatest_hz']:.3g} Hz", flush=True)
+    figure("z_conductance_least_r0", found["least"])
+    figure("z_conductance_greatest_r0", found["greatest"])
 
 
 def bench_supply():
@@ -372,7 +473,8 @@ def bench_swing():
     figure("sat_margin_mv", margin * 1e3)
 
 
-BENCHES = {"gm": bench_gm, "difference": bench_difference, "zout": bench_zout, "supply": bench_supply,
+BENCHES = {"gm": bench_gm, "difference": bench_difference, "zout": bench_zout,
+           "z_conductance": bench_z_conductance, "supply": bench_supply,
            "loop_gm": bench_loop_gm, "loop_difference": bench_loop_difference, "swing": bench_swing}
 
 

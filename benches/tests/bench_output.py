@@ -30,11 +30,11 @@ def figures(text, names=()):
     return found
 
 
-def run_script(script, name, settings, timeout):
+def run_script(script, name, settings, timeout, arguments=()):
     """Printed output of one bench of a bench script, run with the SIGNOFF_ settings on one thread."""
     environment = dict(os.environ, OMP_NUM_THREADS="1", **settings)
     try:
-        result = subprocess.run([sys.executable, script, name], cwd=ROOT, env=environment,
+        result = subprocess.run([sys.executable, script, name, *arguments], cwd=ROOT, env=environment,
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         pytest.fail(f"the {name} bench ran over {timeout} s")

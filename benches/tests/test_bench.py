@@ -228,3 +228,68 @@ def test_least_margin_names_the_device_and_time(tmp_path):
 def test_swing_analysis_writes_both_parts_of_every_device():
     analysis = bench.swing_analysis([("x0", "model")], "tran 1 2")
     assert re.findall(r"@m\.xdut\.x0\.mmodel\[(\w+)\]", analysis.splitlines()[-1]) == ["vds", "vdsat"]
+
+
+def test_dispatch_passes_the_cell_to_a_cell_bench(capsys):
+    ran = []
+    benches = {"one": lambda: ran.append("one"), "gate": lambda cell="mi_ota": ran.append(cell)}
+    assert bench.dispatch(["gate", "mi_ota_gm"], benches, "cell", cell_benches=("gate",)) == 0
+    assert bench.dispatch(["gate"], benches, "cell", cell_benches=("gate",)) == 0
+    assert ran == ["mi_ota_gm", "mi_ota"]
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("argv", [["one", "mi_ota_gm"], ["gate", "mi_ota_gm", "mi_ota"], ["gate", "mi_ota;rm"],
+                                  ["gate", ""]], ids=["plain_bench", "two_cells", "garbled", "empty"])
+def test_dispatch_refuses_a_cell_where_none_fits(capsys, argv):
+    ran = []
+    benches = {"one": lambda: ran.append("one"), "gate": lambda cell="mi_ota": ran.append(cell)}
+    assert bench.dispatch(argv, benches, "cell", cell_benches=("gate",)) == 2
+    assert capsys.readouterr().err == "usage: cell.py {one|gate}, or {gate} CELL\n"
+    assert ran == []
+
+
+# operating point
+SEED_DECK = "* deck\n.nodeset v(out)=0.6 v(xdut.gp)=0.665\n.nodeset v(xdut.tail)=0.25\n"
+
+
+def test_operating_point_counts_the_nodes_and_gives_the_largest_move():
+    values = {"out": 0.6004, "xdut.gp": 0.6637, "xdut.tail": 0.2502, "vdd": 1.2, "vdd#branch": -1e-6,
+              "m.xdut.x0.msky130_fd_pr__nfet_01v8_lvt#body": 5.0}
+    count, move = bench.operating_point(values, "1.2", SEED_DECK)
+    assert count == 4
+    assert move == pytest.approx(1.3e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.6001, 0.6650), (0.6, 0.6630)], ids=["out_first", "gp_first"])
+def test_operating_point_move_is_the_greatest_in_either_order(first, second):
+    values = {"out": first, "xdut.gp": second, "xdut.tail": 0.25}
+    _, move = bench.operating_point(values, 1.2, SEED_DECK)
+    assert move == pytest.approx(max(abs(first - 0.6), abs(second - 0.665)))
+
+
+@pytest.mark.parametrize("value, passes", [(1.2 + 0.9e-3, True), (1.2 + 1.1e-3, False),
+                                           (-0.9e-3, True), (-1.1e-3, False)],
+                         ids=["under_vdd", "over_vdd", "over_ground", "under_ground"])
+def test_operating_point_refuses_a_node_outside_the_supplies(value, passes):
+    values = {"out": 0.6, "xdut.n1": value}
+    if passes:
+        assert bench.operating_point(values, 1.2) == (2, None)
+    else:
+        with pytest.raises(BenchError, match="1 nodes lie outside the supplies at the operating point, xdut.n1"):
+            bench.operating_point(values, 1.2)
+
+
+def test_operating_point_without_node_voltages_fails():
+    with pytest.raises(BenchError, match="no node voltages"):
+        bench.operating_point({"vdd#branch": -1e-6, "supply": 7e-7}, 1.2)
+
+
+def test_operating_point_whose_seed_names_other_nodes_fails():
+    with pytest.raises(BenchError, match="no node of the seed"):
+        bench.operating_point({"a": 0.6, "b": 0.5}, 1.2, SEED_DECK)
+
+
+def test_operating_point_with_a_garbled_supply_fails():
+    with pytest.raises(BenchError, match="supply '1.2V' is not a number"):
+        bench.operating_point({"a": 0.6, "b": 0.5}, "1.2V")

@@ -22,6 +22,31 @@ def test_probe_brings_out_both_gates(tmp_path):
     assert ".ends mi_ota_probe" in text
 
 
+def test_probe_of_a_named_cell_renames_that_cell(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(NETLIST.replace(".subckt mi_ota ", ".subckt mi_ota_gm ").replace(".ends mi_ota", ".ends mi_ota_gm"))
+    text = mi_ota.probe_netlist(source, tmp_path / "probe.spice", "mi_ota_gm").read_text()
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert header.split() == ".subckt mi_ota_probe inp1 inp2 inn1 inn2 out ibias vdd vss gp gn".split()
+    assert ".ends mi_ota_probe" in text and "mi_ota_gm" not in text
+
+
+def test_probe_of_a_cell_that_the_netlist_lacks_fails(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(NETLIST)
+    with pytest.raises(bench.BenchError, match="exactly one mi_ota_diff subcircuit"):
+        mi_ota.probe_netlist(source, tmp_path / "probe.spice", "mi_ota_diff")
+
+
+def test_gate_bench_takes_the_cell_from_the_command_line(monkeypatch):
+    ran = []
+    monkeypatch.setitem(mi_ota.BENCHES, "gate", lambda cell="mi_ota": ran.append(cell))
+    assert mi_ota.main(["gate", "mi_ota_gm"]) == 0
+    assert mi_ota.main(["gate"]) == 0
+    assert mi_ota.main(["loop", "mi_ota_gm"]) == 2
+    assert ran == ["mi_ota_gm", "mi_ota"]
+
+
 def test_probe_without_gate_net_fails(tmp_path):
     source = tmp_path / "cells.spice"
     source.write_text(NETLIST.replace("gn gp", "x9 x8").replace(" gp ", " g1 "))
@@ -47,7 +72,7 @@ def test_unknown_bench_is_refused(monkeypatch, capsys, argv):
     assert mi_ota.main(argv) == 2
     output = capsys.readouterr()
     assert output.out == ""
-    assert output.err == "usage: mi_ota.py {loop|follower|supply|swing|swing_low|headroom|gate}\n"
+    assert output.err == "usage: mi_ota.py {loop|follower|supply|swing|swing_low|headroom|gate}, or {gate} CELL\n"
     assert ran == []
 
 

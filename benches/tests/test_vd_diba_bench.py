@@ -7,6 +7,7 @@ import pytest
 
 from benches import vd_diba
 from benches.bench import BenchError
+from sizing import measure
 from sizing import vd_diba as sizing
 
 FLAT = """* extracted vd_diba
@@ -233,3 +234,133 @@ def test_swing_puts_200_mvpp_between_the_inputs_and_120_mvpp_on_z():
     assert amplitudes["vvp"] - amplitudes["vvn"] == pytest.approx(0.1)
     assert amplitudes["vvp"] == pytest.approx(-amplitudes["vvn"])
     assert amplitudes["vz"] == pytest.approx(0.06)
+
+
+# figures at 100 Hz
+GAIN_FREQ = np.geomspace(10, 1e3, 81)
+
+
+@pytest.mark.parametrize("degrees, passes", [(44.0, True), (46.0, False), (-44.0, True), (-46.0, False),
+                                             (180.0, False)], ids=["lead_in", "lead_out", "lag_in", "lag_out",
+                                                                   "inverted"])
+def test_in_phase_gain_refuses_a_phase_past_45_degrees(degrees, passes):
+    out = 0.99 * np.exp(1j * np.radians(degrees)) * np.ones_like(GAIN_FREQ)
+    source = np.ones_like(GAIN_FREQ, dtype=complex)
+    if passes:
+        assert vd_diba.in_phase_gain(GAIN_FREQ, out, source, 100, "Iz") == pytest.approx(0.99, rel=1e-9)
+    else:
+        with pytest.raises(BenchError, match="Iz is .* degrees from in phase at 100 Hz"):
+            vd_diba.in_phase_gain(GAIN_FREQ, out, source, 100, "Iz")
+
+
+def test_in_phase_gain_divides_by_the_source():
+    out = 0.5 * (1 - 0.01 * GAIN_FREQ / 1e3) + 0j
+    source = 0.5 * np.ones_like(GAIN_FREQ) + 0j
+    assert vd_diba.in_phase_gain(GAIN_FREQ, out, source, 100, "w") == pytest.approx(0.999, rel=1e-4)
+
+
+def test_in_phase_gain_of_a_garbled_sweep_fails():
+    out = np.ones_like(GAIN_FREQ, dtype=complex)
+    out[40] = np.nan
+    with pytest.raises(measure.MeasureError):
+        vd_diba.in_phase_gain(GAIN_FREQ, out, np.ones_like(out), 100, "w")
+
+
+def test_in_phase_gain_outside_the_sweep_fails():
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        vd_diba.in_phase_gain(GAIN_FREQ, np.ones(81, dtype=complex), np.ones(81, dtype=complex), 5e3, "w")
+
+
+@pytest.mark.parametrize("errors, expected", [({"z": -0.007, "v": 0.008}, ("v", 0.008)),
+                                              ({"z": 0.008, "v": -0.007}, ("z", 0.008)),
+                                              ({"z": -0.009, "v": 0.008}, ("z", -0.009)),
+                                              ({"z": 0.008, "v": -0.009}, ("v", -0.009)),
+                                              ({"z": 0.008, "v": -0.008}, ("z", 0.008))],
+                         ids=["v_larger", "z_larger", "negative_z", "negative_v", "tie"])
+def test_larger_error_keeps_the_sign_of_the_larger_magnitude(errors, expected):
+    assert vd_diba.larger_error(errors) == expected
+
+
+@pytest.mark.parametrize("errors", [{}, {"z": 0.01, "v": float("nan")}], ids=["empty", "nan"])
+def test_larger_error_of_bad_input_fails(errors):
+    with pytest.raises(BenchError):
+        vd_diba.larger_error(errors)
+
+
+# z conductance
+Z_FREQ = np.geomspace(0.01, 20e3, 127)
+
+
+def z_current(conductance_r0, capacitance=1e-12, freq=Z_FREQ):
+    """Branch current of a 1 V source into a node of the given conductance and capacitance."""
+    admittance = np.asarray(conductance_r0) / 750e3 + 2j * np.pi * freq * capacitance
+    return -admittance * 1.0
+
+
+def test_a_resistor_of_10_r0_reads_plus_a_tenth():
+    found = vd_diba.conductance_extremes(Z_FREQ, z_current(np.full(127, 0.1)), np.ones(127), 0.01, 20e3)
+    assert found["least"] == pytest.approx(0.1) and found["greatest"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("low_first", [True, False], ids=["negative_low", "negative_high"])
+def test_extremes_are_found_in_either_order(low_first):
+    curve = np.linspace(-0.05, 0.03, 127)
+    if not low_first:
+        curve = curve[::-1]
+    found = vd_diba.conductance_extremes(Z_FREQ, z_current(curve), np.ones(127), 0.01, 20e3)
+    assert found["least"] == pytest.approx(-0.05) and found["greatest"] == pytest.approx(0.03)
+    assert found["least_hz"] == pytest.approx(0.01 if low_first else 20e3)
+    assert found["greatest_hz"] == pytest.approx(20e3 if low_first else 0.01)
+
+
+def test_extremes_leave_out_points_outside_the_span():
+    freq = np.geomspace(0.001, 1e5, 161)
+    curve = np.where((freq < 0.01) | (freq > 20e3), -5.0, 0.02)
+    found = vd_diba.conductance_extremes(freq, z_current(curve, freq=freq), np.ones(161), 0.01, 20e3)
+    assert found["least"] == pytest.approx(0.02) and found["greatest"] == pytest.approx(0.02)
+
+
+def test_extremes_divide_by_the_voltage_at_z():
+    found = vd_diba.conductance_extremes(Z_FREQ, 0.5 * z_current(np.full(127, 0.04)), np.full(127, 0.5),
+                                         0.01, 20e3)
+    assert found["least"] == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("freq", [np.geomspace(0.0101, 20e3, 127), np.geomspace(0.01, 19.9e3, 127)],
+                         ids=["starts_late", "ends_early"])
+def test_extremes_of_a_short_sweep_fail(freq):
+    with pytest.raises(BenchError, match="short of"):
+        vd_diba.conductance_extremes(freq, z_current(np.full(127, 0.02), freq=freq), np.ones(127), 0.01, 20e3)
+
+
+def test_extremes_of_a_garbled_sweep_fail():
+    current = z_current(np.full(127, 0.02))
+    current[3] = np.nan
+    with pytest.raises(BenchError, match="not finite"):
+        vd_diba.conductance_extremes(Z_FREQ, current, np.ones(127), 0.01, 20e3)
+    with pytest.raises(BenchError, match="0 V at"):
+        vd_diba.conductance_extremes(Z_FREQ, z_current(np.full(127, 0.02)), np.zeros(127), 0.01, 20e3)
+    with pytest.raises(BenchError, match="fewer than two"):
+        vd_diba.conductance_extremes(Z_FREQ[:1], current[:1], np.ones(1), 0.01, 20e3)
+
+
+def test_z_conductance_bench_prints_both_extremes(monkeypatch, tmp_path, capsys):
+    curve = np.linspace(-0.05, 0.03, 127)
+    current = z_current(curve)
+    columns = [Z_FREQ, current.real, current.imag, Z_FREQ, np.ones(127), np.zeros(127)]
+    np.savetxt(tmp_path / "conductance.txt", np.column_stack(columns))
+    (tmp_path / "z_conductance.sp").write_text(".nodeset v(w)=0.66\n")
+    monkeypatch.setattr(vd_diba.bench, "environment", lambda: {"SIGNOFF_VDD": "1.2"})
+    monkeypatch.setattr(vd_diba, "run_deck", lambda *args, **kwargs: ({"w": 0.661, "z": 0.665}, tmp_path))
+    vd_diba.bench_z_conductance()
+    out = capsys.readouterr().out
+    assert "z_conductance_least_r0 = -0.05\n" in out
+    assert "z_conductance_greatest_r0 = 0.03\n" in out
+
+
+def test_z_conductance_bench_refuses_a_node_off_the_supplies(monkeypatch, tmp_path):
+    (tmp_path / "z_conductance.sp").write_text(".nodeset v(w)=0.66\n")
+    monkeypatch.setattr(vd_diba.bench, "environment", lambda: {"SIGNOFF_VDD": "1.2"})
+    monkeypatch.setattr(vd_diba, "run_deck", lambda *args, **kwargs: ({"w": 1.3, "z": 0.665}, tmp_path))
+    with pytest.raises(BenchError, match="outside the supplies"):
+        vd_diba.bench_z_conductance()
