@@ -356,16 +356,18 @@ def test_gate_corner_of_the_trimmed_input_matches_a_dc_step_and_the_kit_capacito
     printed, _ = bench_module.run_deck(GATE_DECK, folder / "held", "held", analysis, values)
     resistance = 1 / kit.require(printed, "conductance")[0]
 
-    # count CG and the trim of inp1 from the sizing, valued by the kit at fs_hot
+    # count CG and the trim of inp1 from the sizing, valued by the kit at fs_hot, and the extracted wiring
     sizing = kit.read_json(ROOT / "build" / "vd_diba" / "mi_ota_gm.json", ["capacitors"], RuntimeError, "run make")
     capacitance = 0.0
     for cap in sizing["capacitors"].values():
         if cap["top"] == "gp" and cap["bottom"] == "inp1":
             capacitance += cap["m"] * devices.mim_capacitance(cap["side"], cap["side"], "fs_hot")
+    wiring = re.findall(r"^C\S*\s+(?:gp\s+inp1|inp1\s+gp)\s+(\S+)\s*$", GM_EXTRACTED.read_text(), re.M | re.I)
+    capacitance += sum(float(value) for value in wiring)
     corner = 1 / (2 * math.pi * resistance * capacitance)
     noted = branches["inp1"]
     print(f"inp1: DC step {resistance / 1e9:.4g} GOhm against {noted['r_ohm'] / 1e9:.4g} GOhm noted, "
-          f"kit {capacitance * 1e15:.1f} fF against {noted['c_farad'] * 1e15:.1f} fF, corner {corner:.4g} Hz "
+          f"kit and {len(wiring)} wiring capacitors {capacitance * 1e15:.1f} fF against {noted['c_farad'] * 1e15:.1f} fF, corner {corner:.4g} Hz "
           f"against {noted['corner_hz']:.4g} Hz", flush=True)
     assert resistance == pytest.approx(noted["r_ohm"], rel=0.05)
     assert capacitance == pytest.approx(noted["c_farad"], rel=0.1)

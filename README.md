@@ -2,7 +2,7 @@
 
 agate-ladder is a 4th-order elliptic lowpass ladder filter with no inductors, for the baseband of a microwatt wake-up receiver, together with the Tcl library of Magic layout primitives that it is built from. It is designed on SKY130 with nfet_01v8_lvt and pfet_01v8_lvt devices, cap_mim_m3_1 capacitors and res_xhigh_po resistors, and it runs from 1.2 V. Each inductor of the ladder is a floating simulated inductor of two VD-DIBAs and one grounded capacitor, and each VD-DIBA is made of two multiple-input OTAs.
 
-Three blocks are built from sizing to layout: the multiple-input OTA (mi_ota), the VD-DIBA (vd_diba, with its transconductor mi_ota_gm) and the bias reference (bias). All three pass DRC, LVS and extraction in the sign-off run. mi_ota and bias meet every row of their own. vd_diba meets all of its rows but two, `vd_diba_difference_bandwidth` and `vd_diba_difference_lag`, which stand open in signoff/pending with their best figures. Nine small test cells of the primitive library are signed off with them, so that the sign-off run judges the primitives' DRC and LVS. The other cells, the faults, the views and the studies of the specification are not built yet, and each of them stands as a row in signoff/pending, together with the figures that are not met yet.
+Three blocks are built from sizing to layout: the multiple-input OTA (mi_ota), the VD-DIBA (vd_diba, with its transconductor mi_ota_gm) and the bias reference (bias). All three pass DRC, LVS and extraction in the sign-off run. mi_ota and bias meet every row of their own. vd_diba meets all of its rows but three, `vd_diba_difference_bandwidth`, `vd_diba_difference_lag` and `vd_diba_gm_bandwidth`, which stand open in signoff/pending with their best figures. Nine small test cells of the primitive library are signed off with them, so that the sign-off run judges the primitives' DRC and LVS. The other cells, the faults, the views and the studies of the specification are not built yet, and each of them stands as a row in signoff/pending, together with the figures that are not met yet.
 
 ## Set-up and use
 
