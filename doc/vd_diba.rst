@@ -109,15 +109,28 @@ sources. w is loaded as in a lossless simulator, with 750 kOhm in series with
      - Figures
    * - vd_diba_gm
      - v+ and v- in antiphase with a 5 kHz triangle of +-150 mV between them,
-       z held at VCM by a source, then AC
-     - gm_us, rset_kohm, gm_rset, linearity_pct, z_offset_na, lag_deg
+       z held at VCM by a source, then AC from 10 Hz to 100 MHz
+     - gm_us, rset_kohm, gm_rset, linearity_pct, z_offset_na, lag_deg,
+       bandwidth_hz (Iz from its value at 1 kHz), x_bandwidth_hz (the same for
+       V(x)), gm_rset_100hz
    * - vd_diba_difference
      - z and v in antiphase with the same triangle, v+ = v- = VCM, then AC on z
+       and AC on v
      - gain_error_pct, difference_linearity_pct, bandwidth_hz,
-       difference_lag_deg
+       difference_lag_deg, gain_error_z_100hz_pct, gain_error_v_100hz_pct,
+       gain_error_100hz_pct (the larger of the two)
    * - vd_diba_zout
      - AC source on z at 1 kHz, inputs at VCM
      - zout_mohm, zout_r0, z_capacitance_ff
+   * - vd_diba_z_conductance
+     - AC source on z from 0.01 Hz to 20 kHz, 20 points a decade, inputs at VCM
+     - z_conductance_least_r0, z_conductance_greatest_r0, the real part of the
+       admittance at z in units of 1/R0
+   * - mi_ota_gm_gate
+     - the mi_ota gate bench on the transconductor cell
+       (``benches/mi_ota.py gate mi_ota_gm``)
+     - pr_corner_hz, the highest 1/(2 pi Rpr C) of the four inputs, where C
+       holds CG and the input's trim capacitor
    * - vd_diba_supply
      - operating point
      - current_ua, the current into vdd less the two bias inputs
@@ -204,3 +217,141 @@ with room. A faster differencing unit needs more current in an OTA of its own.
 The saturation margin is least in the copy m3 of the mirror of OTA1 at fs_hot
 and in the tail source mt of OTA1 at ss_cold. These are the devices that bound
 the mi_ota's margin, here with x carrying the input and the swing of z together.
+
+Below the pseudo-resistor corners
+---------------------------------
+
+Each multiple-input gate takes its inputs through CG and takes its DC level
+through one pseudo-resistor stack from each input. Above the corner
+1/(2 pi Rpr C) the capacitors set the gate weights, and the trim capacitors of
+OTA1 hold alpha - beta at -1.08%. Below the corner the stacks' conductances set
+the weights instead, and the trims do not reach them. A spread of a few percent
+between the stacks of OTA1 then moves alpha - beta by as much as 1/A, so
+the z conductance (1 - A (alpha - beta))/(Rset (1 + A beta)) can change sign
+there. The same spread moves gm and the differencing gain by less, because
+there it enters without the factor A.
+
+Every z node of the ladder has a DC path of about R0 to VCM, and the node's net
+conductance must stay positive. The rows below hold the z conductance to
+0.1/R0 of either sign from 0.01 Hz to 20 kHz, the same 10 R0 as the 1 kHz row
+``vd_diba_zout``. With -0.1/R0 a node keeps at least 0.9/R0. The differencing
+gain and gm are held at 100 Hz, the lowest frequency of the specification's
+band, to the limits of their 5 kHz rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limits
+     - tt
+     - Worst corner
+     - Worst mismatch sample at tt
+   * - ``vd_diba_z_conductance_least``
+     - -0.1/R0 to 0.1/R0
+     - 0.0012/R0
+     - 0.0007/R0 (fs_hot)
+     - -0.0445/R0 (sample 3, at 0.01 Hz)
+   * - ``vd_diba_z_conductance_greatest``
+     - -0.1/R0 to 0.1/R0
+     - 0.0307/R0
+     - 0.0383/R0 (sf_cold)
+     - 0.0398/R0 (sample 5)
+   * - ``vd_diba_gain_error_100hz``
+     - -2.5% to 2.5%
+     - -0.77%
+     - -0.77% (tt), -0.53% at fs_hot
+     - -0.79% (sample 7)
+   * - ``vd_diba_gain_error`` (5 kHz)
+     - -2.5% to 2.5%
+     - -0.74%
+     - -1.21% (fs_hot)
+     - -0.75% (sample 7)
+   * - ``vd_diba_gm_rset_100hz``
+     - 0.95 to 1.05
+     - 0.988
+     - 0.975 (fs_hot)
+     - 0.976 (sample 2)
+   * - ``mi_ota_gm_pr_corner``
+     - at most 50 Hz
+     - 0.38 Hz
+     - 38.4 Hz (fs_hot, inp2)
+     - not sampled
+
+Every row is met. Every nominal corner keeps the z conductance positive over
+the whole sweep. Five of the 10 samples at tt turn it negative, below 0.14 to
+0.45 Hz. Ten samples drawn at fs_hot, outside the rows, turn it negative in 4
+cases, below 11 to 32 Hz, with a least of -0.0179/R0 (-56 R0).
+
+The trim capacitors of OTA1 lower the corner of inp1, inn1 and inn2 to 37.6 to
+37.8 Hz at fs_hot, so the highest corner is that of inp2, which has no trim. At
+ss_cold and sf_cold every input reads 2.0 TOhm. That is what the simulator's
+junction gmin of 1e-12 S gives at the two ends of a stack in series, so the
+stack itself conducts less there.
+
+These figures come from ``signoff sim signoff/ladder.toml BENCH`` for the
+benches vd_diba_z_conductance, vd_diba_difference, vd_diba_gm and
+mi_ota_gm_gate on the extracted netlists at e77cc74, and the fs_hot samples
+from the same command with ``--corner fs_hot --samples 10``.
+
+The transconductor misses ``vd_diba_gm_bandwidth``. Iz falls 3 dB at 573 to
+626 kHz, against the plan's 1 MHz for every OTA loop. V(x), the loop's own
+output, reads 0.95 to 1.22 MHz. The rest of the loss comes from the current that
+v+ couples onto z through CG and OTA1's positive gate, which leads by 90 degrees
+and cancels part of the lagging Rset current near 1 MHz. Above about 3 MHz that
+coupled current is larger than the Rset current, so Iz rises again.
+
+Operating point and sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The AC at 0.01 Hz reads the teraohm nodes of the stacks, so check these points
+before you trust a figure under 1 Hz:
+
+- Each of these benches prints every node voltage at its operating point and
+  fails on a node outside the supplies. The note line gives the largest move of
+  a node from the nodeset of the seed run, about 0.95 mV at tt, so the second
+  solution has left the seed's gmin of 1e-9 S.
+- At tt, reruns of the z_conductance deck with reltol 1e-4 and 1e-5 and vntol
+  1e-8 gave the same node voltages within 15 uV and the same conductances to
+  four digits.
+- The default gmin of 1e-12 S sets part of the figure. On sample 3 at tt the
+  least conductance reads -0.0445/R0 with 1e-12 S, -0.0441/R0 with 1e-13 S and
+  -0.0327/R0 with 1e-14 S, and with 1e-15 S ngspice falls back to its transient
+  operating point, which the benches refuse. The rows use the default gmin, as
+  every other bench does.
+- 80 points a decade gave the same least and greatest as 20 on sample 3.
+
+The test benches/tests/test_vd_diba_second_calculation.py compares these
+figures with a second simulation or a hand calculation, at tt for the VD-DIBA
+and at fs_hot for mi_ota_gm, on the netlists that ``signoff extract`` wrote.
+The figures below are from its run at 7dd9ad6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second calculation
+     - Agreement
+   * - z conductance at its greatest, 2.514 Hz
+     - 0.03068/R0
+     - in-phase current of a 20 mV sine on z, 0.03068/R0
+     - within 3%
+   * - gain_error_z_100hz_pct, gain_error_v_100hz_pct
+     - -0.692%, -0.773%
+     - amplitude of w under a 50 mV sine of 100 Hz on z, then on v,
+       -0.690% and -0.771%
+     - within 0.2 points
+   * - gm_rset_100hz
+     - 1.3195 uS
+     - 1/Rset from the model card, 1.3346 uS
+     - within 5%
+   * - bandwidth_hz, x_bandwidth_hz
+     - 582 kHz, 1.07 MHz
+     - a sine at each edge gives 0.707 of the Iz at low frequency with
+       7.1 degrees of lag, and 0.699 of V(x) with 46 degrees
+     - 0.707 within 0.05, lagging
+   * - pr_corner_hz of inp1 of mi_ota_gm at fs_hot
+     - 8.53 GOhm, 494 fF, 37.8 Hz
+     - 1 mV DC steps on inp1 with gp held, 8.535 GOhm, and the kit's MIM
+       values with the extracted wiring, 476 fF, so 39.2 Hz
+     - within 5% for R, 10% for C and the corner
