@@ -296,13 +296,22 @@ def least_margin(path, devices):
 # Command line
 # ---------------------------------------------------------------
 
-def dispatch(argv, benches, cell):
-    """Run the bench that argv names from a cell's table of benches and give the exit status."""
-    if len(argv) != 1 or argv[0] not in benches:
-        print(f"usage: {cell}.py {{{'|'.join(benches)}}}", file=sys.stderr)
+def dispatch(argv, benches, cell, cell_benches=()):
+    """Run the bench that argv names from a cell's table of benches and give the exit status.
+
+    A bench named in cell_benches also takes the name of the cell under test.
+    """
+    known = argv and argv[0] in benches
+    extra = argv[1:]
+    takes = 1 if known and argv[0] in cell_benches else 0
+    if not known or len(extra) > takes or not all(re.fullmatch(r"\w+", word) for word in extra):
+        usage = f"usage: {cell}.py {{{'|'.join(benches)}}}"
+        if cell_benches:
+            usage += f", or {{{'|'.join(cell_benches)}}} CELL"
+        print(usage, file=sys.stderr)
         return 2
     try:
-        benches[argv[0]]()
+        benches[argv[0]](*extra)
     except (BenchError, SizingError, kit.SpiceError, kit.KitError, measure.MeasureError) as error:
         print(f"{cell} {argv[0]}: {error}", file=sys.stderr)
         return 1

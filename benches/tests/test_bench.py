@@ -372,3 +372,22 @@ def test_every_bench_transient_has_its_stop_time_followed(deck, stop):
 def test_bias_transient_prints_its_operating_point_first():
     lines = bias_deck("pwl(0 0 1e-05 1.2)", 1.1e-4).splitlines()
     assert lines.index("op") + 1 == lines.index("print all") < lines.index("tran 2.2e-07 0.00011")
+
+
+def test_dispatch_passes_the_cell_to_a_cell_bench(capsys):
+    ran = []
+    benches = {"one": lambda: ran.append("one"), "gate": lambda cell="mi_ota": ran.append(cell)}
+    assert bench.dispatch(["gate", "mi_ota_gm"], benches, "cell", cell_benches=("gate",)) == 0
+    assert bench.dispatch(["gate"], benches, "cell", cell_benches=("gate",)) == 0
+    assert ran == ["mi_ota_gm", "mi_ota"]
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("argv", [["one", "mi_ota_gm"], ["gate", "mi_ota_gm", "mi_ota"], ["gate", "mi_ota;rm"],
+                                  ["gate", ""]], ids=["plain_bench", "two_cells", "garbled", "empty"])
+def test_dispatch_refuses_a_cell_where_none_fits(capsys, argv):
+    ran = []
+    benches = {"one": lambda: ran.append("one"), "gate": lambda cell="mi_ota": ran.append(cell)}
+    assert bench.dispatch(argv, benches, "cell", cell_benches=("gate",)) == 2
+    assert capsys.readouterr().err == "usage: cell.py {one|gate}, or {gate} CELL\n"
+    assert ran == []
