@@ -18,7 +18,6 @@ from sizing.vd_diba import PORTS  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "build" / "vd_diba" / "vd_diba.json"
 TEMPLATE = "vd_diba.sp"
-SIMULATOR_C = 13.1e-12
 LADDER_NODE_C = 17.5e-12
 SWING_INPUT = 0.2
 # Swing z by the whole input signal, because the first VD-DIBA of the series
@@ -85,11 +84,29 @@ def last_period(time, *series):
     return [values[keep] for values in series]
 
 
-def run_deck(name, sources, instance, analysis, cell="vd_diba", netlist=None, **extra):
-    """Run the cell's deck with the load of a lossless simulator and the next input on w."""
+def w_load(kind):
+    """Deck lines of the load on w that a simulator gives one VD-DIBA.
+
+    simulator: R and the simulator capacitor to VCM and the next input on w, as
+    both D1 units see. gate: the next input's CG alone, as D2 of the lossless and
+    parallel L-R simulators sees, whose w drives v of D1. open: nothing but the
+    unit's own feedback, as the unused unit of the series simulator sees.
+    """
+    lines = {
+        "simulator": f"rsim w node_a {budget.R0:g}\ncsim node_a cm {budget.SIMULATOR_C:g}\ncnext w cm {budget.CG:g}",
+        "gate": f"cnext w cm {budget.CG:g}",
+        "open": "* w carries only its own feedback",
+    }
+    if kind not in lines:
+        raise BenchError(f"no load {kind!r} on w; the loads are {', '.join(lines)}")
+    return lines[kind]
+
+
+def run_deck(name, sources, instance, analysis, cell="vd_diba", netlist=None, load="simulator", **extra):
+    """Run the cell's deck with a simulator's load on w."""
     setting = bench.environment()
     values = bench.common_values(setting, design())
-    values.update(sources=sources, pins=instance, cell=cell, r0=budget.R0, c_sim=SIMULATOR_C, c_next=budget.CG)
+    values.update(sources=sources, pins=instance, cell=cell, w_load=w_load(load))
     if netlist:
         values["netlist"] = netlist
     values.update(extra)
@@ -413,7 +430,7 @@ def bench_supply():
     figure("current_ua", (kit.require(values, "supply")[0] - 2 * bias) * 1e6)
 
 
-def loop_bench(name, input_net, output_net, extra, resistor, z_load):
+def loop_bench(name, input_net, output_net, extra, resistor, z_load, load="simulator"):
     setting = bench.environment()
     folder = Path(setting["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -423,7 +440,7 @@ def loop_bench(name, input_net, output_net, extra, resistor, z_load):
                 f"alter @vinject[acmag]=0\nalter @iinject[acmag]=1\n"
                 f"{LOOP_SWEEP}\nwrdata inject.txt i(vinject) v({output_net}) v(fb)")
     instance = pins(vp="cm", vn="cm", v="cm") + " " + " ".join(extra)
-    _, run_folder = run_deck(name, sources, instance, analysis, cell="vd_diba_probe", netlist=probed)
+    _, run_folder = run_deck(name, sources, instance, analysis, cell="vd_diba_probe", netlist=probed, load=load)
     _, _, crossing = bench.injection_crossing(run_folder / "loop.txt", run_folder / "inject.txt")
     figure("unity_hz", crossing["unity_hz"])
     figure("phase_margin_deg", crossing["phase_margin_deg"])
@@ -439,10 +456,11 @@ def bench_loop_gm():
     loop_bench("loop_gm", "vn", "x", ["x", "fb"], True, node)
 
 
-def bench_loop_difference():
+def bench_loop_difference(load="simulator"):
     # break the differencing loop at its feedback input
-    print("note: OTA2 loop broken between w and its CG feedback, voltage then current injection", flush=True)
-    loop_bench("loop_difference", "v", "w", ["fb"], False, "vz z cm dc 0")
+    print(f"note: OTA2 loop broken between w and its CG feedback with the {load} load on w, voltage then current "
+          f"injection", flush=True)
+    loop_bench(f"loop_difference_{load}", "v", "w", ["fb"], False, "vz z cm dc 0", load)
 
 
 def swing_sources():
@@ -468,7 +486,9 @@ def bench_swing():
 
 BENCHES = {"gm": bench_gm, "difference": bench_difference, "zout": bench_zout,
            "z_conductance": bench_z_conductance, "supply": bench_supply,
-           "loop_gm": bench_loop_gm, "loop_difference": bench_loop_difference, "swing": bench_swing}
+           "loop_gm": bench_loop_gm, "loop_difference": bench_loop_difference,
+           "loop_difference_gate": lambda: bench_loop_difference("gate"),
+           "loop_difference_open": lambda: bench_loop_difference("open"), "swing": bench_swing}
 
 
 def main(argv):

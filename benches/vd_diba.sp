@@ -1,4 +1,4 @@
-* vd_diba bench with the load of a lossless simulator on w
+* vd_diba bench with a simulator's load on w
 {header}
 .include {netlist}
 {options}
@@ -8,9 +8,7 @@ ib1 vdd b1 {ibias}
 ib2 vdd b2 {ibias}
 {sources}
 xdut {pins} {cell}
-rsim w node_a {r0}
-csim node_a cm {c_sim}
-cnext w cm {c_next}
+{w_load}
 {nodeset}
 .control
 set num_threads=1

@@ -5,11 +5,14 @@ The plan of the filter was reviewed before any design work, by working concrete
 cases through it. Twelve findings came from that first review (R1 to R12) and two
 more from a second reading of the plan and the specification (S1 and S2). The
 changes to the VD-DIBA and the bias reference were reviewed again before their
-layout, which gave V1 to V8. This
-table is the project's record of each finding: the case that fails, how severe it
-is, what was changed, and the bench, row or run that covers it. A finding whose
-bench does not exist yet is covered by its ``unbuilt:review:`` row in
-signoff/pending until that bench is built.
+layout, which gave V1 to V8. The built VD-DIBA was then tried with independent
+benches on its extracted netlist, which gave V9 to V18. The change that gives
+the differencing unit an OTA of its own was read by a reviewer who had only the
+specification and the changed plan, before it was sized, which gave D1 to D6.
+This table is the project's record of each finding: the case that fails, how
+severe it is, what was changed, and the bench, row or run that covers it. A
+finding whose bench does not exist yet is covered by its ``unbuilt:review:`` row
+in signoff/pending until that bench is built.
 
 Findings
 --------
@@ -94,8 +97,9 @@ Findings
        ss_cold and sf_cold at 1.14 V. It picks 0.665 V.
      - The ``mi_ota_sat_margin`` row at every corner and the
        ``mi_ota_sat_margin_supply_ends`` row at 1.14 V and 1.26 V;
-       ``vd_diba_sat_margin``, with the pair's headroom checked again by the
-       VD-DIBA sizing; the filter's crossing runs (``unbuilt:review:R8``).
+       ``vd_diba_sat_margin`` and ``vd_diba_sat_margin_supply_ends``, which are
+       open because OTA1 falls under 100 mV with z at 200 mVpp (V11); the
+       filter's crossing runs (``unbuilt:review:R8``).
    * - R9
      - A pseudo-resistor sized at ff_hot leaks 2.6 times more at fs_hot, which
        puts the corner near 130 Hz, above the 100 Hz gain reference.
@@ -103,8 +107,10 @@ Findings
      - The stacks are sized at fs_hot, as drawn and with CG at its fs_hot value,
        and the corner is reported at every corner. The sizing picks 12 pairs of
        0.42/20 um.
-     - The ``mi_ota_pr_corner`` row at all five corners; the THD rows of the
-       filter at fs_hot (``unbuilt:review:R9``).
+     - The ``mi_ota_pr_corner``, ``mi_ota_gm_pr_corner`` and
+       ``mi_ota_diff_pr_corner`` rows at all five corners, which read every
+       multiple-input gate of the VD-DIBA; the THD rows of the filter at fs_hot
+       (``unbuilt:review:R9``).
    * - R10
      - The parallel L-R cell keeps the open integrator of the lossless cell, so
        with both ports on voltage sources node A runs to a rail.
@@ -208,6 +214,121 @@ Findings
        1.14 V and 1.2 V, and not at tt or fs_hot.
      - ``bias_startup_fast_low`` and the other start-up and dip rows of the bias
        cell.
+   * - V9
+     - OTA2 was the mi_ota, whose Miller capacitor was sized for a 1 pF load.
+       With a simulator's load on w it reached 0.957 MHz at ss_cold, and w
+       lagged by 1.45 to 1.72 degrees at 20 kHz.
+     - high
+     - OTA2 is mi_ota_diff, with currents, output PMOS and compensation of its
+       own, sized on a loop model and judged on its schematic (D1 to D3).
+     - ``vd_diba_difference_bandwidth``, ``vd_diba_difference_lag`` and
+       ``vd_diba_difference_lag_mismatch``.
+   * - V10
+     - Every OTA bench drove its bias input from an ideal 48 nA, while the bias
+       cell's rows allow 43.2 to 67.2 nA.
+     - medium
+     - The benches take the bias from a row's ``ibias``, and the margin rows
+       are held at both ends of the range.
+     - The ``*_bias_ends`` rows of mi_ota and vd_diba.
+   * - V11
+     - vd_diba_sat_margin ran at 1.2 V only, with z swinging 120 mVpp, while
+       the first VD-DIBA of the series simulator has its z on the 200 mVpp
+       filter input.
+     - medium
+     - The swing bench drives z with 200 mVpp, at 1.2 V and at both supply
+       ends.
+     - ``vd_diba_sat_margin`` and ``vd_diba_sat_margin_supply_ends``, both open
+       in signoff/pending with the devices of OTA1 that bound them.
+   * - V12
+     - The transconductor's loop had no closed-loop bandwidth row.
+     - medium
+     - The gm bench sweeps to 100 MHz and reads the 3 dB bandwidth of Iz.
+     - ``vd_diba_gm_bandwidth``, open in signoff/pending.
+   * - V13
+     - mi_ota_gm had no pseudo-resistor corner row.
+     - medium
+     - The gate bench takes the cell's name and reads every multiple-input
+       gate.
+     - ``mi_ota_gm_pr_corner`` and ``mi_ota_diff_pr_corner``.
+   * - V14
+     - Below the pseudo-resistor corner the z resistance turns negative in about
+       half of the mismatch samples, and gm and the differencing gain move by
+       several percent.
+     - medium
+     - The z conductance is read from 0.01 Hz to 20 kHz, and the gain error and
+       gm Rset at 100 Hz.
+     - ``vd_diba_z_conductance_least`` and ``_greatest``,
+       ``vd_diba_gain_error_100hz`` and ``vd_diba_gm_rset_100hz``, each at every
+       corner and over mismatch.
+   * - V15
+     - ngspice's gmin of 1e-12 S sets the pseudo-resistors' resistance at the
+       cold corners and halves it at tt.
+     - low
+     - The cell notes say which figures this limits, from runs at a lower gmin.
+     - The section on gmin in the multiple-input OTA and VD-DIBA notes.
+   * - V16
+     - kit.run took an aborted or short transient as a pass, and no bench
+       checked its operating point against the supplies.
+     - medium
+     - kit.run refuses both, and every bench prints and checks its operating
+       point.
+     - The tests of kit.run and of the bench plumbing.
+   * - V17
+     - Three second calculations were too loose to catch the fault they guard,
+       such as the 48 nA bias left in the current.
+     - low
+     - Each tolerance sits around its measured ratio, with a case that must
+       fail.
+     - The second-calculation tests of mi_ota and bias.
+   * - V18
+     - The record had gaps: R2's pending row was gone, R8 and R9 named rows that
+       did not cover the VD-DIBA, and V8 named the wrong corners.
+     - low
+     - The rows and the texts are corrected.
+     - ``unbuilt:review:R2`` and this table.
+   * - D1
+     - The 1 MHz bandwidth floor does not give 1.2 degrees of lag. An ideal
+       two-pole loop with 1 MHz of bandwidth lags 1.5 to 1.6 degrees at 20 kHz.
+     - high
+     - The lag of the schematic, with an allowance for extraction, judges the
+       differencing unit, and the bandwidth row stays as a floor.
+     - ``vd_diba_difference_lag`` and ``vd_diba_difference_bandwidth``.
+   * - D2
+     - D2 of the lossless simulator drives v of D1 with no resistor, so its w
+       carries only a CG input. In the reviewer's model that lowers the margin
+       from 66.5 to 53.9 degrees.
+     - medium
+     - The sizing holds the margin with each load that the simulators give w.
+     - ``vd_diba_phase_margin_difference_gate`` and its bias-end row.
+   * - D3
+     - gm/Id of the lvt NMOS is highest at the cold corners, so the lag is
+       largest at the hot corners with the least bias, and the margin least with
+       the most.
+     - medium
+     - The sizing runs every corner at 43.2, 48 and 67.2 nA.
+     - The ``*_bias_ends`` rows and the sizing log.
+   * - D4
+     - The series simulator's unused differencing unit is undefined. With v open
+       its feedback factor almost doubles.
+     - medium
+     - Its v goes on VCM, and its loop is held with nothing on w.
+     - ``vd_diba_phase_margin_difference_open``; the series L-R cell
+       (``unbuilt:cell:inductor_series_lr``).
+   * - D5
+     - At ff_hot with 1.4 times the bias the filter comes to about 14 uA, with
+       the OTA bias inputs booked in the reference.
+     - low
+     - The VD-DIBA's current row stays at 2.0 uA, and the bias cell's supply
+       row includes its nine outputs.
+     - ``vd_diba_current``, ``bias_supply_current`` and the filter supply bench
+       (``unbuilt:review:R1``).
+   * - D6
+     - More tail current at a fixed pair width lifts Vgs by about 20 mV and
+       takes that off the tail's room.
+     - low
+     - The pair's fingers are sized for the same current density as mi_ota's,
+       and the sizing checks the tail and the swing at 1.14 V.
+     - ``vd_diba_sat_margin_supply_ends`` and the sizing's tail check.
 
 Runs of the second review's cases
 ---------------------------------

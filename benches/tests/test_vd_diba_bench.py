@@ -8,7 +8,7 @@ import pytest
 
 from benches import vd_diba
 from benches.bench import BenchError
-from sizing import measure
+from sizing import budget, measure
 from sizing import vd_diba as sizing
 
 FLAT = """* extracted vd_diba
@@ -413,3 +413,23 @@ def test_z_conductance_bench_prints_both_extremes(monkeypatch, tmp_path, capsys)
     out = capsys.readouterr().out
     assert "z_conductance_least_r0 = -0.05\n" in out
     assert "z_conductance_greatest_r0 = 0.03\n" in out
+
+
+# loads on w
+def test_simulator_load_hangs_the_capacitor_behind_r0_and_the_next_input_on_w():
+    lines = vd_diba.w_load("simulator").splitlines()
+    assert lines == [f"rsim w node_a {budget.R0:g}", f"csim node_a cm {budget.SIMULATOR_C:g}",
+                     f"cnext w cm {budget.CG:g}"]
+
+
+def test_gate_load_is_the_next_input_alone():
+    assert vd_diba.w_load("gate") == f"cnext w cm {budget.CG:g}"
+
+
+def test_open_load_adds_no_element():
+    assert all(line.startswith("*") for line in vd_diba.w_load("open").splitlines())
+
+
+def test_unknown_load_fails():
+    with pytest.raises(BenchError, match="no load 'heavy' on w"):
+        vd_diba.w_load("heavy")
