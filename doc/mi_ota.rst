@@ -8,7 +8,9 @@ inputs through equal MIM capacitors CG, and its DC level is set by one
 pseudo-resistor stack from each input. In the VD-DIBA the two OTAs close their
 loops through these sums. For example, the differencing unit sums z with VCM on
 its positive gate and v with its own output on its negative gate (see the VD-DIBA
-note).
+note). The VD-DIBA uses two variants of this cell: mi_ota_gm, with trim
+capacitors on its gates, and mi_ota_diff, with currents and compensation of its
+own. The VD-DIBA note describes both.
 
 Ports
 -----

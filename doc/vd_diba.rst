@@ -13,8 +13,8 @@ The cell contains two multiple-input OTAs and one resistor:
   and its negative gate sums v- and its own output x. Rset runs from x to z. The
   loop holds V(x) - V(z) at Vv+ - Vv-, so Rset carries (Vv+ - Vv-)/Rset into z
   and gm = 1/Rset.
-- OTA2 (``mi_ota``) is the differencing unit. Its positive gate sums z and VCM,
-  and its negative gate sums v and its own output w, so Vw - VCM = Vz - Vv.
+- OTA2 (``mi_ota_diff``) is the differencing unit. Its positive gate sums z and
+  VCM, and its negative gate sums v and its own output w, so Vw - VCM = Vz - Vv.
 
 Ports
 -----
@@ -99,8 +99,9 @@ Benches
 
 Every bench runs on the extracted netlist with 48 nA into ib1 and ib2 from bench
 sources, or with the current that a row sets in ``at = {ibias = [...]}``, as for
-the mi_ota benches. w is loaded as in a lossless simulator, with 750 kOhm in
-series with 13.1 pF to VCM and 0.5 pF to VCM for the next VD-DIBA's input.
+the mi_ota benches. Unless the table says otherwise, w is loaded as in a
+lossless simulator, with 750 kOhm in series with 13.1 pF to VCM and 0.5 pF to
+VCM for the next VD-DIBA's input.
 
 .. list-table::
    :header-rows: 1
@@ -144,6 +145,18 @@ series with 13.1 pF to VCM and 0.5 pF to VCM for the next VD-DIBA's input.
      - OTA2's output broken ahead of its CG feedback, then voltage and current
        injection
      - unity_hz, phase_margin_deg
+   * - vd_diba_loop_difference_gate
+     - as vd_diba_loop_difference with only the 0.5 pF of the next input on w,
+       as D2 of the lossless and parallel L-R simulators sees it
+     - unity_hz, phase_margin_deg
+   * - vd_diba_loop_difference_open
+     - as vd_diba_loop_difference with nothing on w, as the unused differencing
+       unit of the series simulator runs
+     - unity_hz, phase_margin_deg
+   * - mi_ota_diff_gate
+     - the mi_ota gate bench on the differencing OTA
+       (``benches/mi_ota.py gate mi_ota_diff``)
+     - pr_corner_hz
    * - vd_diba_swing
      - 200 mVpp at 5 kHz between v+ and v-, and 200 mVpp on z in phase with v+,
        so that x carries both. The first VD-DIBA of the series simulator has its
@@ -309,10 +322,10 @@ Operating point and sweep
 The AC at 0.01 Hz reads the teraohm nodes of the stacks, so check these points
 before you trust a figure under 1 Hz:
 
-- Each of these benches prints every node voltage at its operating point and
-  fails on a node outside the supplies. The note line gives the largest move of
-  a node from the nodeset of the seed run, about 0.95 mV at tt, so the second
-  solution has left the seed's gmin of 1e-9 S.
+- Every bench prints every node voltage at its operating point and fails on a
+  node more than 10 mV outside the supplies. A run at e77cc74 found the final
+  solution about 0.95 mV from the seed's nodesets at tt, so the second solve
+  leaves the seed's gmin of 1e-9 S.
 - At tt, reruns of the z_conductance deck with reltol 1e-4 and 1e-5 and vntol
   1e-8 gave the same node voltages within 15 uV and the same conductances to
   four digits.

@@ -42,12 +42,14 @@ GATE_TILT = 0.01
 # Differencing unit: lag of w at the edge, and the lossless simulator's capacitor on its w
 DIFFERENCE_LAG_MAX = 1.2
 SIMULATOR_C = 13.1e-12
-# The loop model reads the lag of the differencing unit 1.15 to 1.37 times low
-# against its schematic, so it only screens candidates, which a simulation of the
-# schematic then judges. The extracted cell read 1.09 to 1.11 times the
-# schematic's lag with the mi_ota as OTA2.
+# The loop model of the differencing unit only screens candidates, which a
+# simulation of the schematic then judges. The extracted cell read 1.09 to 1.11
+# times the schematic's lag with the mi_ota as OTA2, and 1.05 times with the
+# first mi_ota_diff. That mi_ota_diff read its margin 6 to 9.5 degrees under the
+# model with every load on w, more than the mi_ota's 7.5 degrees.
 LAG_ALLOWANCE = 1.3
-EXTRACTED_LAG_ALLOWANCE = 1.15
+EXTRACTED_LAG_ALLOWANCE = 1.12
+DIFFERENCE_MARGIN_ALLOWANCE = 10.0
 
 # 3-bit trim, one factor on every resistor of the filter
 TRIM_STEP = 1.1347

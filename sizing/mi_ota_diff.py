@@ -17,11 +17,10 @@ OUTPUT_UNITS = (18, 24, 30)
 DENSITIES = (1.0, 1.5)
 MILLER_SIDES = tuple(np.round(np.arange(4.0, 14.01, 0.5), 1))
 COUPLING_SIDES = (5.0, 7.0)
-ZERO_SCALES = (0.75, 1.0, 1.5)
+ZERO_SCALES = (0.75, 1.0, 1.25, 1.5, 2.0)
 PAIR_FINGER_COUNTS = (4, 8)
-# Shorter mirror and output devices than mi_ota's, whose capacitance on n1 and nd
-# would otherwise hold the second pole where it is as the currents grow
-MIRROR_L = 2.0
+# Output PMOS shorter than mi_ota's, whose capacitance on n1 would otherwise
+# hold the second pole where it is as the output current grows
 OUTPUT_UNIT = {"w": 1.0, "l": 1.0}
 BIASES = {"low": budget.BIAS_LOW, "nominal": budget.BIAS_INPUT, "high": budget.BIAS_HIGH}
 MODEL_FREQ = np.logspace(2, 8, 300)
@@ -83,7 +82,7 @@ def floors_met(key, entry):
     corner, bias, load = key
     if entry["crossings"] != 1:
         return False
-    if entry["phase_margin_deg"] < budget.PHASE_MARGIN_MIN + budget.PHASE_MARGIN_ALLOWANCE:
+    if entry["phase_margin_deg"] < budget.PHASE_MARGIN_MIN + budget.DIFFERENCE_MARGIN_ALLOWANCE:
         return False
     if load == "simulator" and bias == "nominal":
         return entry["bandwidth_hz"] >= budget.BANDWIDTH_MIN * budget.BANDWIDTH_ALLOWANCE
@@ -182,7 +181,7 @@ def size_devices(base, tail_units, output_units, density=1.0):
             continue
     if pair is None:
         raise SizingError(f"no pair finger carries {half * 1e9:.0f} nA a side near weak inversion")
-    mirror = mi_ota.narrowest_finger("pfet", MIRROR_L, mi_ota.MIRROR_FINGERS, half, "fs_hot", "mirror")
+    mirror = mi_ota.narrowest_finger("pfet", mi_ota.MIRROR_L, mi_ota.MIRROR_FINGERS, half, "fs_hot", "mirror")
 
     # scale the output PMOS from mi_ota's width over length for each nA
     m5 = base["devices"]["m5"]
@@ -360,7 +359,11 @@ def size(base):
             log(f"{entry['total'] * 1e9:.0f} nA, output density {density}: the swing leaves "
                 f"{swing['least_margin'] * 1e3:.0f} mV, next")
             continue
-        tails_mv = mi_ota.check_tail(entry["pair"], entry["currents"]["tail"] / 2, base["vcm"])
+        try:
+            tails_mv = mi_ota.check_tail(entry["pair"], entry["currents"]["tail"] / 2, base["vcm"])
+        except SizingError as error:
+            log(f"{entry['total'] * 1e9:.0f} nA, output density {density}: {error}, next")
+            continue
         design["headroom"] = {**swing, "tail_ss_cold": tails_mv["ss_cold"], "tail_sf_cold": tails_mv["sf_cold"]}
         design["difference"] = difference
         design["output_density"] = density

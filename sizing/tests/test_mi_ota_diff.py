@@ -6,7 +6,7 @@ import pytest
 from sizing import budget, mi_ota_diff
 from sizing.devices import SizingError
 
-MARGIN_FLOOR = budget.PHASE_MARGIN_MIN + budget.PHASE_MARGIN_ALLOWANCE
+MARGIN_FLOOR = budget.PHASE_MARGIN_MIN + budget.DIFFERENCE_MARGIN_ALLOWANCE
 BANDWIDTH_FLOOR = budget.BANDWIDTH_MIN * budget.BANDWIDTH_ALLOWANCE
 LAG_CEILING = budget.DIFFERENCE_LAG_MAX / budget.LAG_ALLOWANCE
 ROW_LAG = budget.DIFFERENCE_LAG_MAX / budget.EXTRACTED_LAG_ALLOWANCE
