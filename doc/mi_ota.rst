@@ -399,3 +399,186 @@ With the input centred 100 mV under VCM, ``signoff sim signoff/ladder.toml
 mi_ota_swing_low`` on the extracted netlist gives a least margin of 127.7 mV at
 tt, 69.7 mV at ss_cold and 72.1 mV at fs_hot. The filter's input level and its
 tolerance are for the datasheet, as the design review records.
+
+Effect of gmin
+--------------
+
+ngspice puts gmin, 1e-12 S unless an option sets it, across every junction of
+every MOS device. A pseudo-resistor stack has its well on its middle net, so each
+diffusion of the stack has gmin to that net, and the two end diffusions alone put
+2/gmin, 2 TOhm, across the stack. Where the channels conduct less than that, the
+benches read gmin rather than the stack. That is the case at tt and at both cold
+corners. The sign-off keeps the default gmin. The figures below come from study
+runs at a lower gmin, outside the sign-off, and no row, bench or option was
+changed for them.
+
+The runs are these. The default figures are from ``signoff sim
+signoff/ladder.toml BENCH`` at 961c5f9. The figures at 1e-15 and 1e-18 S are from
+``signoff sim STUDY.toml BENCH`` at the same commit, where STUDY.toml is a copy of
+signoff/ladder.toml kept outside the repository whose ``[spice]`` options read
+``itl1=3000 gmin=1e-15`` (or ``gmin=1e-18``). Repeats by a second route to the
+operating point, and the operating points themselves, are from ``python3
+benches/gmin_study.py RUN GMIN BENCH OUT --steps GMIN`` at 3e461fa, on the run
+folders of those runs. That script solves the sign-off's seed, then an operating
+point at the study's gmin, and then the bench.
+
+The gate bench reads each stack from its input to the gate. At the cold corners
+the stack could not be read without gmin (see below), so the table gives it from
+one device of the stack, 0.42/20 um with the extracted diffusion areas and all
+its nets held by sources, times the 24 devices in series. That deck and the
+stack decks quoted in this section are not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stack at gmin 1e-12 S
+     - 1e-15 S
+     - 1e-18 S
+   * - tt
+     - 786 GOhm
+     - 7,870 GOhm
+     - 8,410 GOhm
+   * - ff_hot
+     - 20.3 GOhm
+     - 22.0 GOhm
+     - 22.0 GOhm
+   * - fs_hot
+     - 8.53 GOhm
+     - 8.83 GOhm
+     - 8.83 GOhm
+   * - ss_cold
+     - 2,000 GOhm
+     - not converged
+     - not converged; one device conducts 9.8e-17 S, so the stack is about
+       2e17 Ohm
+   * - sf_cold
+     - 2,000 GOhm
+     - not converged
+     - not converged; one device conducts 1.3e-17 S, so the stack is about
+       2e18 Ohm
+
+The sizing simulates the stack without diffusion areas. The kit's pfet model
+then leaks about 0.3 pS from each diffusion into the well at any gmin, so the
+sizing's stack reads 1,560 GOhm at tt and about 6,000 GOhm at ss_cold at 1e-15 S
+(678 and 1,465 GOhm at the default). Those figures are that leak, not the
+channels. The extracted devices carry their areas and leak about 0.1 fS. At
+fs_hot, where the stack is sized, the channels dominate, and the sizing's stack
+and the extracted one agree within 2% at every gmin (8.69 and 8.53 GOhm at the
+default, 9.00 and 8.83 GOhm at 1e-18 S). The choice of 12 pairs therefore
+stands.
+
+These figures move with gmin. The gate time constant is Rpr CG from the gate
+bench, and it sets how long the gate's DC level takes to settle after a step of
+the input's DC level. The gate levels are those of the OTAs inside vd_diba, from
+the operating point of the vd_diba z sweep, with every input at VCM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - gmin 1e-12 S
+     - 1e-15 S
+     - 1e-18 S
+   * - pr_corner_hz
+     - tt
+     - 0.383 Hz
+     - 0.0382 Hz
+     - 0.0358 Hz
+   * -
+     - ff_hot
+     - 16.55 Hz
+     - 15.27 Hz
+     - 15.24 Hz
+   * -
+     - fs_hot
+     - 38.61 Hz
+     - 37.29 Hz
+     - 37.24 Hz
+   * - gate time constant
+     - tt
+     - 0.42 s
+     - 4.2 s
+     - 4.4 s
+   * -
+     - ss_cold, sf_cold
+     - 1.2 s
+     - not converged
+     - not converged; about 1e5 s from the device figure
+   * - positive gates less VCM, nominal and 10 mismatch samples
+     - tt
+     - +0.32 to +0.38 mV
+     - -3.1 to -2.4 mV (9 samples)
+     - +2.1 to +5.4 mV
+   * - sat_margin_mv of mi_ota_swing
+     - tt
+     - 168.9 mV
+     - 166.3 mV
+     -
+   * - sat_margin_mv, least of the 10 mismatch samples
+     - tt
+     - 161.0 mV
+     - 158.2 mV
+     -
+   * - current_ua of mi_ota_supply
+     - tt
+     - 0.741 uA
+     - 0.737 uA
+     -
+
+The row mi_ota_pr_corner is decided at fs_hot, where the default gmin reads the
+corner 3.5% high, so the row holds with more room without it. At tt the gate
+settles ten times more slowly than the benches show. At the cold corners the
+kit's model gives the stack so little conduction that the gate's DC level would
+be set by leakage over about a day, not by its inputs. Only gmin holds the gates
+at their inputs' level there, and no figure of those corners can be had without
+it. The gate levels show the same at tt on a small scale. Without gmin they sit
+within a few millivolts of VCM, on either side, depending on the gmin that is
+left. The saturation margin and the current move at tt only, and this study did
+not trace through which device. Their rows are decided at fs_hot and ff_hot, which
+do not move.
+
+These figures do not move by more than is shown, at tt, ff_hot and fs_hot and at
+both supply ends where the bench runs them. The worst corner of each row stays
+the same. The follower, supply and swing benches were run at 1e-15 S only, and
+the loop and gate benches at both values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest change from the default
+   * - dc_gain_db
+     - -0.09 dB (tt at 1.26 V, 1e-15 S); 0.01 dB at the worst corner, fs_hot
+   * - unity_hz
+     - 1.1% (fs_hot)
+   * - phase_margin_deg
+     - -0.5 degrees at fs_hot at both gmin values; ff_hot moves +0.36 degrees at
+       1e-15 S and not at 1e-18 S, so its worst value, 62.5 degrees, stays
+   * - margin_difference_deg
+     - 0.36 degrees (ff_hot at 1.26 V, 1e-15 S), under the row's 2 degrees
+   * - bandwidth_hz of mi_ota_follower
+     - 0.8% (fs_hot, 1e-15 S)
+   * - sat_margin_mv at ff_hot and fs_hot, both supply ends
+     - 0.01 mV
+
+Below the default gmin, two routes to the operating point do not give exactly
+the same figures, so a change of the size of that spread is not a change with
+gmin. At tt the dc gain reads 48.17 and 48.20 dB at 1e-15 S by the two routes
+(48.22 dB at the default), and the corner 0.03822 and 0.03819 Hz.
+
+Every mi_ota bench that was run at ss_cold and sf_cold ends in ngspice's
+transient operating point at 1e-15 and at 1e-18 S, which the benches refuse. Stepping gmin down
+from the seed through 1e-12, 1e-13 and 1e-14 S reaches 1e-14 S in the gate bench
+at ss_cold, but with the positive gate at 1.10 V, 440 mV over VCM, and 1e-15 S
+then fails. The stack alone, between a source at VCM and a floating end, shows
+the same, with the end at 1.08 V at 1e-14 S. A DC sweep of the stack alone at
+ss_cold gives a negative slope at 1e-18 S, so ngspice does not resolve these
+stacks there at all.
+
+Every bench solves a seed operating point at a junction gmin of 1e-9 S and takes
+its node voltages as nodesets (see Simulation). The VD-DIBA note gives how far the
+final operating point lies from the seed at each gmin. At tt, ff_hot and fs_hot
+the final point converges from those nodesets at 1e-15 and 1e-18 S in every
+mi_ota bench that was run.

@@ -204,3 +204,149 @@ with room. A faster differencing unit needs more current in an OTA of its own.
 The saturation margin is least in the copy m3 of the mirror of OTA1 at fs_hot
 and in the tail source mt of OTA1 at ss_cold. These are the devices that bound
 the mi_ota's margin, here with x carrying the input and the swing of z together.
+
+Effect of gmin
+--------------
+
+Both OTAs hold their gates at their inputs' DC level through pseudo-resistor
+stacks, and ngspice's default gmin of 1e-12 S, which it puts across every
+junction, sets those stacks at tt and at the cold corners. The mi_ota note
+(section Effect of gmin) gives the stack figures and the runs. The figures below
+come from the same runs at 961c5f9: ``signoff sim signoff/ladder.toml BENCH`` at
+the default gmin, and ``signoff sim STUDY.toml BENCH`` on a copy of the
+configuration outside the repository with gmin=1e-15 or gmin=1e-18 added to its
+``[spice]`` options. The z sweep is ``python3 benches/gmin_study.py RUN GMIN
+vd_diba_zout_sweep OUT --steps GMIN`` at 3e461fa, on the run folders of the
+default vd_diba_zout run. It drives z with an AC source from 10 uHz to 10 kHz,
+with every input at VCM, and reads the z conductance as the real part of the
+current that z takes from the source. A positive conductance is a positive z
+resistance. The sign-off changes nothing for this study.
+
+Below the gates' corners each gate sums its inputs through the stacks'
+conductances rather than through CG. The trim capacitors then no longer set the
+gate weights, and the mismatch between the stacks does. The z conductance
+therefore leaves its 1 kHz value below about 1 Hz at tt with the default gmin,
+and below about 0.1 Hz without it. At ff_hot and fs_hot the stacks are a few
+tens of gigaohms at any gmin, and the z resistance stays at 830 to 1,380 R0 from
+10 uHz to 100 mHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Where
+     - gmin 1e-12 S
+     - 1e-15 S
+     - 1e-18 S
+   * - z conductance at 10 mHz
+     - tt
+     - 1.6 nS
+     - 15.6 nS
+     - 2.2 nS
+   * -
+     - 10 mismatch samples
+     - -59.4 to +53.1 nS, 5 negative
+     - -21.6 to +56.7 nS, 3 of 9 negative
+     - -39.9 to +67.3 nS, 4 negative
+   * -
+     - ss_cold, sf_cold
+     - 1.8 nS, 3.0 nS
+     - not converged
+     - not converged
+   * - z conductance at 100 mHz
+     - 10 mismatch samples
+     - -53.9 to +51.7 nS
+     - +26.4 to +40.3 nS (9 samples)
+     - +24.6 to +42.7 nS
+   * - z conductance at 1 Hz
+     - 10 mismatch samples
+     - +27.7 to +45.7 nS
+     - +34.4 to +40.4 nS (9 samples)
+     - +33.1 to +40.5 nS
+   * - z_offset_na of vd_diba_gm
+     - tt
+     - -4.2 nA
+     - -7.8 nA
+     - -6.9 nA
+   * -
+     - 10 mismatch samples
+     - -17.7 to +6.3 nA
+     - -29.8 to +4.5 nA (9 samples)
+     - -18.3 to +12.0 nA
+   * - sat_margin_mv of vd_diba_swing
+     - tt
+     - 165.3 mV
+     - 162.9 mV
+     -
+   * - current_ua of vd_diba_supply
+     - tt
+     - 1.487 uA
+     - 1.482 uA
+     -
+
+The z conductance at 1 kHz is 32.7 nS at tt (40.8 R0), so at 10 mHz and below the
+mismatch samples reach about twice that, of either sign, at every gmin. The
+lower gmin does not narrow or widen that spread in these ten samples, but it
+moves each sample by up to 59 nS and moves the frequency where the spread begins
+down by a decade. At the cold corners every stack reads 2/gmin with the default
+gmin, so no stack mismatch can show there at all. Mismatch is drawn at tt only.
+No row checks the z resistance below 1 kHz, and the filter's behaviour with a
+negative z resistance at very low frequency is not checked here.
+
+The z offset over mismatch moves by up to 12 nA in a sample, and its worst value
+reaches -29.8 nA at 1e-15 S, against the row's 50 nA. Two routes to the operating
+point at tt give -7.77 and -7.95 nA at 1e-15 S and -6.94 and -6.41 nA at 1e-18 S,
+so these moves are larger than the spread of the solution. The offset follows
+the gates' DC levels, which sit within a few millivolts of VCM without gmin and
+within 0.4 mV with it (see the mi_ota note).
+
+These figures do not move by more than is shown, at tt, ff_hot and fs_hot and in
+the mismatch samples where the bench runs them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest change from the default
+   * - zout_r0 at 1 kHz, tt and 10 samples
+     - 0.2%; the samples span 39.99 to 41.97 R0 at the default and 39.94 to 42.01
+       R0 at the lower gmin values
+   * - zout_r0 at 1 kHz, ff_hot and fs_hot
+     - 7% at fs_hot, within the spread of the solution (see below)
+   * - z_capacitance_ff
+     - 2.6% (ff_hot, 1e-15 S)
+   * - gm_rset, nominal and 10 samples
+     - 0.0001
+   * - lag_deg
+     - 0.02 degrees
+   * - linearity_pct
+     - 0.003 points
+   * - vd_diba_difference figures (1e-15 S)
+     - gain error 0.001 points, bandwidth 0.4%, lag 0.025 degrees
+   * - vd_diba_loop_gm and vd_diba_loop_difference (1e-15 S)
+     - unity frequency 0.9%, phase margin 0.5 degrees
+   * - sat_margin_mv at ff_hot and fs_hot (1e-15 S)
+     - 0.02 mV
+
+The z resistance at 1 kHz at fs_hot depends on the route to the operating point
+once gmin is lowered. The sign-off's route gives 43.15 R0 at the default, 40.00
+at 1e-15 S and 43.52 at 1e-18 S, and the second route gives 43.01, 41.79 and
+43.05 R0. Rerun with reltol=1e-6 at 1e-15 S, the two routes reach operating
+points that agree to 1 uV at every node and still read 41.79 and 40.00 R0, so
+this spread comes from the small-signal solution and not from gmin. The row is
+decided at ff_hot with 31.7 R0 against a floor of 10.
+
+Every vd_diba bench at ss_cold and sf_cold ends in ngspice's transient operating
+point at 1e-15 S, which the benches refuse, and so do the zout and gm benches and
+the z sweep, the only ones run at 1e-18 S. Mismatch sample 3
+fails in the same way at 1e-15 S in the zout and gm benches and converges at
+1e-18 S. Stepping gmin down from the seed at ss_cold in the z sweep converges at
+1e-13 and 1e-14 S, but at 1e-14 S the gates of both OTAs sit at 1.07 to 1.10 V
+and both tails at 0.53 V, which leaves the input pairs out of saturation, and
+1e-15 S fails.
+
+Every bench solves a seed operating point at a junction gmin of 1e-9 S and takes
+its node voltages as nodesets for the final one. In the z sweep at tt, ff_hot,
+fs_hot and the ten samples, the final operating point lies within 2.0 mV of the
+seed at every node with the default gmin, within 10.9 mV at 1e-15 S and within
+7.3 mV at 1e-18 S. The largest moves are on the inner nets of the stacks.
