@@ -62,16 +62,20 @@ Cells
      - 5,323
      - at most about 6,300, as mi_ota
      - ``mi_ota_gm.area_um2`` of the sign-off run at e256776
+   * - mi_ota_diff
+     - 5,332
+     - at most about 6,300, as mi_ota
+     - ``mi_ota_diff.area_um2`` of the sign-off run at 26c9e0e
    * - vd_diba
-     - 11,387
+     - 11,547
      - at most about 12,600 for two OTAs, and Rset within the plan's 13,000 um2
        for resistors
-     - ``vd_diba.area_um2`` of the same run
+     - ``vd_diba.area_um2`` of the sign-off run at 26c9e0e
    * - bias
      - 4,093
      - part of the plan's 13,000 um2 of resistors, switches and decoder, and of
        its OTA devices
-     - ``bias.area_um2`` of the same run
+     - ``bias.area_um2`` of the sign-off run at e256776
 
 The mi_ota share is worked out from the plan's area table for one of its eight
 OTAs: 1,625 um2 of OTA devices and guard rings (13,000 over eight), four input

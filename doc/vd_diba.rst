@@ -61,9 +61,12 @@ run at 552d2bc.
 Circuit
 -------
 
-Both OTAs are the multiple-input OTA, described in its own note, with its
-devices, compensation and VCM unchanged. ``sizing/vd_diba.py`` writes the schematic and
-the json that the layout reads.
+OTA1 is the multiple-input OTA with four trim capacitors on its gates. OTA2 is a
+variant of the same OTA with currents, an output PMOS and compensation of its
+own, sized for the load that a simulator puts on w. Both keep the mi_ota's VCM,
+input pair, mirror, summing capacitors and pseudo-resistor stacks.
+``sizing/vd_diba.py`` writes the three schematics and the json files that the
+layout reads, and ``sizing/mi_ota_diff.py`` sizes OTA2.
 
 .. list-table::
    :header-rows: 1
@@ -72,10 +75,12 @@ the json that the layout reads.
      - Size
      - Function
    * - xota1
-     - mi_ota_gm, mi_ota with four trim capacitors of 2.3 um
+     - mi_ota_gm, mi_ota with four trim capacitors of 2.3 um, 720 nA
      - transconductor
    * - xota2
-     - mi_ota
+     - mi_ota_diff: tail 288 nA as in mi_ota, m6 30 fingers of 0.5/1 um
+       (720 nA), m5 4 fingers of 1/1 um, cc 9.0 um, cac 7.0 um, rz three
+       segments of 0.35 by 16.62 um, 1,008 nA
      - differencing unit
    * - rset
      - six res_xhigh_po of 0.35 by 16.96 um in series, 749 kOhm at tt
@@ -93,6 +98,55 @@ gn). v+, v- and x therefore keep equal weights, and gm stays 1/Rset.
 The plan's transconductor, with a copy stage that mirrors the Rset current to z,
 was sized and simulated first and then dropped. The design review (findings V1
 and V2, and the section on the copy stage) gives its figures.
+
+Differencing unit
+~~~~~~~~~~~~~~~~~
+
+w drives R0 in series with the simulator capacitor, and the next VD-DIBA's CG
+input. Below the corner of R0 and that capacitor, about 16 kHz, the load is a
+capacitor, so the output stage's gain falls with frequency. The first stage's
+own conductance g1 then acts as an extra Miller capacitance of about
+g1 Csim/gm_out, and the lag of w at 20 kHz is set by the loop gain there rather
+than by the closed-loop bandwidth. A loop with 1 MHz of bandwidth lags 1.5
+degrees or more (finding D1). g1 is largest at fs_hot, where the mirror copy m3
+has the least room under the Vsg of m5, so the lag is worst there.
+
+OTA2 therefore keeps mi_ota's pair and tail and takes more output current. Its
+output PMOS has 1.5 times mi_ota's current for each unit of width over length,
+which lifts the Vsg of m5 and the room of m3, and is 1 um long, which puts less
+capacitance on n1. The sizing tries tail currents of 12 to 24 and output
+currents of 18 to 30 bias units (24 nA each) with m5 at one and 1.5 times that
+density, in the order of their current. Each candidate is sized on the mi_ota's
+loop model, extended with the devices' own output conductances and with each
+load that a simulator gives w, at every corner and at 43.2, 48 and 67.2 nA. The
+compensation with the least lag is taken among those that keep the model's
+margin 10 degrees over 60 and its bandwidth 10% over 1 MHz. The candidate's
+schematic is then simulated with the simulator's load at every corner. Its lag
+times 1.12 for extraction must not exceed 1.2 degrees at 48 nA, its bandwidth
+must be 1.1 MHz or more, its follower must keep 100 mV of saturation margin and
+its tail 180 mV at the cold corners. The first candidate that passes is taken.
+For the present sizing that is a tail of 288 nA and an output of 720 nA, with a
+schematic lag of 0.989 degrees at fs_hot (1.158 degrees with 43.2 nA) and a
+least bandwidth of 1.557 MHz at ss_cold, from the log of ``make``.
+
+The three loads are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - On w
+     - Where in the filter
+   * - simulator
+     - 750 kOhm in series with 13.1 pF to VCM, and 0.5 pF to VCM
+     - D1 of every simulator
+   * - gate
+     - 0.5 pF to VCM
+     - D2 of the lossless and parallel L-R simulators, whose w drives v of D1
+   * - open
+     - nothing but its own feedback
+     - the unused differencing unit of the series simulator, whose v must be
+       tied to VCM
 
 Benches
 -------
@@ -212,27 +266,64 @@ Results
 
 The sign-off run prints every row of this cell with its limit, its value at each
 corner and its mismatch samples. This section gives only what that table does
-not. Every figure here is from ``signoff run signoff/ladder.toml`` on the
-extracted netlist at 552d2bc. The run at 720312f, after the cell scripts and the
-bench modules were restructured, gave the same 218 values.
+not. The figures are from ``signoff run signoff/ladder.toml`` on the extracted
+netlist at 26c9e0e.
 
-Two rows are not met, and both stand in signoff/pending:
-``vd_diba_difference_bandwidth`` and ``vd_diba_difference_lag``. OTA2 is the
-mi_ota as signed off, and its Miller capacitor was sized for the 1 pF load of its
-own benches. With a simulator's load on w, its unity frequency stays near 1 MHz,
-so w lags Vz - Vv by 1.45 to 1.72 degrees at 20 kHz.
+The differencing unit meets its bandwidth, lag and margin rows at every corner:
+w lags by 0.95 to 1.09 degrees at 20 kHz (fs_hot is the worst), the bandwidth is
+1.75 to 1.88 MHz, and the least margin is 62.6 degrees, with only the next input
+on w at ff_hot and 43.2 nA. Over the ten mismatch samples at tt, however, the
+lag spreads from 0.84 to 1.25 degrees, and sample 4 misses
+``vd_diba_difference_lag_mismatch``. The lag follows the output and tail
+currents, which the two-finger bias diode mb sets in m6 and mt. In sample 4, ng
+sits 11 mV under its nominal level and n1 18 mV over it, so m6 and the tail carry
+less current than at tt.
 
-A smaller Miller capacitor alone does not mend this. The mi_ota loop model was
-run with a 0.6 pF load and a Miller capacitor of 9 to 11.1 um. With 9 um it gives
-a lag of 0.77 to 0.84 degrees and a margin of 62 to 82 degrees. At the present
-11.1 um, though, the model reads the lag 0.3 to 0.46 degrees under the extracted
-netlist and the margin 6 to 7 degrees over it. With those offsets, 9 um would give
-about 1.1 to 1.3 degrees at about 55 degrees of margin, which meets neither row
-with room. A faster differencing unit needs more current in an OTA of its own.
+The lag row was tried in these steps, each on the extracted netlist unless
+stated:
 
-The saturation margin is least in the copy m3 of the mirror of OTA1 at fs_hot
-and in the tail source mt of OTA1 at ss_cold. These are the devices that bound
-the mi_ota's margin, here with x carrying the input and the swing of z together.
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Differencing unit
+     - Outcome
+   * - 1
+     - the mi_ota, 720 nA, Miller capacitor 11.1 um (sign-off runs at 552d2bc
+       and 961c5f9)
+     - lag 1.45 to 1.72 degrees, bandwidth 0.957 MHz at ss_cold
+   * - 2
+     - mi_ota_diff, 1,008 nA, sized with 7.5 degrees of model allowance and Rz
+       at the output pole (sign-off run at 7193fdc)
+     - lag 0.95 to 1.09 degrees, but a margin of 59.98 degrees with only the
+       next input on w at ff_hot and 43.2 nA
+   * - 3
+     - the present mi_ota_diff, 10 degrees of allowance and Rz at 1.25 times
+       the pole
+     - every corner met, lag over mismatch up to 1.25 degrees
+   * - 4
+     - bias diode and tail source at 1/2 um with m6 at 0.5/1 um, a trial sizing
+       of the working tree that was not kept
+     - no candidate up to 1.2 uA keeps the model's lag under its ceiling,
+       because m6 then carries less than its share
+   * - 5
+     - bias diode, tail source and m6 at 0.7/1.4 um, a trial sizing of the
+       working tree that was not kept
+     - the first candidate that passes takes 1.2 uA, so the cell would draw
+       1.92 uA by its sizing and about 2.06 uA at ff_hot, where the present
+       cell draws 7% over its sizing, and its tail sits at 174 mV at ss_cold,
+       under the sizing's 180 mV
+
+A larger bias diode in a cell of its own would cut the spread without touching
+the output stage. The OTA floorplan has no place for it yet, so the row stands
+open in signoff/pending.
+
+The transconductor misses its own bandwidth row and three saturation-margin
+rows, all bounded by OTA1. With z swinging the full 200 mVpp, OTA1's gates and
+tail follow half of it on top of the input, and its least margin is 91.4 mV in
+the tail source at ss_cold, 80.3 mV in the pair at sf_cold and 1.14 V, and
+98.7 mV in the mirror copy at fs_hot. OTA2 keeps 99.3 mV or more, least in its
+tail source at ss_cold with 67.2 nA. The pending rows give each device.
 
 Below the pseudo-resistor corners
 ---------------------------------
