@@ -795,7 +795,7 @@ def test_spice_numbers_take_their_scale(text, value):
 
 
 def test_sizing_swing_transient_has_its_stop_time_followed():
-    design = {"devices": {"m1": {"kind": "nfet", "d": "out", "g": "in", "s": "tail"}}}
+    design = {"cell": "mi_ota", "devices": {"m1": {"kind": "nfet", "d": "out", "g": "in", "s": "tail"}}}
     _, stops = kit.timed_transients(mi_ota.swing_deck("tt", 1.2, 0.665, design, "mi_ota.spice"))
     assert stops == [("tran_end_1", pytest.approx(2 / mi_ota.SIGNAL_FREQUENCY, rel=1e-6))]
 
