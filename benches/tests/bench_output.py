@@ -41,3 +41,33 @@ def run_script(script, name, settings, timeout, arguments=()):
     if result.returncode != 0:
         pytest.fail(f"the {name} bench exited {result.returncode}: {result.stderr.strip()[-400:]}")
     return result.stdout
+
+
+def signoff_settings(monkeypatch, tmp_path, ibias=None):
+    """Environment of a sign-off command run on stand-in files, with a row's bias if given."""
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* file\n")
+    settings = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+                "SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_VDD": "1.2"}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, str(value))
+    if ibias is None:
+        monkeypatch.delenv("SIGNOFF_IBIAS", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_IBIAS", ibias)
+    return settings
+
+
+def supply_simulator(core, node):
+    """Stand-in for kit.run that draws core plus every current source hung from vdd.
+
+    The seed prints only node, and the final run node and the figure.
+    """
+    def simulate(deck, folder=None, name="deck"):
+        if "let supply" not in deck:
+            return {node: 0.665}
+        sources = re.findall(r"(?m)^i\w* vdd \S+ (\S+)$", deck)
+        assert sources, "the deck drives no bias source from vdd"
+        return {node: 0.665, "supply": core + sum(float(value) for value in sources)}
+
+    return simulate

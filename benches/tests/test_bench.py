@@ -14,6 +14,7 @@ from benches import bench, bias, vd_diba  # noqa: E402
 from benches.bench import BenchError  # noqa: E402
 from sizing import budget, kit, measure  # noqa: E402
 from sizing.mi_ota import FOLLOWER  # noqa: E402
+from benches.tests.bench_output import signoff_settings  # noqa: E402
 
 NETLIST = (ROOT / "tests" / "cases" / "benches" / "mi_ota_extracted.spice").read_text()
 VALUES = {"header": ".include corner.spice", "netlist": "cells.spice", "vdd": "1.2", "vcm": 0.665,
@@ -54,14 +55,6 @@ def test_device_fields_give_the_kit_model_or_none():
 
 
 # environment and design
-def signoff_settings(monkeypatch, tmp_path):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* file\n")
-    settings = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
-                "SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_VDD": "1.2"}
-    for name, value in settings.items():
-        monkeypatch.setenv(name, str(value))
-    return settings
 
 
 def test_environment_gives_the_settings_with_resolved_paths(monkeypatch, tmp_path):

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches.tests.bench_output import signoff_settings, supply_simulator
 from benches import bench, mi_ota
 from sizing import measure
 
@@ -315,27 +316,11 @@ def test_follower_input_sits_at_its_offset_from_vcm(monkeypatch, tmp_path, offse
 CORE = 0.7e-6
 
 
-def simulate_supply(deck, folder=None, name="deck"):
-    # draw a fixed core current plus every current source hung from vdd
-    # the seed prints only its nodes, the final run its nodes and the figure
-    if "let supply" not in deck:
-        return {"v(out)": 0.665}
-    sources = re.findall(r"(?m)^i\w* vdd \S+ (\S+)$", deck)
-    assert sources, "the deck drives no bias source from vdd"
-    return {"v(out)": 0.665, "supply": CORE + sum(float(value) for value in sources)}
+simulate_supply = supply_simulator(CORE, "v(out)")
 
 
 def supply_settings(monkeypatch, tmp_path, row):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* file\n")
-    settings = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
-                "SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_VDD": "1.2"}
-    for name, value in settings.items():
-        monkeypatch.setenv(name, str(value))
-    if row is None:
-        monkeypatch.delenv("SIGNOFF_IBIAS", raising=False)
-    else:
-        monkeypatch.setenv("SIGNOFF_IBIAS", row)
+    signoff_settings(monkeypatch, tmp_path, row)
     design = tmp_path / "mi_ota.json"
     design.write_text('{"vcm": 0.665, "ibias": 4.8e-08, "stacks": {}}')
     monkeypatch.setattr(mi_ota, "DESIGN", design)

@@ -6,6 +6,7 @@ import re
 import numpy as np
 import pytest
 
+from benches.tests.bench_output import signoff_settings, supply_simulator
 from benches import vd_diba
 from benches.bench import BenchError
 from sizing import budget, measure
@@ -243,27 +244,11 @@ CORE = 1.5e-6
 DESIGN = {"vcm": 0.665, "ibias": 4.8e-08, "ports": sizing.PORTS}
 
 
-def simulate_supply(deck, folder=None, name="deck"):
-    # draw a fixed core current plus every current source hung from vdd
-    # the seed prints only its nodes, the final run its nodes and the figure
-    if "let supply" not in deck:
-        return {"v(w)": 0.665}
-    sources = re.findall(r"(?m)^i\w* vdd \S+ (\S+)$", deck)
-    assert sources, "the deck drives no bias source from vdd"
-    return {"v(w)": 0.665, "supply": CORE + sum(float(value) for value in sources)}
+simulate_supply = supply_simulator(CORE, "v(w)")
 
 
 def supply_settings(monkeypatch, tmp_path, row):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* file\n")
-    settings = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
-                "SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_VDD": "1.2"}
-    for name, value in settings.items():
-        monkeypatch.setenv(name, str(value))
-    if row is None:
-        monkeypatch.delenv("SIGNOFF_IBIAS", raising=False)
-    else:
-        monkeypatch.setenv("SIGNOFF_IBIAS", row)
+    signoff_settings(monkeypatch, tmp_path, row)
     monkeypatch.setattr(vd_diba, "design", lambda path=None: dict(DESIGN))
 
 
