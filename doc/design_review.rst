@@ -370,3 +370,25 @@ With equal gate weights its z output resistance read from 426 to 3,306 R0 over
 ten samples on the schematic, close to a change of sign (finding V2), which the
 trim capacitors move away from. The written plan of each version was read with
 the specification by a reviewer before its layout was drawn.
+
+The differencing unit's own OTA
+-------------------------------
+
+The plan gave both OTAs of a VD-DIBA the same cell, with 1.2 uA for a
+transconductor with a copy stage and 0.8 uA for the differencing unit. The
+changed plan gives the differencing unit an OTA of its own, sized for the load
+that a simulator puts on w, and splits the VD-DIBA's 2.0 uA as 0.72 uA for the
+transconductor, which has no copy stage, and up to 1.28 uA for the differencing
+unit. The four VD-DIBAs keep the plan's 8.0 uA at tt. A reviewer read that
+change with the specification and nothing else, before the new OTA was sized,
+and worked its cases with small ngspice decks and loop models. The findings are
+D1 to D6 in the table. The reviewer found these sound: a differencing unit of
+about 0.64 uA meets 1.2 degrees and 60 degrees of margin in an ideal-block model
+at every corner and at both ends of the bias range, a 17.2 pF simulator
+capacitor loads w no worse than 13.1 pF, and w swings at most 158 mV at 18.5 kHz
+and 60 mV at 5 kHz in an ideal ladder. The reviewer did not check a
+transistor-level OTA, mismatch, extraction, noise or area.
+
+The sized differencing unit draws 1,008 nA, more than the reviewer's model
+needed, because the lag of the real OTA depends on the conductance of its first
+stage (see the VD-DIBA note).
