@@ -67,7 +67,7 @@ $(PRIMITIVE_CELLS:%=build/primitives/%.gds): build/primitives/%.gds: layout/prim
 
 test: test-python test-layout
 
-test-python: build/mi_ota/mi_ota.json build/bias/bias.json build/bias/bias.gds build/vd_diba/vd_diba.gds | $(VENV)/ready
+test-python: build/mi_ota/mi_ota.json build/bias/bias.json build/bias/bias.gds build/vd_diba/vd_diba.gds build/vd_diba/mi_ota_gm.gds | $(VENV)/ready
 	$(PYTHON) -m pytest -v sizing/tests benches/tests
 
 test-layout: test-cells | $(VENV)/ready
