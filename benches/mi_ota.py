@@ -43,7 +43,7 @@ def run_deck(text, name, analysis, offset=0, **values):
     """Run one of the OTA's decks with the follower's signal source at offset."""
     setting = bench.environment()
     common = bench.common_values(setting, design())
-    common.update(r0=budget.R0, load_c=budget.LOAD_C,
+    common.update(cell="mi_ota", r0=budget.R0, load_c=budget.LOAD_C,
                   source=f"dc {offset} ac 1 sin({offset} {budget.SIGNAL_PEAK} {SIGNAL_FREQUENCY})")
     common.update(values)
     return bench.run_deck(text, Path(setting["SIGNOFF_DIR"]) / name, name, analysis, common)

@@ -129,7 +129,7 @@ def amplifying(design):
 
 
 # Unity-gain follower of the sizing and of the benches
-FOLLOWER = """* mi_ota unity-gain follower through its own multiple-input summing
+FOLLOWER = """* {cell} unity-gain follower through its own multiple-input summing
 {header}
 .include {netlist}
 {options}
@@ -137,7 +137,7 @@ vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
 ibias vdd bias {ibias}
 vin in cm {source}
-xdut in cm cm out out bias vdd 0 mi_ota
+xdut in cm cm out out bias vdd 0 {cell}
 rload out cm {r0}
 cload out 0 {load_c}
 {nodeset}
@@ -151,10 +151,9 @@ set num_threads=1
 
 def follower_deck(corner, vdd, vcm, netlist, source, control, ibias=budget.BIAS_INPUT, cell="mi_ota"):
     """The follower around the schematic at a corner, with its own control lines."""
-    deck = FOLLOWER.replace(" mi_ota\n", f" {cell}\n")
-    return deck.format(header=kit.header(corner).rstrip("\n"), netlist=netlist, options=kit.PASS_OPTIONS,
-                       vdd=vdd, vcm=vcm, ibias=ibias, source=source, r0=budget.R0,
-                       load_c=budget.LOAD_C, nodeset="", analysis=control)
+    return FOLLOWER.format(cell=cell, header=kit.header(corner).rstrip("\n"), netlist=netlist,
+                           options=kit.PASS_OPTIONS, vdd=vdd, vcm=vcm, ibias=ibias, source=source, r0=budget.R0,
+                           load_c=budget.LOAD_C, nodeset="", analysis=control)
 
 
 def swing_deck(corner, vdd, vcm, design, netlist):
@@ -195,6 +194,13 @@ def swing_margins(design, cases):
         with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
             results = list(pool.map(run, enumerate(cases)))
     return dict(zip(cases, results))
+
+
+def least_swing(table):
+    """(case, device, margin) of the least margin in a swing_margins table."""
+    case = min(table, key=lambda key: min(table[key].values()))
+    device = min(table[case], key=table[case].get)
+    return case, device, table[case][device]
 
 
 def best_vcm(table, grid=VCM_GRID):
@@ -530,11 +536,10 @@ def size():
     # run the swing at the chosen VCM
     checked = swing_margins(design, [(corner, vdd, point["vcm"]) for corner in corners
                                      for vdd in (budget.VDD_LOW, budget.VDD, budget.VDD_HIGH)])
-    case = min(checked, key=lambda key: min(checked[key].values()))
-    device = min(checked[case], key=checked[case].get)
-    log(f"swing at VCM {point['vcm']:.3f} V: least margin {checked[case][device] * 1e3:.0f} mV in {device} "
+    case, device, margin = least_swing(checked)
+    log(f"swing at VCM {point['vcm']:.3f} V: least margin {margin * 1e3:.0f} mV in {device} "
         f"at {case[0]}, {case[1]} V")
-    design["headroom"] = {"least_margin": checked[case][device], "device": device, "case": list(case[:2]),
+    design["headroom"] = {"least_margin": margin, "device": device, "case": list(case[:2]),
                           "tail_ss_cold": tails["ss_cold"], "tail_sf_cold": tails["sf_cold"]}
     design["pair"] = pair
     design["mirror"] = mirror

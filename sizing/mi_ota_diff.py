@@ -316,10 +316,7 @@ def check_swing(design):
     """Least saturation margin of the follower with the 200 mVpp signal at every corner and supply."""
     cases = [(corner, vdd, design["vcm"]) for corner in kit.corners()
              for vdd in (budget.VDD_LOW, budget.VDD, budget.VDD_HIGH)]
-    table = mi_ota.swing_margins(design, cases)
-    case = min(table, key=lambda key: min(table[key].values()))
-    device = min(table[case], key=table[case].get)
-    margin = table[case][device]
+    case, device, margin = mi_ota.least_swing(mi_ota.swing_margins(design, cases))
     log(f"swing at VCM {design['vcm']:.3f} V: least margin {margin * 1e3:.0f} mV in {device} at {case[0]}, "
         f"{case[1]} V")
     return {"least_margin": margin, "device": device, "case": list(case[:2])}

@@ -17,7 +17,7 @@ from sizing.mi_ota import FOLLOWER  # noqa: E402
 from benches.tests.bench_output import signoff_settings  # noqa: E402
 
 NETLIST = (ROOT / "tests" / "cases" / "benches" / "mi_ota_extracted.spice").read_text()
-VALUES = {"header": ".include corner.spice", "netlist": "cells.spice", "vdd": "1.2", "vcm": 0.665,
+VALUES = {"cell": "mi_ota", "header": ".include corner.spice", "netlist": "cells.spice", "vdd": "1.2", "vcm": 0.665,
           "ibias": 4.8e-08, "r0": budget.R0, "load_c": budget.LOAD_C, "source": "dc 0 ac 1 sin(0 0.1 5000.0)"}
 
 
