@@ -6,9 +6,11 @@ cases through it. Twelve findings came from that first review (R1 to R12) and tw
 more from a second reading of the plan and the specification (S1 and S2). The
 changes to the VD-DIBA and the bias reference were reviewed again before their
 layout, which gave V1 to V8. The built VD-DIBA was then tried with independent
-benches on its extracted netlist, which gave V9 to V18. The change that gives
-the differencing unit an OTA of its own was read by a reviewer who had only the
-specification and the changed plan, before it was sized, which gave D1 to D6.
+benches on its extracted netlist, which gave V9 to V18. A power-up transient of
+it at the cold corners, run outside the project's benches, gave V19. The change
+that gives the differencing unit an OTA of its own was read by a reviewer who
+had only the specification and the changed plan, before it was sized, which gave
+D1 to D6.
 This table is the project's record of each finding: the case that fails, how
 severe it is, what was changed, and the bench, row or run that covers it. A
 finding whose bench does not exist yet is covered by its ``unbuilt:review:`` row
@@ -286,6 +288,12 @@ Findings
      - low
      - The rows and the texts are corrected.
      - ``unbuilt:review:R2`` and this table.
+   * - V19
+     - After a supply ramp from 0 V the gates sit below their inputs' level at
+       ss_cold and sf_cold, and the differencing lag misses 1.2 degrees.
+     - high
+     - Not mended. The VD-DIBA note and the README say so.
+     - ``unbuilt:study:cold_gate_bias``.
    * - D1
      - The 1 MHz bandwidth floor does not give 1.2 degrees of lag. An ideal
        two-pole loop with 1 MHz of bandwidth lags 1.5 to 1.6 degrees at 20 kHz.

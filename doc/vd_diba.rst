@@ -272,8 +272,11 @@ netlist at 26c9e0e.
 The differencing unit meets its bandwidth, lag and margin rows at every corner:
 w lags by 0.95 to 1.09 degrees at 20 kHz (fs_hot is the worst), the bandwidth is
 1.75 to 1.88 MHz, and the least margin is 62.6 degrees, with only the next input
-on w at ff_hot and 43.2 nA. Over the ten mismatch samples at tt, however, the
-lag spreads from 0.84 to 1.25 degrees, and sample 4 misses
+on w at ff_hot and 43.2 nA. At ss_cold and sf_cold these figures hold only
+while the multiple-input gates sit at their inputs' DC level, where the default
+gmin holds them. After the supply ramps up from 0 V the gates sit lower, and the
+lag fails its 1.2 degrees at both cold corners. Over the ten mismatch samples at
+tt the lag spreads from 0.84 to 1.25 degrees, and sample 4 misses
 ``vd_diba_difference_lag_mismatch``. The lag follows the output and tail
 currents, which the two-finger bias diode mb sets in m6 and mt. In sample 4, ng
 sits 11 mV under its nominal level and n1 18 mV over it, so m6 and the tail carry

@@ -2,7 +2,7 @@
 
 agate-ladder is a 4th-order elliptic lowpass ladder filter with no inductors, for the baseband of a microwatt wake-up receiver, together with the Tcl library of Magic layout primitives that it is built from. It is designed on SKY130 with nfet_01v8_lvt and pfet_01v8_lvt devices, cap_mim_m3_1 capacitors and res_xhigh_po resistors, and it runs from 1.2 V. Each inductor of the ladder is a floating simulated inductor of two VD-DIBAs and one grounded capacitor, and each VD-DIBA is made of two multiple-input OTAs.
 
-Three blocks are built from sizing to layout: the multiple-input OTA (mi_ota), the VD-DIBA (vd_diba, with its transconductor mi_ota_gm and its differencing unit mi_ota_diff, two variants of mi_ota) and the bias reference (bias). All three pass DRC, LVS and extraction in the sign-off run. bias meets every row of its own. mi_ota meets all of its rows but `mi_ota_sat_margin_bias_ends`, the saturation margin at the ends of the bias cell's output range. vd_diba meets all of its rows but five: `vd_diba_gm_bandwidth`, the three saturation-margin rows `vd_diba_sat_margin`, `vd_diba_sat_margin_supply_ends` and `vd_diba_sat_margin_bias_ends`, which the transconductor bounds, and `vd_diba_difference_lag_mismatch`. Every row that is not met stands open in signoff/pending with its best figure. Nine small test cells of the primitive library are signed off with them, so that the sign-off run judges the primitives' DRC and LVS. The other cells, the faults, the views and the studies of the specification are not built yet, and each of them stands as a row in signoff/pending, together with the figures that are not met yet.
+Three blocks are built from sizing to layout: the multiple-input OTA (mi_ota), the VD-DIBA (vd_diba, with its transconductor mi_ota_gm and its differencing unit mi_ota_diff, two variants of mi_ota) and the bias reference (bias). All three pass DRC, LVS and extraction in the sign-off run. bias meets every row of its own. mi_ota meets all of its rows but `mi_ota_sat_margin_bias_ends`, the saturation margin at the ends of the bias cell's output range. vd_diba meets all of its rows but five: `vd_diba_gm_bandwidth`, the three saturation-margin rows `vd_diba_sat_margin`, `vd_diba_sat_margin_supply_ends` and `vd_diba_sat_margin_bias_ends`, which the transconductor bounds, and `vd_diba_difference_lag_mismatch`. At the cold corners its lag row `vd_diba_difference_lag` holds only from the solved operating point, and fails after a power-up. Every row that is not met stands open in signoff/pending with its best figure. Nine small test cells of the primitive library are signed off with them, so that the sign-off run judges the primitives' DRC and LVS. The other cells, the faults, the views and the studies of the specification are not built yet, and each of them stands as a row in signoff/pending, together with the figures that are not met yet.
 
 ## Set-up and use
 
