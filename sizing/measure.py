@@ -451,8 +451,12 @@ def transfer_line(x, y, full_scale, direction=None):
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), y, rcond=None)
     offset, slope = solution[0], solution[1]
     step = solution[2] if direction is not None else 0.0
-    if slope == 0:
-        _fail("transfer_line: the slope is zero")
+
+    # take a rise within rounding of y as no slope, because lstsq leaves about
+    # 1e-16 on a flat line and the amount depends on the host's BLAS kernel
+    rise = abs(slope) * 2 * full_scale
+    if not rise > x.size * np.finfo(float).eps * np.max(np.abs(y)):
+        _fail(f"transfer_line: the slope is zero (rise {rise:.3g} across the sweep is within rounding of y)")
     fitted = np.column_stack(columns) @ solution
     deviation = np.max(np.abs(y - fitted))
     return {"slope": float(slope), "offset": float(offset), "step": float(step),

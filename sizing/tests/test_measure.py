@@ -1120,6 +1120,32 @@ def test_transfer_line_garbled_input_fails(x, y, scale, message):
         measure.transfer_line(x, y, scale)
 
 
+@pytest.mark.parametrize("level", [0.0, 1.0, -3.7, 1e6])
+@pytest.mark.parametrize("with_direction", [False, True])
+def test_flat_transfer_line_fails_at_any_level(level, with_direction):
+    x, direction = triangle_sweep()
+    with pytest.raises(MeasureError, match="slope is zero"):
+        measure.transfer_line(x, np.full(x.size, level), 0.15,
+                              direction if with_direction else None)
+
+
+def test_small_true_slope_is_kept():
+    x, _ = triangle_sweep()
+    line = measure.transfer_line(x, 1.0 + 1e-9 * x, 0.15)
+    assert line["slope"] == pytest.approx(1e-9, rel=1e-3)
+
+
+# 802 points on a level of 1 round to a rise of 802 eps, 1.78e-13, a slope of 5.9e-13
+@pytest.mark.parametrize("slope, kept", [(1.2e-12, True), (3e-13, False)])
+def test_slope_either_side_of_rounding(slope, kept):
+    x, _ = triangle_sweep()
+    if kept:
+        assert measure.transfer_line(x, 1.0 + slope * x, 0.15)["slope"] == pytest.approx(slope, rel=0.01)
+    else:
+        with pytest.raises(MeasureError, match="slope is zero"):
+            measure.transfer_line(x, 1.0 + slope * x, 0.15)
+
+
 # phase_deg
 def test_phase_of_a_pole_matches_its_arctangent():
     freq = np.logspace(1, 7, 241)
